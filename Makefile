@@ -1,0 +1,31 @@
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+KITS := sky130
+# longest first; signoff spreads its own runs over the cores, so configurations run one at a time
+CONFIGS := signoff/pipeline_sky130.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: all layouts test pytest signoff clean
+
+all: layouts
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+layouts: $(VENV)/.installed
+	for kit in $(KITS); do $(PY) -m elmpac.build $$kit || exit 1; done
+
+test: all pytest signoff
+
+pytest: $(VENV)/.installed
+	$(PY) -m pytest -q
+
+signoff: layouts
+	$(PY) -m elmpac.ci -j $(JOBS) $(CONFIGS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+"""Boxes on named layers, written to a KLayout cell."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+
+@dataclass(frozen=True)
+class Box:
+    left: int
+    bottom: int
+    right: int
+    top: int
+
+    def __post_init__(self):
+        if self.right < self.left or self.top < self.bottom:
+            raise ValueError(f"inverted box {self}")
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    @property
+    def center(self):
+        return (self.left + self.right) // 2, (self.bottom + self.top) // 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
+    def union(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+    def mirrored_x(self, axis):
+        return Box(2 * axis - self.right, self.bottom, 2 * axis - self.left, self.top)
+
+    def mirrored_y(self, axis):
+        return Box(self.left, 2 * axis - self.top, self.right, 2 * axis - self.bottom)
+
+
+def centered(x, y, width, height):
+    return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
+
+
+@dataclass
+class Label:
+    text: str
+    metal: str
+    x: int
+    y: int
+
+
+@dataclass
+class Shapes:
+    boxes: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, box):
+        self.boxes.setdefault(layer, []).append(box)
+        return box
+
+    def label(self, text, metal, x, y):
+        self.labels.append(Label(text, metal, x, y))
+
+    def extend(self, other):
+        for layer, boxes in other.boxes.items():
+            self.boxes.setdefault(layer, []).extend(boxes)
+        self.labels.extend(other.labels)
+
+    def transformed(self, function):
+        """A copy with every box passed through function; labels are moved with their points."""
+        copy = Shapes()
+        for layer, boxes in self.boxes.items():
+            copy.boxes[layer] = [function(box) for box in boxes]
+        for label in self.labels:
+            point = function(Box(label.x, label.y, label.x, label.y))
+            copy.labels.append(Label(label.text, label.metal, point.left, point.bottom))
+        return copy
+
+    def region(self, layer):
+        region = db.Region()
+        for box in self.boxes.get(layer, []):
+            region.insert(db.Box(box.left, box.bottom, box.right, box.top))
+        return region.merged()
+
+    def bbox(self):
+        boxes = [box for layer in self.boxes.values() for box in layer]
+        result = boxes[0]
+        for box in boxes[1:]:
+            result = result.union(box)
+        return result
+
+    def write(self, tech, layout, name):
+        """Merged shapes of every layer, and the labels as texts, in a new cell of layout (dbu 1 nm)."""
+        cell = layout.create_cell(name)
+        for layer in self.boxes:
+            index = layout.layer(*tech.layer(layer))
+            cell.shapes(index).insert(self.region(layer))
+        for label in self.labels:
+            index = layout.layer(*tech.label(label.metal))
+            cell.shapes(index).insert(db.Text(label.text, db.Trans(label.x, label.y)))
+        return cell

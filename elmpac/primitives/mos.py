@@ -1,0 +1,105 @@
+"""A MOS device drawn from the kit table: fingers, diffusion contacts and a gate bar below the diffusion.
+
+Source and drain columns alternate between two terminals: the even columns (the outer ones) and the odd ones.
+Each column carries a strip of the first conductor, long enough for the caller to contact it anywhere along
+the band it asks for. The fingers are joined by a poly bar below the diffusion, contacted to a bar of the
+first conductor.
+"""
+
+from dataclasses import dataclass, field
+
+from ..geometry import Box, Shapes
+from .via import cut_array, cut_count
+
+
+@dataclass
+class Mos:
+    kind: str
+    width: int            # per finger, nm
+    length: int
+    fingers: int
+    diffusion: Box = None
+    columns: list = field(default_factory=list)    # (first-conductor strip, "outer" or "inner")
+    gate: Box = None                               # first-conductor bar over the gate contacts
+    poly: Box = None
+
+    @property
+    def total_width(self):
+        return self.width * self.fingers
+
+
+def geometry(tech, length, fingers):
+    """Column pitch, end overhang and the x of each contact column's left edge, from the diffusion's left."""
+    licon = tech.cut[tech.cuts[0]]
+    contact = licon["size"].nm
+    gap = tech.rule("contact_gate_space")
+    end = max(licon["diffusion_end"].nm, tech.rule("diffusion_gate_extension") - gap - contact)
+    inner = max(contact + 2 * gap, tech.rule("poly_space"), tech.rule("diffusion_gate_extension"))
+    pitch = tech.snap_up(inner + length)
+    lefts = [end + index * pitch for index in range(fingers + 1)]
+    gates = [tech.snap_down(left + contact + (inner - contact) // 2) for left in lefts[:-1]]
+    return pitch, end, lefts, gates
+
+
+def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
+    """A device with its diffusion's lower left corner at (x, y), in nm.
+
+    band_top raises the contact strips to that height, so that lines above a narrow device still reach it.
+    """
+    if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
+        raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
+    first = tech.metals[0]
+    licon_name = tech.cuts[0]
+    licon = tech.cut[licon_name]
+    contact = licon["size"].nm
+    pitch, end, lefts, gates = geometry(tech, length, fingers)
+    device = Mos(kind, width, length, fingers)
+
+    right = lefts[-1] + contact + end
+    device.diffusion = shapes.add("diffusion", Box(x, y, x + right, y + width))
+    implant = "nimplant" if kind == "n" else "pimplant"
+    shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure")))
+
+    # source and drain columns
+    edge = licon["diffusion_end"].nm
+    strip_end = licon["above_end"].nm
+    count = max(1, cut_count(tech, licon_name, width - 2 * edge))
+    top = max(y + width, band_top or 0)
+    for index, left in enumerate(lefts):
+        cuts = cut_array(tech, shapes, licon_name, Box(x + left, y + edge, x + left + contact, y + width - edge),
+                         columns=1, rows=count)
+        side = licon["above_enclosure"].nm
+        strip = Box(cuts.left - side, cuts.bottom - strip_end, cuts.right + side,
+                    max(cuts.top + strip_end, top - strip_end if band_top else 0))
+        shapes.add(first, strip)
+        device.columns.append((strip, "outer" if index % 2 == 0 else "inner"))
+
+    # gate fingers and the bar that joins them below the diffusion
+    strip_bottom = min(strip.bottom for strip, _ in device.columns)
+    space = tech.metal[first]["space"].nm
+    clearance = tech.rule("poly_contact_diffusion_space")
+    if kind == "p":
+        clearance = max(clearance, tech.rule("poly_contact_pimplant_space") + tech.rule("implant_enclosure"))
+    contact_top = tech.snap_down(min(y - clearance,
+                                     strip_bottom - space - licon["above_enclosure"].nm))
+    contact_bottom = contact_top - contact
+    # Magic wants the larger enclosure on both sides of one direction for every contact on the bar
+    bar = Box(x + gates[0] - licon["poly_end"].nm, contact_bottom - licon["poly_end"].nm,
+              x + gates[-1] + length + licon["poly_end"].nm, contact_top + licon["poly_end"].nm)
+    device.poly = shapes.add("poly", bar)
+    for gate in gates:
+        shapes.add("poly", Box(x + gate, bar.bottom, x + gate + length,
+                               y + width + tech.rule("poly_gate_extension")))
+        centre = x + gate + length // 2
+        shapes.add(licon_name, Box(centre - contact // 2, contact_bottom, centre - contact // 2 + contact, contact_top))
+    cuts = Box(x + gates[0] + length // 2 - contact // 2, contact_bottom,
+               x + gates[-1] + length // 2 - contact // 2 + contact, contact_top)
+    if "poly_contact_marker" in tech.layers:
+        shapes.add("poly_contact_marker", cuts.grow(tech.rule("poly_contact_marker_enclosure")))
+    gate = Box(cuts.left - strip_end, cuts.bottom - licon["above_enclosure"].nm,
+               cuts.right + strip_end, cuts.top + licon["above_enclosure"].nm)
+    area = tech.metal[first]["area"].um * 1e6
+    while gate.width * gate.height < area:
+        gate = gate.grow(tech.grid, 0)
+    device.gate = shapes.add(first, gate)
+    return device

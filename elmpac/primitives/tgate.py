@@ -1,0 +1,83 @@
+"""Transmission-gate switch: an nmos beside a pmos in its own n-well, both contacted on two lines."""
+
+from dataclasses import dataclass
+
+from ..geometry import Box
+from . import mos, via
+
+
+@dataclass
+class Tgate:
+    nmos: mos.Mos
+    pmos: mos.Mos
+    nwell: Box
+    lines: dict        # terminal -> line on the bus conductor over both devices
+    gates: dict        # "n", "p" -> pad on the crossing conductor above the gate bar
+    box: Box
+
+
+def size(tech, sizes):
+    """(width per finger, length, fingers) in nm from a sizes entry {w, l, fingers} in um."""
+    fingers = int(sizes["fingers"])
+    return tech.snap(sizes["w"] / fingers), tech.snap(sizes["l"]), fingers
+
+
+def width(tech, n, p):
+    """The x extent of the switch's diffusions, in nm."""
+    pitch_n, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
+    pitch_p, end_p, lefts_p, _ = mos.geometry(tech, p[1], p[2])
+    contact = tech.cut[tech.cuts[0]]["size"].nm
+    gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
+    return lefts_n[-1] + contact + end_n + gap + lefts_p[-1] + contact + end_p
+
+
+def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
+    """A switch with its lower left diffusion corner at (x, y).
+
+    n, p: (width per finger, length, fingers) in nm. lines: {terminal: y of its line centre}, two terminals;
+    outer names the terminal on the even (outer) columns. cross is the conductor that the gates are brought
+    up to. mirror puts the pmos on the left.
+    """
+    bus = tech.metals[1]
+    total = width(tech, n, p)
+    gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
+    pitch_n, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
+    contact = tech.cut[tech.cuts[0]]["size"].nm
+    n_right = lefts_n[-1] + contact + end_n
+    p_width = total - n_right - gap
+    if mirror:
+        p_x, n_x = x, x + p_width + gap
+    else:
+        n_x, p_x = x, x + n_right + gap
+    nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, band_top)
+    pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, band_top)
+    enclosure = tech.rule("nwell_pdiffusion_enclosure")
+    nwell = pmos.diffusion.grow(enclosure)
+    nwell = Box(nwell.left, min(nwell.bottom, pmos.poly.bottom), nwell.right, max(nwell.top, band_top + enclosure))
+
+    inner = next(name for name in lines if name != outer)
+    cut, _ = tech.above(tech.metals[0])
+    rules = tech.cut[cut]
+    line_height = rules["size"].nm + 2 * rules["above_enclosure"].nm
+    line_height = max(line_height, tech.metal[bus]["width"].nm)
+    drawn = {}
+    left = min(nmos.diffusion.left, pmos.diffusion.left)
+    right = max(nmos.diffusion.right, pmos.diffusion.right)
+    for name, centre in lines.items():
+        drawn[name] = shapes.add(bus, Box(left, centre - line_height // 2, right,
+                                          centre - line_height // 2 + line_height))
+        for device in (nmos, pmos):
+            for strip, side in device.columns:
+                if (side == "outer") == (name == outer):
+                    cx = strip.center[0]
+                    size = rules["size"].nm
+                    shapes.add(cut, Box(cx - size // 2, centre - size // 2, cx - size // 2 + size, centre - size // 2 + size))
+
+    gates = {}
+    for key, device in (("n", nmos), ("p", pmos)):
+        cx, cy = device.gate.center
+        pads = via.stack(tech, shapes, tech.snap_down(cx), tech.snap_down(cy), tech.metals[0], cross)
+        gates[key] = pads[cross]
+    box = Box(min(nmos.diffusion.left, pmos.diffusion.left), min(nmos.poly.bottom, pmos.poly.bottom),
+              max(nmos.diffusion.right, pmos.diffusion.right), band_top)
+    return Tgate(nmos, pmos, nwell, drawn, gates, box)

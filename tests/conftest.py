@@ -1,0 +1,8 @@
+import pytest
+
+from elmpac import tech
+
+
+@pytest.fixture(scope="session")
+def sky130():
+    return tech.load("sky130")

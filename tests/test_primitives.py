@@ -1,0 +1,114 @@
+import math
+
+import pytest
+
+from elmpac.geometry import Box, Shapes
+from elmpac.primitives import mim, mos, tgate, via
+
+
+def test_mim_area_matches_capacitance(sky130):
+    grid_um = sky130.grid / 1000
+    for femtofarads in (50.0, 265.0, 400.0):
+        side = mim.side_for(sky130, femtofarads) / 1000
+        assert abs(mim.capacitance(sky130, side, side) - femtofarads) <= (
+            mim.capacitance(sky130, side + grid_um, side + grid_um) - mim.capacitance(sky130, side, side))
+        wanted = math.sqrt(femtofarads / sky130.mim["density"]) - sky130.mim["edge_growth"]
+        assert abs(side - wanted) <= grid_um
+
+
+def test_mim_hand_calculation(sky130):
+    # 2 fF/um2 on (12.16 + 0.15) x (10.615 + 0.15) um
+    assert mim.length_for(sky130, 265.0, 12160) == 10615
+    assert mim.capacitance(sky130, 12.16, 10.615) == pytest.approx(265.03, abs=0.01)
+
+
+def test_mim_drawn_plate(sky130):
+    shapes = Shapes()
+    plate = Box(0, 0, 12160, mim.length_for(sky130, 265.0, 12160))
+    drawn = mim.draw(sky130, shapes, plate)
+    assert shapes.boxes["mim"] == [plate]
+    assert mim.capacitance(sky130, drawn.width_um, drawn.length_um) == pytest.approx(265.0, abs=0.5)
+    inset = sky130.mim["cut_enclosure"].nm
+    for cut in shapes.boxes["via3"]:
+        assert cut.left >= plate.left + inset and cut.right <= plate.right - inset
+        assert cut.bottom >= plate.bottom + inset and cut.top <= plate.top - inset
+
+
+def test_mim_too_small_fails(sky130):
+    with pytest.raises(ValueError):
+        mim.length_for(sky130, 1.0, 12160)
+    with pytest.raises(ValueError):
+        mim.draw(sky130, Shapes(), Box(0, 0, 900, 5000))
+
+
+def test_mos_fingers(sky130):
+    shapes = Shapes()
+    device = mos.draw(sky130, shapes, "n", 3000, 150, 4, 0, 0)
+    assert len(device.columns) == 5
+    assert [side for _, side in device.columns] == ["outer", "inner", "outer", "inner", "outer"]
+    gates = [box for box in shapes.boxes["poly"] if box.width == 150]
+    assert len(gates) == 4
+    assert device.total_width == 12000
+    # contact to gate spacing on both sides of every finger
+    licons = [box for box in shapes.boxes["licon"] if box.bottom >= 0]
+    space = sky130.rule("contact_gate_space")
+    for gate in gates:
+        assert min(abs(cut.left - gate.right) for cut in licons if cut.left >= gate.right) >= space
+        assert min(abs(gate.left - cut.right) for cut in licons if cut.right <= gate.left) >= space
+    assert shapes.boxes["nimplant"][0] == device.diffusion.grow(sky130.rule("implant_enclosure"))
+
+
+def test_mos_gate_contact_clear_of_diffusion(sky130):
+    for kind in ("n", "p"):
+        shapes = Shapes()
+        device = mos.draw(sky130, shapes, kind, 1000, 150, 1, 0, 0)
+        gate_cuts = [box for box in shapes.boxes["licon"] if box.top < 0]
+        assert gate_cuts
+        least = sky130.rule("poly_contact_diffusion_space")
+        if kind == "p":
+            least = max(least, sky130.rule("poly_contact_pimplant_space") + sky130.rule("implant_enclosure"))
+        assert all(device.diffusion.bottom - cut.top >= least for cut in gate_cuts)
+
+
+def test_mos_below_minimum_fails(sky130):
+    with pytest.raises(ValueError):
+        mos.draw(sky130, Shapes(), "n", 100, 150, 1, 0, 0)
+    with pytest.raises(ValueError):
+        mos.draw(sky130, Shapes(), "n", 1000, 100, 1, 0, 0)
+    with pytest.raises(ValueError):
+        mos.draw(sky130, Shapes(), "n", 1000, 150, 0, 0, 0)
+
+
+def test_via_stack_enclosures(sky130):
+    shapes = Shapes()
+    pads = via.stack(sky130, shapes, 1000, 1000, "li", "met3")
+    assert set(pads) == {"li", "met1", "met2", "met3"}
+    for cut, below, above in (("mcon", "li", "met1"), ("via", "met1", "met2"), ("via2", "met2", "met3")):
+        (box,) = shapes.boxes[cut]
+        rules = sky130.cut[cut]
+        assert box.width == rules["size"].nm
+        for metal, side in ((below, "below"), (above, "above")):
+            pad = pads[metal]
+            least = rules[f"{side}_enclosure"].nm
+            assert min(box.left - pad.left, pad.right - box.right, box.bottom - pad.bottom, pad.top - box.top) >= least
+    for metal, pad in pads.items():
+        assert pad.width * pad.height >= sky130.metal[metal]["area"].um * 1e6 - 1
+
+
+def test_via_stack_downward_fails(sky130):
+    with pytest.raises(ValueError):
+        via.stack(sky130, Shapes(), 0, 0, "met2", "met1")
+
+
+def test_tgate_lines_contact_their_columns(sky130):
+    shapes = Shapes()
+    n, p = (3000, 150, 4), (3000, 160, 4)
+    switch = tgate.draw(sky130, shapes, n, p, 0, 0, {"a": 500, "b": 2500}, "b", 3000, "met2")
+    mcons = shapes.boxes["mcon"]
+    on_a = [cut for cut in mcons if cut.bottom <= 500 <= cut.top]
+    on_b = [cut for cut in mcons if cut.bottom <= 2500 <= cut.top]
+    # the outer terminal has three columns per device, the inner two
+    assert len(on_b) == 6 and len(on_a) == 4
+    assert switch.nmos.diffusion.right + sky130.rule("nwell_ndiffusion_space") <= switch.nwell.left
+    assert switch.nwell.left + sky130.rule("nwell_pdiffusion_enclosure") <= switch.pmos.diffusion.left
+    assert set(switch.gates) == {"n", "p"}

@@ -1,0 +1,32 @@
+# ELMPAC
+
+ELMPAC is a Python library of layout primitives and of the analog and memory blocks built from them. One
+generator draws both SKY130 and IHP SG13G2 from a rule and layer table per kit (`elmpac/kits/KIT.toml`), so
+the same switches, MIM capacitors and guard rings serve every chip. The first block is the storage cell of an
+analogue pipeline, after "A 128 Channel Analogue Pipeline Chip for MSGC Read-out at LHC" (section 4).
+
+## Building and testing
+
+    make          # sets up .venv, builds every layout and netlist into build/
+    make test     # the unit tests, then every sign-off run, one configuration at a time
+
+`make test` needs `signoff`, the project's sign-off tool, on PATH, together with Magic, Netgen, ngspice and
+KLayout, which it calls. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, which CI prints. CI (`.ci/run`) installs the Debian
+packages it uses and runs `make test` with an empty `HOME`.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `elmpac/kits/` | technology tables and the sizes tables of each kit |
+| `elmpac/tech.py` | loads a table and snaps to its grid |
+| `elmpac/primitives/` | MOS device, transmission gate, MIM unit, via stacks |
+| `elmpac/blocks/` | the pipeline storage cell |
+| `elmpac/schematic.py` | SPICE schematics from the sizes tables, apart from the layout code |
+| `elmpac/ci.py` | CI's sign-off step and its verdict |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `docs/` | the review table and design notes |
+
+The locked limits under `signoff/*.limits.toml` are copies and are never edited. They are refreshed with
+`rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.

@@ -1,0 +1,24 @@
+# Review table
+
+Each finding of the design review of the plan is listed here with what covers it in the project today. Where
+the part that a finding concerns is not built yet, the entry names the part of the work that will cover it, and
+its row stands in `signoff/pending`.
+
+## Design review of the plan
+
+| finding | subject | covered by |
+| --- | --- | --- |
+| DR-1 | settling figure held the switch-off charge | not built yet: the settling bench (cell benches, with the sizing study) compares the 12.5 ns and 100 ns writes, and the RC comparison checks it at `tt`. `pipeline_sky130:spec:settling` is pending. |
+| DR-2 | no size met settling, droop and transfer at all corners | not built yet: the sizing study's corner table. The cell now carries first-cut sizes only (`elmpac/kits/sizes_sky130.toml`), and its electrical rows are pending. |
+| DR-3 | channel bus left out of the settling budget | not built yet: the sizing study's channel-row case and `slice_settling` after extraction. The cell keeps dummies off `wbus`, and `wbus` takes the inner (fewer) diffusion columns of the write switch. |
+| DR-4 | the locked pending list would fail CI | `signoff/pending` holds only failing locked rows and `elmpac:` rows of unbuilt parts. `signoff run signoff/pipeline_sky130.toml` in CI and `signoff lock` (run in the lock check of every configuration) cover it. |
+| DR-5 | CI could pass a run that died | `elmpac/ci.py` requires exit 0, a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`, and a `report.json` of the same verdict written by that run. `tests/test_ci.py` feeds it a killed run, a `SIGNOFF PARTIAL` run, an empty log, a missing, garbled and stale report, each of which fails. |
+| DR-6 | tiny figures taken for a missing unit prefix | not built yet: the cell benches list `error_mv`, `droop_mv`, `pedestal_mv`, `sigma_mv` and `deviation_mv` in `as_printed`. |
+| DR-7 | the pattern test could not see a wrong read address | not built yet: the register file and its pattern bench, with a fault that ties one read address bit. |
+| DR-8 | CACE could not run the sign-off benches | not built yet: CACE templates under `cace/` and the comparison with `signoff sim --schematic`. |
+| DR-9 | the register file's Liberty was never held against the transistors | not built yet: the `regfile_liberty_KIT` configurations, or the `read_ns` stand-in. |
+| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` checks that the drawn shapes' bounding box equals it. The tiler's pitch test comes with the tiler. `pipeline_cell.area_um2` is held by `signoff`. |
+| DR-11 | CI could not end within 60 minutes on two cores | each issue with a heavy bench reports the CI time under `taskset -c 0,1`. Liberty characterisation never runs in CI. |
+| DR-12 | parallel sign-off runs overloaded cores and memory | `make test` passes the configurations to `elmpac/ci.py`, which runs them one after another, each with `-j $(nproc)`. |
+| DR-13 | the pattern row with samples ran only at `tt` | not built yet: the locked `pattern` and `pattern_mismatch` rows, and `bitcell_write_weak` at `ss_hot`. |
+| DR-14 | the noise row leaves little room | not built yet: the sizing study sizes C from noise at `ff_hot`. The first cut draws 265 fF. |
