@@ -49,7 +49,8 @@ def judge(returncode, log, report, started=None):
     report = Path(report)
     if not report.is_file():
         return False, f"{report} is missing"
-    if started is not None and report.stat().st_mtime < started:
+    # file times come from a coarse clock that can lag time.time() by some milliseconds
+    if started is not None and report.stat().st_mtime < started - 1:
         return False, f"{report} is older than the run"
     try:
         verdict = json.loads(report.read_text()).get("verdict")

@@ -125,3 +125,10 @@ def test_configuration_name_key(tmp_path):
     path.write_text('name = "x-$variant"\n')
     with pytest.raises(ValueError):
         ci.config_name(path)
+
+
+def test_report_age_limit(tmp_path):
+    path = report(tmp_path)
+    written = path.stat().st_mtime
+    assert ci.judge(0, OPEN_LOG, path, started=written + 0.5)[0]
+    assert not ci.judge(0, OPEN_LOG, path, started=written + 1.5)[0]

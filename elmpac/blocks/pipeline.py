@@ -23,8 +23,8 @@ class Cell:
 
 
 def tap_side(tech):
-    licon = tech.cut[tech.cuts[0]]
-    return tech.snap_up(max(licon["diffusion_enclosure"].nm, (tech.rule("diffusion_width") - licon["size"].nm) // 2))
+    rules = tech.cut[tech.cuts[0]]
+    return tech.snap_up(max(rules["diffusion_enclosure"].nm, (tech.rule("diffusion_width") - rules["size"].nm) // 2))
 
 
 def tap_width(tech):
@@ -33,16 +33,16 @@ def tap_width(tech):
 
 def tap(tech, shapes, kind, x, bottom, top):
     """A tap strip of the given kind ("p" or "n") from bottom to top with its first-conductor strip."""
-    licon = tech.cut[tech.cuts[0]]
+    rules = tech.cut[tech.cuts[0]]
     side = tap_side(tech)
     strip = Box(x, bottom, x + tap_width(tech), top)
     shapes.add("tap", strip)
     implant = "pimplant" if kind == "p" else "nimplant"
     shapes.add(implant, strip.grow(tech.rule("implant_enclosure")))
-    end = licon.get("tap_end", licon["diffusion_end"]).nm
+    end = rules.get("tap_end", rules["diffusion_end"]).nm
     cuts = via.cut_array(tech, shapes, tech.cuts[0], Box(strip.left + side, bottom + end, strip.right - side, top - end),
                          columns=1)
-    shapes.add(tech.metals[0], cuts.grow(licon["above_enclosure"].nm, licon["above_end"].nm))
+    shapes.add(tech.metals[0], cuts.grow(rules["above_enclosure"].nm, rules["above_end"].nm))
     return strip
 
 

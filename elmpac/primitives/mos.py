@@ -30,10 +30,10 @@ class Mos:
 
 def geometry(tech, length, fingers):
     """Column pitch, end overhang and the x of each contact column's left edge, from the diffusion's left."""
-    licon = tech.cut[tech.cuts[0]]
-    contact = licon["size"].nm
+    rules = tech.cut[tech.cuts[0]]
+    contact = rules["size"].nm
     gap = tech.rule("contact_gate_space")
-    end = max(licon["diffusion_end"].nm, tech.rule("diffusion_gate_extension") - gap - contact)
+    end = max(rules["diffusion_end"].nm, tech.rule("diffusion_gate_extension") - gap - contact)
     inner = max(contact + 2 * gap, tech.rule("poly_space"), tech.rule("diffusion_gate_extension"))
     pitch = tech.snap_up(inner + length)
     lefts = [end + index * pitch for index in range(fingers + 1)]
@@ -49,9 +49,9 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
         raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
     first = tech.metals[0]
-    licon_name = tech.cuts[0]
-    licon = tech.cut[licon_name]
-    contact = licon["size"].nm
+    contact_layer = tech.cuts[0]
+    rules = tech.cut[contact_layer]
+    contact = rules["size"].nm
     pitch, end, lefts, gates = geometry(tech, length, fingers)
     device = Mos(kind, width, length, fingers)
 
@@ -61,14 +61,14 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure")))
 
     # source and drain columns
-    edge = licon["diffusion_end"].nm
-    strip_end = licon["above_end"].nm
-    count = max(1, cut_count(tech, licon_name, width - 2 * edge))
+    edge = rules["diffusion_end"].nm
+    strip_end = rules["above_end"].nm
+    count = max(1, cut_count(tech, contact_layer, width - 2 * edge))
     top = max(y + width, band_top or 0)
     for index, left in enumerate(lefts):
-        cuts = cut_array(tech, shapes, licon_name, Box(x + left, y + edge, x + left + contact, y + width - edge),
+        cuts = cut_array(tech, shapes, contact_layer, Box(x + left, y + edge, x + left + contact, y + width - edge),
                          columns=1, rows=count)
-        side = licon["above_enclosure"].nm
+        side = rules["above_enclosure"].nm
         strip = Box(cuts.left - side, cuts.bottom - strip_end, cuts.right + side,
                     max(cuts.top + strip_end, top - strip_end if band_top else 0))
         shapes.add(first, strip)
@@ -81,23 +81,23 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     if kind == "p":
         clearance = max(clearance, tech.rule("poly_contact_pimplant_space") + tech.rule("implant_enclosure"))
     contact_top = tech.snap_down(min(y - clearance,
-                                     strip_bottom - space - licon["above_enclosure"].nm))
+                                     strip_bottom - space - rules["above_enclosure"].nm))
     contact_bottom = contact_top - contact
     # Magic wants the larger enclosure on both sides of one direction for every contact on the bar
-    bar = Box(x + gates[0] - licon["poly_end"].nm, contact_bottom - licon["poly_end"].nm,
-              x + gates[-1] + length + licon["poly_end"].nm, contact_top + licon["poly_end"].nm)
+    bar = Box(x + gates[0] - rules["poly_end"].nm, contact_bottom - rules["poly_end"].nm,
+              x + gates[-1] + length + rules["poly_end"].nm, contact_top + rules["poly_end"].nm)
     device.poly = shapes.add("poly", bar)
     for gate in gates:
         shapes.add("poly", Box(x + gate, bar.bottom, x + gate + length,
                                y + width + tech.rule("poly_gate_extension")))
         centre = x + gate + length // 2
-        shapes.add(licon_name, Box(centre - contact // 2, contact_bottom, centre - contact // 2 + contact, contact_top))
+        shapes.add(contact_layer, Box(centre - contact // 2, contact_bottom, centre - contact // 2 + contact, contact_top))
     cuts = Box(x + gates[0] + length // 2 - contact // 2, contact_bottom,
                x + gates[-1] + length // 2 - contact // 2 + contact, contact_top)
     if "poly_contact_marker" in tech.layers:
         shapes.add("poly_contact_marker", cuts.grow(tech.rule("poly_contact_marker_enclosure")))
-    gate = Box(cuts.left - strip_end, cuts.bottom - licon["above_enclosure"].nm,
-               cuts.right + strip_end, cuts.top + licon["above_enclosure"].nm)
+    gate = Box(cuts.left - strip_end, cuts.bottom - rules["above_enclosure"].nm,
+               cuts.right + strip_end, cuts.top + rules["above_enclosure"].nm)
     area = tech.metal[first]["area"].um * 1e6
     while gate.width * gate.height < area:
         gate = gate.grow(tech.grid, 0)
