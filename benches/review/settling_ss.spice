@@ -14,7 +14,7 @@ vren ren 0 0
 vrenb ren_b 0 {vdd}
 vrbus rbus 0 {vdd/2}
 
-* old level 5 to 17.5 ns, step window from 30 ns, 1 ns edges (10 to 90 %)
+* old level written 5 to 17.5 ns, step window from 30 ns, 1 ns edges (10 to 90 %)
 * identical rises, only the falls move
 vwen_s wen_s 0 pwl(0 0 4.375n 0 5.625n {vdd} 16.875n {vdd} 18.125n 0
 + 29.375n 0 30.625n {vdd} 41.875n {vdd} 43.125n 0)

@@ -22,3 +22,16 @@ its row stands in `signoff/pending`.
 | DR-12 | parallel sign-off runs overloaded cores and memory | `make test` passes the configurations to `elmpac/ci.py`, which runs them one after another, each with `-j $(nproc)`. |
 | DR-13 | the pattern row with samples ran only at `tt` | not built yet: the locked `pattern` and `pattern_mismatch` rows, and `bitcell_write_weak` at `ss_hot`. |
 | DR-14 | the noise row leaves little room | not built yet: the sizing study sizes C from noise at `ff_hot`. The first cut draws 265 fF. |
+
+## Second review of the plan
+
+A second reading of the plan raised five cases. Each was checked with the shortest run that shows it, on the
+schematic cell as built, with the decks in `benches/review/` (their README gives every figure with its deck).
+
+| case | subject | outcome |
+| --- | --- | --- |
+| 1 | no bench reads a cell, so an nmos-only read switch passes | Held for the plan. The cell keeps a transmission gate for the read switch. At `ss_hot` after writing 1.32 V, `read_ss_hot.spice` shows rbus ending within 0.0001 mV of st through the gate and 487 mV short through the old 0.42/0.15 nmos, onto 100 fF of rbus. The read row for cell and slice at every corner comes with the cell benches and is named in the reason of `pipeline_sky130:spec:transfer`. |
+| 2 | settling at ss only at 70 C | Held for the plan. At ss and 1.62 V, `settling_ss.spice` gives 0.0653 mV at 27 C against 0.0133 mV at 70 C for the lone cell. The sizing study must accept a size only when both temperatures pass, as the reason of `elmpac:sizing:switches` says. |
+| 3 | noise bench counts channel capacitance gone at sampling | Wrong as put. With the enables at the closing point the switch adds only 5 to 10 fF and the noise falls (107.7 uV against 110.4 uV fully on at `tt`). The runs showed a larger fault instead. `.noise` reads 10 to 13 % below kT/C of the node's own capacitance, so the noise bench flatters its row. The kT/C comparison of the extracted node must stand beside the noise row, as the reason of `pipeline_sky130:spec:noise` says. |
+| 4 | both pattern passes write in ascending order | Held for the plan by reasoning. The register file is not built yet; its pattern bench must write the inverse data in descending address order, as the reasons of `elmpac:layout:regfile_KIT` say. |
+| 5 | no test shows that `we` low blocks a write | Held for the plan by reasoning. Not built yet; the final reads will hold `we` low while `wa` steps through unread words with inverse data, and `we` must be stable while `clk` is high. Both are in the reasons of `elmpac:layout:regfile_KIT`. |
