@@ -1,9 +1,9 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-KITS := sky130
+KITS := sky130 sg13g2
 # longest first; signoff spreads its own runs over the cores, so configurations run one at a time
-CONFIGS := signoff/pipeline_sky130.toml
+CONFIGS := signoff/pipeline_sky130.toml signoff/pipeline_sg13g2.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all layouts test pytest signoff clean

@@ -4,8 +4,8 @@ from .tech import load, sizes as load_sizes
 
 
 def _mos(tech, name, model_key, drain, gate, source, body, entry):
-    return (f"X{name} {drain} {gate} {source} {body} {tech.devices[model_key]} "
-            f"W={entry['w']:g} L={entry['l']:g} nf={int(entry['fingers'])}")
+    parameters = tech.devices["mos_parameters"].format(w=entry["w"], l=entry["l"], fingers=int(entry["fingers"]))
+    return f"X{name} {drain} {gate} {source} {body} {tech.devices[model_key]} {parameters}"
 
 
 def pipeline_cell(kit):
@@ -22,7 +22,8 @@ def pipeline_cell(kit):
         _mos(tech, "MWP", "pmos", "wbus", "wen_b", "st", "vdd", table["write_p"]),
         _mos(tech, "MRN", "nmos", "rbus", "ren", "st", "vss", table["read_n"]),
         _mos(tech, "MRP", "pmos", "rbus", "ren_b", "st", "vdd", table["read_p"]),
-        f"XC st vss {tech.devices['mim']} W={width_nm / 1000:g} L={length_nm / 1000:g} MF=1",
+        f"XC st vss {tech.devices['mim']} "
+        + tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000),
         ".ends pipeline_cell",
     ]
     return "\n".join(lines) + "\n"

@@ -10,20 +10,23 @@ NM = 1000
 
 REQUIRED = {
     "kit": ("name", "signoff", "grid", "vdd"),
-    "layers": ("nwell", "diffusion", "tap", "poly", "nimplant", "pimplant", "licon", "boundary", "mim"),
+    "layers": ("nwell", "diffusion", "tap", "poly", "pimplant", "boundary", "mim"),
     "stack": ("metals", "cuts"),
     "rules": (
         "diffusion_width", "diffusion_space", "nwell_width", "nwell_space", "nwell_pdiffusion_enclosure",
         "nwell_ndiffusion_space", "nwell_ntap_enclosure", "nwell_ptap_space", "poly_width", "poly_space",
         "poly_diffusion_space", "diffusion_gate_extension", "poly_gate_extension", "contact_gate_space",
-        "poly_contact_diffusion_space", "poly_contact_pimplant_space", "implant_enclosure", "implant_width", "implant_space",
+        "poly_contact_diffusion_space", "implant_enclosure", "implant_gate_enclosure", "implant_tap_enclosure",
+        "implant_width", "implant_space",
     ),
     "mim": ("bottom", "top", "top_cut", "density", "edge_growth", "width", "space", "bottom_enclosure",
-            "cut_enclosure", "cut_space", "bottom_plate_space", "other_bottom_space"),
-    "devices": ("nmos", "pmos", "mim", "mos_terminals", "mim_terminals", "min_length", "min_width"),
+            "cut_enclosure"),
+    "devices": ("nmos", "pmos", "mim", "mos_terminals", "mim_terminals", "min_length", "min_width",
+                "mos_parameters", "mim_parameters"),
 }
 CUT_KEYS = ("size", "space", "above_enclosure", "above_end")
-METAL_KEYS = ("width", "space", "area")
+CONTACT_KEYS = ("diffusion_enclosure", "diffusion_end", "poly_enclosure", "poly_end")
+METAL_KEYS = ("width", "space")
 
 
 class KitError(ValueError):
@@ -94,6 +97,9 @@ class Tech:
             for key in CUT_KEYS:
                 if key not in entry:
                     raise KitError(f"{source}: cut.{name}.{key} is missing")
+            for key in CONTACT_KEYS if name == self.cuts[0] else ("below_enclosure",):
+                if key not in entry:
+                    raise KitError(f"{source}: cut.{name}.{key} is missing")
             self.cut[name] = {key: _rule(value, f"{source}: cut.{name}.{key}") for key, value in entry.items()}
         self.metal = {}
         for name in self.metals:
@@ -131,12 +137,25 @@ class Tech:
         except KeyError:
             raise KitError(f"{self.source}: labels.{metal} is missing") from None
 
-    def rule(self, name):
-        """A front-end rule in nm."""
-        try:
+    def rule(self, name, default=None):
+        """A front-end rule in nm; a rule that the kit does not have gives default, where one is allowed."""
+        if name in self.rules:
             return self.rules[name].nm
-        except KeyError:
-            raise KitError(f"{self.source}: rules.{name} is missing") from None
+        if default is not None:
+            return default
+        raise KitError(f"{self.source}: rules.{name} is missing")
+
+    def mim_rule(self, name, default=None):
+        if isinstance(self.mim.get(name), Rule):
+            return self.mim[name].nm
+        if default is not None:
+            return default
+        raise KitError(f"{self.source}: mim.{name} is missing")
+
+    def sheet_space(self, metal):
+        """Spacing to a wide sheet of a conductor: its wide-metal rule where it has one."""
+        rules = self.metal[metal]
+        return rules.get("sheet_space", rules["space"]).nm
 
     def snap(self, um):
         """A length in um to nm on the grid, to the nearest grid step."""

@@ -38,7 +38,8 @@ def tap(tech, shapes, kind, x, bottom, top):
     strip = Box(x, bottom, x + tap_width(tech), top)
     shapes.add("tap", strip)
     implant = "pimplant" if kind == "p" else "nimplant"
-    shapes.add(implant, strip.grow(tech.rule("implant_enclosure")))
+    if implant in tech.layers:
+        shapes.add(implant, strip.grow(tech.rule("implant_tap_enclosure")))
     end = rules.get("tap_end", rules["diffusion_end"]).nm
     cuts = via.cut_array(tech, shapes, tech.cuts[0], Box(strip.left + side, bottom + end, strip.right - side, top - end),
                          columns=1)
@@ -56,7 +57,7 @@ def draw(tech, sizes):
     shapes = Shapes()
     first, bus, cross = tech.metals[0], tech.metals[1], tech.metals[2]
     bottom_metal, top_metal = tech.mim["bottom"], tech.mim["top"]
-    margin = half(tech, tech.mim["space"].nm)
+    margin = max(half(tech, tech.mim["space"].nm), tech.mim["bottom_enclosure"].nm)
     plate_width = tech.snap(table["mim_width"])
     width = plate_width + 2 * margin
     write_n, write_p = tgate.size(tech, table["write_n"]), tgate.size(tech, table["write_p"])
@@ -86,21 +87,22 @@ def draw(tech, sizes):
     # of the bottom-plate conductor below the plate
     cut2, _ = tech.above(bus)
     rules = tech.metal[bottom_metal]
-    gap = rules.get("wide_space", rules["space"]).nm
+    gap = tech.sheet_space(bottom_metal)
     trial = Shapes()
-    island = via.stack(tech, trial, 0, 0, cross, top_metal)[bottom_metal]
+    island = via.stack(tech, trial, 0, 0, cross, top_metal, upright=False)[bottom_metal]
     stack_x = tech.snap_up(read.box.right + gap + island.width)
-    island_y = tech.snap_up(rules["width"].nm + gap - island.bottom)
+    island_y = tech.snap_up(max(rules["width"].nm, gap) + gap - island.bottom)
     line_height = write.lines["st"].height
     st_line = shapes.add(bus, Box(write.lines["st"].left, lines["st"] - line_height // 2,
                                   stack_x + line_height, lines["st"] - line_height // 2 + line_height))
     upper = via.stack(tech, shapes, stack_x, lines["st"], bus, cross)
-    lower = via.stack(tech, shapes, stack_x, island_y, cross, top_metal)
+    lower = via.stack(tech, shapes, stack_x, island_y, cross, top_metal, upright=False)
     shapes.add(cross, Box(lower[cross].left, lower[cross].bottom, lower[cross].right, upper[cross].top))
     island = lower[bottom_metal]
 
     # plate above the island by the kit's spacing of other bottom-plate metal
-    plate_bottom = tech.snap_up(island.top + tech.mim["bottom_plate_space"].nm + tech.mim["bottom_enclosure"].nm)
+    plate_bottom = tech.snap_up(island.top + tech.mim["bottom_enclosure"].nm
+                                + max(gap, tech.mim_rule("bottom_plate_space", 0)))
     plate_length = mim.length_for(tech, table["mim_ff"], plate_width)
     plate = Box(margin, plate_bottom, margin + plate_width, plate_bottom + plate_length)
     capacitor = mim.draw(tech, shapes, plate)
@@ -110,7 +112,7 @@ def draw(tech, sizes):
 
     # taps over the whole height, the p tap joined to the bottom plate
     ptap = tap(tech, shapes, "p", edge, edge, height - edge)
-    shapes.add("pimplant", Box(0, 0, ptap.right + tech.rule("implant_enclosure"), height))
+    shapes.add("pimplant", Box(0, 0, ptap.right + tech.rule("implant_tap_enclosure"), height))
     # the n-well stops at the cell edge in a lone cell, so the n tap keeps the well's enclosure there
     inset = max(edge, tech.rule("nwell_ntap_enclosure"))
     ntap = tap(tech, shapes, "n", ntap_x, inset, height - inset)

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from ..geometry import Box
-from .via import cut_array, cut_count
+from .via import cut_array, pad
 
 
 @dataclass
@@ -52,6 +52,6 @@ def draw(tech, shapes, plate, contact_band=None):
     band = contact_band or Box(plate.left + inset, plate.bottom + inset, plate.right - inset,
                                plate.bottom + inset + size)
     cuts = cut_array(tech, shapes, cut, band, rows=1)
-    top = cuts.grow(rules["above_enclosure"].nm, rules["above_end"].nm)
-    shapes.add(tech.mim["top"], top)
+    top = shapes.add(tech.mim["top"], pad(tech, tech.mim["top"], cuts.grow(rules["above_enclosure"].nm,
+                                                                           rules["above_end"].nm), upright=True))
     return Mim(plate, top, plate.width / 1000, plate.height / 1000)

@@ -58,7 +58,8 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     right = lefts[-1] + contact + end
     device.diffusion = shapes.add("diffusion", Box(x, y, x + right, y + width))
     implant = "nimplant" if kind == "n" else "pimplant"
-    shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure")))
+    if implant in tech.layers:
+        shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure"), tech.rule("implant_gate_enclosure")))
 
     # source and drain columns
     edge = rules["diffusion_end"].nm
@@ -79,25 +80,29 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     space = tech.metal[first]["space"].nm
     clearance = tech.rule("poly_contact_diffusion_space")
     if kind == "p":
-        clearance = max(clearance, tech.rule("poly_contact_pimplant_space") + tech.rule("implant_enclosure"))
+        clearance = max(clearance, tech.rule("poly_contact_pimplant_space", 0) + tech.rule("implant_gate_enclosure"))
+    # the bar of the first conductor must hold the pad of the first via above it too
+    via_cut = tech.cut[tech.cuts[1]]
+    bar_height = tech.snap_up(max(contact + 2 * rules["above_enclosure"].nm,
+                                  via_cut["size"].nm + 2 * via_cut["below_enclosure"].nm))
     contact_top = tech.snap_down(min(y - clearance,
-                                     strip_bottom - space - rules["above_enclosure"].nm))
+                                     strip_bottom - space - (bar_height - contact) // 2))
     contact_bottom = contact_top - contact
     # Magic wants the larger enclosure on both sides of one direction for every contact on the bar
-    bar = Box(x + gates[0] - rules["poly_end"].nm, contact_bottom - rules["poly_end"].nm,
-              x + gates[-1] + length + rules["poly_end"].nm, contact_top + rules["poly_end"].nm)
+    cuts = Box(x + gates[0] + length // 2 - contact // 2, contact_bottom,
+               x + gates[-1] + length // 2 - contact // 2 + contact, contact_top)
+    bar = cuts.grow(rules["poly_end"].nm)
     device.poly = shapes.add("poly", bar)
     for gate in gates:
         shapes.add("poly", Box(x + gate, bar.bottom, x + gate + length,
                                y + width + tech.rule("poly_gate_extension")))
         centre = x + gate + length // 2
         shapes.add(contact_layer, Box(centre - contact // 2, contact_bottom, centre - contact // 2 + contact, contact_top))
-    cuts = Box(x + gates[0] + length // 2 - contact // 2, contact_bottom,
-               x + gates[-1] + length // 2 - contact // 2 + contact, contact_top)
     if "poly_contact_marker" in tech.layers:
         shapes.add("poly_contact_marker", cuts.grow(tech.rule("poly_contact_marker_enclosure")))
-    gate = Box(cuts.left - strip_end, cuts.bottom - rules["above_enclosure"].nm,
-               cuts.right + strip_end, cuts.top + rules["above_enclosure"].nm)
+    centre = (cuts.bottom + cuts.top) // 2
+    gate = Box(cuts.left - strip_end, centre - bar_height // 2, cuts.right + strip_end,
+               centre - bar_height // 2 + bar_height)
     area = tech.metal[first]["area"].um * 1e6
     while gate.width * gate.height < area:
         gate = gate.grow(tech.grid, 0)

@@ -51,9 +51,7 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
         n_x, p_x = x, x + n_right + gap
     nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, band_top)
     pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, band_top)
-    enclosure = tech.rule("nwell_pdiffusion_enclosure")
-    nwell = pmos.diffusion.grow(enclosure)
-    nwell = Box(nwell.left, min(nwell.bottom, pmos.poly.bottom), nwell.right, max(nwell.top, band_top + enclosure))
+    nwell = pmos.diffusion.grow(tech.rule("nwell_pdiffusion_enclosure"))
 
     inner = next(name for name in lines if name != outer)
     cut, _ = tech.above(tech.metals[0])
@@ -71,7 +69,10 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
                 if (side == "outer") == (name == outer):
                     cx = strip.center[0]
                     size = rules["size"].nm
-                    shapes.add(cut, Box(cx - size // 2, centre - size // 2, cx - size // 2 + size, centre - size // 2 + size))
+                    placed = shapes.add(cut, Box(cx - size // 2, centre - size // 2, cx - size // 2 + size,
+                                                 centre - size // 2 + size))
+                    # a cut wider than the strip gets its own pad, with its end enclosure along the strip
+                    shapes.add(tech.metals[0], placed.grow(rules["below_enclosure"].nm, rules["below_end"].nm))
 
     gates = {}
     for key, device in (("n", nmos), ("p", pmos)):

@@ -32,20 +32,23 @@ def enclosure(tech, cut, side, horizontal=True):
     return (end, least) if horizontal else (least, end)
 
 
-def pad(tech, metal, box):
-    """Grow a pad to the conductor's least width and area, about its centre."""
+def pad(tech, metal, box, upright=False):
+    """Grow a pad to the conductor's least width and area, about its centre, sideways or upright."""
     rules = tech.metal[metal]
     width = max(box.width, rules["width"].nm)
     height = max(box.height, rules["width"].nm)
-    area = rules["area"].um * 1e6
+    area = rules["area"].um * 1e6 if "area" in rules else 0
     while width * height < area:
-        width += 2 * tech.grid
+        if upright:
+            height += 2 * tech.grid
+        else:
+            width += 2 * tech.grid
     x, y = box.center
     left, bottom = tech.snap_down(x - width // 2), tech.snap_down(y - height // 2)
     return Box(left, bottom, left + tech.snap_up(width), bottom + tech.snap_up(height))
 
 
-def stack(tech, shapes, x, y, lower, upper, columns=1, rows=1, horizontal=True, top_pad=True):
+def stack(tech, shapes, x, y, lower, upper, columns=1, rows=1, horizontal=True, top_pad=True, upright=True):
     """A via stack centred at (x, y) from conductor lower to conductor upper; returns {metal: pad}.
 
     Without top_pad the upper conductor is left to the caller, for a stack that lands on a sheet.
@@ -66,8 +69,10 @@ def stack(tech, shapes, x, y, lower, upper, columns=1, rows=1, horizontal=True, 
             grow = enclosure(tech, cut, side, horizontal)
             box = cuts.grow(*grow)
             pads[metal] = box if metal not in pads else pads[metal].union(box)
+    # the lowest pad grows sideways along the bar it sits on, the others upright along column lines
+    # unless the caller says otherwise
     for metal, box in pads.items():
         if metal == upper and not top_pad:
             continue
-        pads[metal] = shapes.add(metal, pad(tech, metal, box))
+        pads[metal] = shapes.add(metal, pad(tech, metal, box, upright=upright and metal != lower))
     return pads

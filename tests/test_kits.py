@@ -1,0 +1,72 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from elmpac import schematic, tech
+from elmpac.blocks import pipeline
+from elmpac.primitives import mim
+
+PACKAGE = Path(tech.__file__).parent
+
+
+def test_sg13g2_loads(sg13g2):
+    assert sg13g2.signoff_kit == "ihp-sg13g2"
+    assert sg13g2.metals.index(sg13g2.mim["bottom"]) == 4
+    assert sg13g2.devices["mim"] == "cap_cmim"
+    assert sg13g2.rule("poly_width") == 130
+    assert "nimplant" not in sg13g2.layers
+
+
+def test_kits_are_listed():
+    assert tech.kits() == ["sg13g2", "sky130"]
+
+
+def test_sg13g2_mim_hand_calculation(sg13g2):
+    # 1.5 fF/um2 on (13.2 + 0.0533) x (13.275 + 0.0533) um
+    assert mim.length_for(sg13g2, 265.0, 13200) == 13275
+    assert mim.capacitance(sg13g2, 13.2, 13.275) == pytest.approx(264.97, abs=0.01)
+
+
+def test_mim_plate_within_a_grid_step(kit):
+    grid_um = kit.grid / 1000
+    for femtofarads in (100.0, 265.0):
+        side = mim.side_for(kit, femtofarads) / 1000
+        exact = (femtofarads / kit.mim["density"]) ** 0.5 - kit.mim["edge_growth"]
+        assert abs(side - exact) <= grid_um
+        length = mim.length_for(kit, femtofarads, round(side * 1000)) / 1000
+        assert abs(length - exact) <= grid_um
+
+
+def test_cells_have_the_same_ports_in_the_same_order():
+    found = {}
+    for name in ("sky130", "sg13g2"):
+        text = schematic.pipeline_cell(name)
+        found[name] = re.search(r"^\.subckt pipeline_cell (.*)$", text, re.M).group(1).split()
+        cell = pipeline.draw(tech.load(name), tech.sizes(name))
+        assert {label.text for label in cell.shapes.labels} - {"st"} == set(pipeline.PORTS)
+    assert found["sky130"] == found["sg13g2"] == pipeline.PORTS
+
+
+def test_cell_area_within_row(kit):
+    cell = pipeline.draw(kit, tech.sizes(kit.name))
+    assert cell.shapes.bbox() == cell.box
+    assert cell.box.width * cell.box.height / 1e6 <= 300
+
+
+KIT_WORDS = re.compile(r"sky130|sg13|ihp|skywater|licon|capm|cmim|\bmet[1-5]\b|metal[1-5]|topmetal|nfet|pfet",
+                       re.IGNORECASE)
+
+
+@pytest.mark.parametrize("folder", ["primitives", "blocks"])
+def test_no_kit_names_in_generator_code(folder):
+    hits = [f"{path.name}:{number}: {line.strip()}"
+            for path in sorted((PACKAGE / folder).glob("*.py"))
+            for number, line in enumerate(path.read_text().splitlines(), 1) if KIT_WORDS.search(line)]
+    assert not hits, "\n".join(hits)
+
+
+def test_kit_word_check_catches_a_name(tmp_path):
+    assert KIT_WORDS.search('shapes.add("met3", box)')
+    assert KIT_WORDS.search("if tech.name == 'sg13g2':")
+    assert not KIT_WORDS.search("shapes.add(tech.mim['bottom'], box)")

@@ -1,0 +1,53 @@
+# Kits
+
+The generator reads one technology table per kit (`elmpac/kits/sky130.toml`, `elmpac/kits/sg13g2.toml`) and a
+sizes table beside it. The primitive and block code names no layer, rule or device of either kit. It asks the
+table for roles instead (the first conductor, the bus conductor one level up, the crossing conductor above
+that, the MIM's bottom and top conductors), so the same code draws both kits.
+
+| | SKY130 | SG13G2 |
+| --- | --- | --- |
+| first conductor, landed by the contact | li (licon) | Metal1 (Cont) |
+| channel buses, along the row | met1 | Metal2 |
+| enables and vdd, across the row | met2 | Metal3 |
+| MIM bottom plate, a sheet over the cell on vss | met3 | Metal5 |
+| MIM top plate contacted from | met4 (via3) | TopMetal1 (TopVia1) |
+| n implant | nsdm, drawn | none, n+ is Activ without pSD |
+| tap layer | tap | Activ |
+
+The implant enclosure comes in three parts, because SG13G2 has three rules where SKY130 has one value. pSD
+extends 0.18 um beyond Activ along the channel (pSD.c), 0.3 um beyond it at the gate ends (pSD.i) and 0.03 um
+around a p tap (pSD.c1). A sheet of the bottom-plate conductor keeps its wide-metal spacing around the storage
+island (m3.3cd on SKY130, M5.f on SG13G2), and the cell margin is the larger of half the MIM spacing and the
+bottom plate's enclosure of the MIM (0.42 um on SKY130 from capm.2a, 0.6 um on SG13G2 from MIM.c).
+
+## Magic on SG13G2
+
+The installed SG13G2 kit carries a Magic tech file, `ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech` below
+PDK_ROOT, which includes the `-cifin`, `-cifout` and `-drc` files beside it. Magic 8.3.629 loads it and names it
+`ihp-sg13g2`. Magic reads a TopVia1 or Vmim over the MIM as the MIM contact and extracts `cap_cmim` with the MIM
+layer as its first terminal.
+
+`signoff help drawn` says that on SG13G2 the DRC that counts is the kit's KLayout deck (main and extra rules),
+while Magic's full rules run on SKY130 only. Magic extracts the layout for LVS and for the simulated netlist on
+both kits. Its traps for IHP are that Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD
+(7/0), that its resistors need `bar 0` and that `guard 1` turns a cap_cmim into a cap_rfcmim, that its npn
+generators give GDS that the deck refuses, and that cells from KLayout's PCells are read into Magic after
+`gds readonly true`. It also warns that IHP's PCells draw broken devices for a finger under 0.3 um that is no
+multiple of 10 nm, and that an ntap1 must be 1 um wide for NBL.a.
+
+## Own drawing on SG13G2
+
+Our own MOS, tap and MIM drawing is used on SG13G2, and no SG13_dev PCell stands in. The first attempt with the
+SG13G2 table (commit "SG13G2 table and the storage cell on SG13G2") passed `signoff run
+signoff/pipeline_sg13g2.toml` for drc, lvs and pex. Before it, a trial drawing of a MOS pair, a MIM unit and the
+cell with a draft table, checked with the kit's `run_drc.py` outside `signoff`, failed on these points, each of
+which is now handled in the table or the code.
+
+| rule | cause | handled by |
+| --- | --- | --- |
+| Cnt.d | the gate bar ends were measured from the 0.13 um gate, not from the wider 0.16 um contact | the bar encloses the contact row |
+| TM1.a | one row of TopVia1 with its enclosure gives 1.26 um of TopMetal1, under the 1.64 um width | the top pad grows to the conductor's least width |
+| MIM.c | half of MIM.b (0.3 um) was taken as the cell margin, under the 0.6 um enclosure | the margin is the larger of the two |
+| pSD.b, pSD.j, Cnt.g1, Cnt.g2 | one 0.3 um implant enclosure reached into nmos and n tap Activ 0.21 um away | three implant enclosures |
+| V1.c1 and metal spacing | a Via1 (0.19 um) wider than the Cont column (0.16 um) | a pad under every via on a column, and a gate bar tall enough for its via |
