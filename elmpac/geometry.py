@@ -99,11 +99,18 @@ class Shapes:
         return result
 
     def write(self, tech, layout, name):
-        """Merged shapes of every layer, and the labels as texts, in a new cell of layout (dbu 1 nm)."""
+        """Merged shapes of every layer, and the labels as texts, in a new cell of layout (dbu 1 nm).
+
+        Implant pieces closer than the implant spacing are joined, as a mask shop would draw them.
+        """
         cell = layout.create_cell(name)
+        join = (tech.rule("implant_space") + 1) // 2
         for layer in self.boxes:
             index = layout.layer(*tech.layer(layer))
-            cell.shapes(index).insert(self.region(layer))
+            region = self.region(layer)
+            if layer in ("nimplant", "pimplant"):
+                region = region.sized(join).sized(-join) | region
+            cell.shapes(index).insert(region.merged())
         for label in self.labels:
             index = layout.layer(*tech.label(label.metal))
             cell.shapes(index).insert(db.Text(label.text, db.Trans(label.x, label.y)))

@@ -29,4 +29,68 @@ def pipeline_cell(kit):
     return "\n".join(lines) + "\n"
 
 
-SCHEMATICS = {"pipeline_cell": pipeline_cell}
+def _subckt(kit, name, ports, body):
+    return "\n".join([f"* {name}, {kit}: written by elmpac.schematic from sizes_{kit}.toml",
+                      f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]) + "\n"
+
+
+def prim_tgate(kit):
+    tech, table = load(kit), load_sizes(kit)["pipeline_cell"]
+    return _subckt(kit, "prim_tgate", ["a", "b", "gn", "gp", "vdd", "vss"], [
+        _mos(tech, "MN", "nmos", "a", "gn", "b", "vss", table["write_n"]),
+        _mos(tech, "MP", "pmos", "a", "gp", "b", "vdd", table["write_p"]),
+    ])
+
+
+def prim_mim(kit):
+    """The live unit only: the dummies around it have both plates on vss, and LVS drops them."""
+    tech, table = load(kit), load_sizes(kit)["pipeline_cell"]
+    from .primitives.mim import length_for
+    width_nm = tech.snap(table["mim_width"])
+    length_nm = length_for(tech, table["mim_ff"], width_nm)
+    return _subckt(kit, "prim_mim", ["top", "vss"], [
+        f"XC top vss {tech.devices['mim']} " + tech.devices["mim_parameters"].format(w=width_nm / 1000,
+                                                                                    l=length_nm / 1000),
+    ])
+
+
+def _ring_cell(kit, name, ports):
+    tech, table = load(kit), load_sizes(kit)["primitives"]
+    return _subckt(kit, name, ports, [_mos(tech, "M", "nmos", "d", "g", "s", "vss", table["device"])])
+
+
+def prim_ring_substrate(kit):
+    return _ring_cell(kit, "prim_ring_substrate", ["d", "g", "s", "vss"])
+
+
+def prim_ring_nwell(kit):
+    return _ring_cell(kit, "prim_ring_nwell", ["d", "g", "s", "vdd", "vss"])
+
+
+def prim_dummies(kit):
+    """The row's own device only: the dummies have every terminal on vss, and LVS drops them."""
+    tech, table = load(kit), load_sizes(kit)["primitives"]
+    return _subckt(kit, "prim_dummies", ["d", "g", "s", "vss"],
+                   [_mos(tech, "M", "nmos", "d", "g", "s", "vss", table["row"])])
+
+
+def prim_tiler(kit):
+    """Two rows (channels) by two columns of the storage cell."""
+    from .blocks.pipeline import PORTS
+    from .blocks.primitive_cells import TILE
+    rows, columns = TILE
+    ports = [f"{name}{row}" for name in ("wbus", "rbus") for row in range(rows)]
+    ports += [f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b") for column in range(columns)]
+    ports += ["vdd", "vss"]
+    body = []
+    for row in range(rows):
+        for column in range(columns):
+            nets = {"wbus": f"wbus{row}", "rbus": f"rbus{row}", "vdd": "vdd", "vss": "vss",
+                    **{name: f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b")}}
+            body.append(f"X{row}{column} {' '.join(nets[port] for port in PORTS)} pipeline_cell")
+    return pipeline_cell(kit) + _subckt(kit, "prim_tiler", ports, body)
+
+
+SCHEMATICS = {"pipeline_cell": pipeline_cell, "prim_tgate": prim_tgate, "prim_mim": prim_mim,
+              "prim_ring_substrate": prim_ring_substrate, "prim_ring_nwell": prim_ring_nwell,
+              "prim_dummies": prim_dummies, "prim_tiler": prim_tiler}

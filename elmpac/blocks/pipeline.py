@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 from ..geometry import Box, Shapes
 from ..primitives import mim, tgate, via
+from ..primitives.ring import half, tap, tap_width
 
 PORTS = ["wbus", "rbus", "wen", "wen_b", "ren", "ren_b", "vdd", "vss"]
 
@@ -20,35 +21,6 @@ class Cell:
     box: Box
     mim: mim.Mim
     sizes: dict
-
-
-def tap_side(tech):
-    rules = tech.cut[tech.cuts[0]]
-    return tech.snap_up(max(rules["diffusion_enclosure"].nm, (tech.rule("diffusion_width") - rules["size"].nm) // 2))
-
-
-def tap_width(tech):
-    return tech.cut[tech.cuts[0]]["size"].nm + 2 * tap_side(tech)
-
-
-def tap(tech, shapes, kind, x, bottom, top):
-    """A tap strip of the given kind ("p" or "n") from bottom to top with its first-conductor strip."""
-    rules = tech.cut[tech.cuts[0]]
-    side = tap_side(tech)
-    strip = Box(x, bottom, x + tap_width(tech), top)
-    shapes.add("tap", strip)
-    implant = "pimplant" if kind == "p" else "nimplant"
-    if implant in tech.layers:
-        shapes.add(implant, strip.grow(tech.rule("implant_tap_enclosure")))
-    end = rules.get("tap_end", rules["diffusion_end"]).nm
-    cuts = via.cut_array(tech, shapes, tech.cuts[0], Box(strip.left + side, bottom + end, strip.right - side, top - end),
-                         columns=1)
-    shapes.add(tech.metals[0], cuts.grow(rules["above_enclosure"].nm, rules["above_end"].nm))
-    return strip
-
-
-def half(tech, value):
-    return tech.snap_up((value + 1) // 2)
 
 
 def draw(tech, sizes):
@@ -105,7 +77,12 @@ def draw(tech, sizes):
                                 + max(gap, tech.mim_rule("bottom_plate_space", 0)))
     plate_length = mim.length_for(tech, table["mim_ff"], plate_width)
     plate = Box(margin, plate_bottom, margin + plate_width, plate_bottom + plate_length)
-    capacitor = mim.draw(tech, shapes, plate)
+    # the contact row keeps the top conductor half its spacing from the mirrored neighbour's
+    inset = mim.contact_inset(tech, margin + half(tech, tech.metal[top_metal]["space"].nm))
+    size = tech.cut[tech.mim["top_cut"]]["size"].nm
+    contacts = Box(plate.left + inset, plate.bottom + tech.mim["cut_enclosure"].nm, plate.right - inset,
+                   plate.bottom + tech.mim["cut_enclosure"].nm + size)
+    capacitor = mim.draw(tech, shapes, plate, contact_band=contacts)
     shapes.add(top_metal, Box(lower[top_metal].left, lower[top_metal].bottom, lower[top_metal].right,
                               capacitor.top.top))
     height = tech.snap_up(plate.top + margin)
@@ -116,6 +93,9 @@ def draw(tech, sizes):
     # the n-well stops at the cell edge in a lone cell, so the n tap keeps the well's enclosure there
     inset = max(edge, tech.rule("nwell_ntap_enclosure"))
     ntap = tap(tech, shapes, "n", ntap_x, inset, height - inset)
+    if "nimplant" in tech.layers:
+        reach = tech.rule("implant_tap_enclosure")
+        shapes.add("nimplant", Box(ntap.left - reach, 0, ntap.right + reach, height))
     gate_y = write.gates["n"].center[1]
     via.stack(tech, shapes, ptap.center[0], gate_y, first, bottom_metal, top_pad=False)
     vdd_pads = via.stack(tech, shapes, ntap.center[0], gate_y, first, cross)

@@ -55,3 +55,59 @@ def draw(tech, shapes, plate, contact_band=None):
     top = shapes.add(tech.mim["top"], pad(tech, tech.mim["top"], cuts.grow(rules["above_enclosure"].nm,
                                                                            rules["above_end"].nm), upright=True))
     return Mim(plate, top, plate.width / 1000, plate.height / 1000)
+
+
+def contact_inset(tech, clearance):
+    """How far a row of top contacts stays in from a plate's side, so that the top conductor over it keeps
+    half its spacing to a neighbour whose nearest metal is clearance away from the plate."""
+    rules = tech.cut[tech.mim["top_cut"]]
+    space = tech.metal[tech.mim["top"]]["space"].nm
+    return tech.snap_up(max(tech.mim["cut_enclosure"].nm, space - clearance + rules["above_enclosure"].nm))
+
+
+def dummy_ring(tech, shapes, plate):
+    """Dummy plates around plate at the MIM spacing, as narrow as the kit allows, each tied to the bottom plate.
+
+    Each dummy's contacts are covered by the top conductor, which reaches outward over a row of cuts down to the
+    bottom plate. The top conductor never comes nearer the live plate than the dummy's inner edge, so the
+    contacts keep the top conductor's enclosure from that edge. Returns the box that the bottom plate must cover.
+    """
+    cut = tech.mim["top_cut"]
+    rules = tech.cut[cut]
+    size, inset = rules["size"].nm, tech.mim["cut_enclosure"].nm
+    near = max(inset, rules["above_enclosure"].nm)
+    width = tech.snap_up(max(tech.mim["width"].nm, size + inset + near))
+    space = tech.mim["space"].nm
+    clear = max(tech.mim_rule("cut_space", 0), rules["below_enclosure"].nm)
+    reach = width + clear + size + max(rules["above_enclosure"].nm, rules.get("below_end", rules["below_enclosure"]).nm)
+    reach = max(reach, tech.metal[tech.mim["top"]]["width"].nm)
+    inner = plate.grow(space)
+    outer = inner.grow(width)
+    down = outer.grow(clear + size // 2)
+    sides = [
+        # dummy plate, its contact band, the row of cuts down, the top conductor
+        (Box(outer.left, outer.bottom, outer.right, inner.bottom),
+         Box(outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - near),
+         Box(outer.left + inset, down.bottom - size // 2, outer.right - inset, down.bottom + size // 2),
+         Box(inner.left - reach, inner.bottom - reach, inner.right + reach, inner.bottom)),
+        (Box(outer.left, inner.top, outer.right, outer.top),
+         Box(outer.left + inset, inner.top + near, outer.right - inset, outer.top - inset),
+         Box(outer.left + inset, down.top - size // 2, outer.right - inset, down.top + size // 2),
+         Box(inner.left - reach, inner.top, inner.right + reach, inner.top + reach)),
+        (Box(outer.left, inner.bottom + space, inner.left, inner.top - space),
+         Box(outer.left + inset, inner.bottom + space + inset, inner.left - near, inner.top - space - inset),
+         Box(down.left - size // 2, inner.bottom + space + inset, down.left + size // 2, inner.top - space - inset),
+         Box(inner.left - reach, inner.bottom - reach, inner.left, inner.top + reach)),
+        (Box(inner.right, inner.bottom + space, outer.right, inner.top - space),
+         Box(inner.right + near, inner.bottom + space + inset, outer.right - inset, inner.top - space - inset),
+         Box(down.right - size // 2, inner.bottom + space + inset, down.right + size // 2, inner.top - space - inset),
+         Box(inner.right, inner.bottom - reach, inner.right + reach, inner.top + reach)),
+    ]
+    for dummy, band, row, top in sides:
+        shapes.add("mim", dummy)
+        lying = dummy.width >= dummy.height
+        cut_array(tech, shapes, cut, band, **({"rows": 1} if lying else {"columns": 1}))
+        cut_array(tech, shapes, cut, row, **({"rows": 1} if lying else {"columns": 1}))
+        shapes.add(tech.mim["top"], top)
+    bottom = max(tech.mim["bottom_enclosure"].nm, clear + size + rules["below_enclosure"].nm, reach - width)
+    return outer.grow(bottom)

@@ -108,3 +108,36 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
         gate = gate.grow(tech.grid, 0)
     device.gate = shapes.add(first, gate)
     return device
+
+
+def lines(tech, shapes, devices, centres, outer):
+    """Lines on the conductor above the columns, one per terminal, each contacting its own columns.
+
+    centres: {terminal: y of the line's centre}; outer names the terminal of the even columns.
+    """
+    first, bus = tech.metals[0], tech.metals[1]
+    cut, _ = tech.above(first)
+    rules = tech.cut[cut]
+    size = rules["size"].nm
+    height = max(size + 2 * rules["above_enclosure"].nm, tech.metal[bus]["width"].nm)
+    left = min(device.diffusion.left for device in devices)
+    right = max(device.diffusion.right for device in devices)
+    drawn = {}
+    for name, centre in centres.items():
+        drawn[name] = shapes.add(bus, Box(left, centre - height // 2, right, centre - height // 2 + height))
+        for device in devices:
+            for strip, side in device.columns:
+                if (side == "outer") != (name == outer):
+                    continue
+                x = strip.center[0]
+                placed = shapes.add(cut, Box(x - size // 2, centre - size // 2, x - size // 2 + size,
+                                             centre - size // 2 + size))
+                # a cut wider than the strip gets its own pad, with its end enclosure along the strip
+                shapes.add(first, placed.grow(rules["below_enclosure"].nm, rules["below_end"].nm))
+    return drawn
+
+
+def tie(tech, shapes, device):
+    """Every terminal of a device joined on the first conductor: columns down to the gate bar."""
+    for strip, _ in device.columns:
+        shapes.add(tech.metals[0], Box(strip.left, device.gate.bottom, strip.right, strip.bottom))

@@ -53,26 +53,7 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
     pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, band_top)
     nwell = pmos.diffusion.grow(tech.rule("nwell_pdiffusion_enclosure"))
 
-    inner = next(name for name in lines if name != outer)
-    cut, _ = tech.above(tech.metals[0])
-    rules = tech.cut[cut]
-    line_height = rules["size"].nm + 2 * rules["above_enclosure"].nm
-    line_height = max(line_height, tech.metal[bus]["width"].nm)
-    drawn = {}
-    left = min(nmos.diffusion.left, pmos.diffusion.left)
-    right = max(nmos.diffusion.right, pmos.diffusion.right)
-    for name, centre in lines.items():
-        drawn[name] = shapes.add(bus, Box(left, centre - line_height // 2, right,
-                                          centre - line_height // 2 + line_height))
-        for device in (nmos, pmos):
-            for strip, side in device.columns:
-                if (side == "outer") == (name == outer):
-                    cx = strip.center[0]
-                    size = rules["size"].nm
-                    placed = shapes.add(cut, Box(cx - size // 2, centre - size // 2, cx - size // 2 + size,
-                                                 centre - size // 2 + size))
-                    # a cut wider than the strip gets its own pad, with its end enclosure along the strip
-                    shapes.add(tech.metals[0], placed.grow(rules["below_enclosure"].nm, rules["below_end"].nm))
+    drawn = mos.lines(tech, shapes, (nmos, pmos), lines, outer)
 
     gates = {}
     for key, device in (("n", nmos), ("p", pmos)):
