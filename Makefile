@@ -3,10 +3,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 # longest first; signoff spreads its own runs over the cores, so configurations run one at a time
-CONFIGS := signoff/pipeline_sky130.toml signoff/pipeline_sg13g2.toml
+CONFIGS := signoff/primitives_sg13g2.toml signoff/pipeline_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all layouts test pytest signoff clean
+.PHONY: all layouts test pytest check-rings signoff clean
 
 all: layouts
 
@@ -19,10 +19,18 @@ $(VENV)/.installed: pyproject.toml
 layouts: $(VENV)/.installed
 	for kit in $(KITS); do $(PY) -m elmpac.build $$kit || exit 1; done
 
-test: all pytest signoff
+test: all pytest check-rings signoff
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
+
+# every guard ring that the generator lists must be one closed loop
+check-rings: layouts
+	for kit in $(KITS); do \
+	    for rings in build/$$kit/gds/*.rings.json; do \
+	        $(PY) -m elmpac.checks.ring_closure $${rings%.rings.json}.gds || exit 1; \
+	    done; \
+	done
 
 signoff: layouts
 	$(PY) -m elmpac.ci -j $(JOBS) $(CONFIGS)

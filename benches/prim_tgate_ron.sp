@@ -6,10 +6,10 @@ vgn gn 0 {vdd}
 vgp gp 0 0
 
 * signal level
-* The level steps by 0.05 V from 0.3 V and its last point is clipped to vdd - 0.3 V, so both ends are swept.
+* The level steps by 10 mV from 0.3 V and its last point is clipped to vdd - 0.3 V, so both ends are swept.
 vx x 0 0
 ba a 0 v = min(0.3 + v(x), {vdd - 0.3})
-.dc vx 0 {vdd - 0.551} 0.05
+.dc vx 0 {vdd - 0.591} 0.01
 
 * test current
 ib 0 b 1u
