@@ -4,7 +4,9 @@ from .tech import load, sizes as load_sizes
 
 
 def _mos(tech, name, model_key, drain, gate, source, body, entry):
-    parameters = tech.devices["mos_parameters"].format(w=entry["w"], l=entry["l"], fingers=int(entry["fingers"]))
+    fingers = int(entry["fingers"])
+    finger = tech.snap(entry["w"] / fingers) / 1000
+    parameters = tech.devices["mos_parameters"].format(w=entry["w"], finger=finger, l=entry["l"], fingers=fingers)
     return f"X{name} {drain} {gate} {source} {body} {tech.devices[model_key]} {parameters}"
 
 

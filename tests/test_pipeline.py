@@ -62,7 +62,7 @@ def test_schematic_ports_and_devices(sky130):
     assert re.search(r"^\.subckt pipeline_cell wbus rbus wen wen_b ren ren_b vdd vss$", text, re.M)
     devices = re.findall(r"^X\S+ (.*)$", text, re.M)
     assert len(devices) == 5
-    assert "XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4" in text
+    assert "XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=4" in text
 
 
 def test_build_writes_layout_and_netlist(tmp_path):

@@ -8,8 +8,8 @@ read through the read switch, ss_hot
 
 * the cell as built, with the old nmos-only read switch
 .subckt pipeline_cell_nread wbus rbus wen wen_b ren ren_b vdd vss
-XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4
-XMWP wbus wen_b st vdd sky130_fd_pr__pfet_01v8 W=12 L=0.16 nf=4
+XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=4
+XMWP wbus wen_b st vdd sky130_fd_pr__pfet_01v8 W=3 L=0.16 m=4
 XMRN rbus ren st vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XC st vss sky130_fd_pr__cap_mim_m3_1 W=12.16 L=10.615 MF=1
 .ends pipeline_cell_nread

@@ -4,17 +4,19 @@
 
 `try_schematic.py` runs a deck alone in a fresh folder under /tmp in the way signoff assembles it, with its own copies of the two cells or with the files given by `--netlist`, for example `python3 benches/try_schematic.py benches/prim_tgate_ron.sp --kit sg13g2 --corner ss_hot`.
 
-The figures below come from schematic runs with plain ngspice, not from extracted netlists, and the lead's `build/KIT/netlist/prim_tgate.spice` and `prim_mim.spice` give the same figures as the harness's copies. At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM.
+The figures below come from schematic runs with plain ngspice on the build's `build/KIT/netlist/prim_tgate.spice` and `prim_mim.spice` (`python3 benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist FILE`), not from extracted netlists. At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM.
 
 | kit | corner | ron_ohm | ron_at_v | cap_ff |
 | --- | --- | --- | --- | --- |
-| SKY130 | tt | 1526.5 | 1.05 | 265.03 |
-| SKY130 | ss_hot | 4241.2 | 0.90 | 300.42 |
-| SKY130 | ff_hot | not run | not run | 231.99 |
+| SKY130 | tt | 1791.5 | 1.02 | 265.03 |
+| SKY130 | ss_hot | 4797.0 | 0.88 | 300.42 |
+| SKY130 | ff_hot | 522.0 | 1.24 | 231.99 |
 | SG13G2 | tt | 972.6 | 0.65 | 264.96 |
-| SG13G2 | ss_hot | 3287.4 | 0.55 | 291.29 |
-| SG13G2 | ff_hot | not run | not run | 238.72 |
+| SG13G2 | ss_hot | 3338.4 | 0.56 | 291.29 |
+| SG13G2 | ff_hot | 385.3 | 0.80 | 238.72 |
 
 Every `cap_ff` matches the model's own value to better than 0.01 %. On SKY130 the model gives 2 fF/um2 x (W + 0.15)(L + 0.15) = 265.03 fF, and its high and low corners change both the density and the edge allowance, which gives 300.42 fF and 231.99 fF. On SG13G2 the area and edge terms of `cap_cmim` give 264.96 fF at 27 C.
 
-The resistance peaks sharply near the middle of the range, where neither device has much overdrive. A sweep in steps of 5 mV found peaks up to 2 % above the 0.05 V grid, such as 4259 ohm at 0.895 V on SKY130 at `ss_hot` and 3338 ohm at 0.56 V on SG13G2 at `ss_hot`. The drop across the switch is only a few millivolts, so the deck sets reltol to 1e-6 inside `.control`, because with the default tolerances the same sweep read up to 30 % wrong.
+The resistance peaks sharply near the middle of the range, where neither device has much overdrive, so the deck sweeps in steps of 10 mV. The drop across the switch is only a few millivolts, so the deck sets reltol to 1e-6 inside `.control`, because with the default tolerances the same sweep read up to 30 % wrong.
+
+The schematic and the extraction agree once the fingers are written as drawn. On SKY130 at `ss_hot` the write switch written as W=12 nf=4 read 4252 ohm, while four fingers of 3 um (W=3 m=4, as the schematic now has it) read 4797 ohm, and `signoff run signoff/primitives_sky130.toml` gave 4791 ohm on the extracted cell. The SKY130 models bin an nf device by its total width. On SG13G2, w=6u ng=2 and two separate 3 um devices both read 3338.4 ohm, against 3338.4 ohm from signoff's extracted run.

@@ -31,7 +31,7 @@ schematic cell as built, with the decks in `benches/review/` (their README gives
 | case | subject | outcome |
 | --- | --- | --- |
 | 1 | no bench reads a cell, so an nmos-only read switch passes | Held for the plan. The cell keeps a transmission gate for the read switch. At `ss_hot` after writing 1.32 V, `read_ss_hot.spice` shows rbus ending within 0.0001 mV of st through the gate and 487 mV short through the old 0.42/0.15 nmos, onto 100 fF of rbus. The read row for cell and slice at every corner comes with the cell benches and is named in the reason of `pipeline_sky130:spec:transfer`. |
-| 2 | settling at ss only at 70 C | Held for the plan. At ss and 1.62 V, `settling_ss.spice` gives 0.0653 mV at 27 C against 0.0133 mV at 70 C for the lone cell. The sizing study must accept a size only when both temperatures pass, as the reason of `elmpac:sizing:switches` says. |
-| 3 | noise bench counts channel capacitance gone at sampling | Wrong as put. With the enables at the closing point the switch adds only 5 to 10 fF and the noise falls (107.7 uV against 110.4 uV fully on at `tt`). The runs showed a larger fault instead. `.noise` reads 10 to 13 % below kT/C of the node's own capacitance, so the noise bench flatters its row. The kT/C comparison of the extracted node must stand beside the noise row, as the reason of `pipeline_sky130:spec:noise` says. |
+| 2 | settling at ss only at 70 C | Held for the plan. At ss and 1.62 V, `settling_ss.spice` gives 0.0808 mV at 27 C against 0.0168 mV at 70 C for the lone cell. The sizing study must accept a size only when both temperatures pass, as the reason of `elmpac:sizing:switches` says. |
+| 3 | noise bench counts channel capacitance gone at sampling | Wrong as put. With the enables at the closing point the switch adds only 5 to 10 fF and the noise falls (107.7 uV against 110.3 uV fully on at `tt`). The runs showed a larger fault instead. `.noise` reads 10 to 13 % below kT/C of the node's own capacitance, so the noise bench flatters its row. The kT/C comparison of the extracted node must stand beside the noise row, as the reason of `pipeline_sky130:spec:noise` says. |
 | 4 | both pattern passes write in ascending order | Held for the plan by reasoning. The register file is not built yet; its pattern bench must write the inverse data in descending address order, as the reasons of `elmpac:layout:regfile_KIT` say. |
 | 5 | no test shows that `we` low blocks a write | Held for the plan by reasoning. Not built yet; the final reads will hold `we` low while `wa` steps through unread words with inverse data, and `we` must be stable while `clk` is high. Both are in the reasons of `elmpac:layout:regfile_KIT`. |
