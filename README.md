@@ -21,12 +21,15 @@ packages it uses and runs `make test` with an empty `HOME`.
 | --- | --- |
 | `elmpac/kits/` | technology tables and the sizes tables of each kit |
 | `elmpac/tech.py` | loads a table and snaps to its grid |
-| `elmpac/primitives/` | MOS device, transmission gate, MIM unit, via stacks |
-| `elmpac/blocks/` | the pipeline storage cell |
+| `elmpac/primitives/` | MOS device, transmission gate, MIM unit and dummy ring, guard rings, dummies, tiler, via stacks |
+| `elmpac/blocks/` | the pipeline storage cell and the primitives' test cells |
+| `elmpac/checks/` | our own layout checks (ring closure) |
+| `benches/` | ngspice benches that `signoff` runs, and the short runs of the second review |
 | `elmpac/schematic.py` | SPICE schematics from the sizes tables, apart from the layout code |
 | `elmpac/ci.py` | CI's sign-off step and its verdict |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `docs/` | the review table and design notes |
+| `tests/` | unit tests; `tests/faults/` holds the planted faults |
+| `docs/` | the review table, the kits, the primitives |
 
 The locked limits under `signoff/*.limits.toml` are copies and are never edited. They are refreshed with
 `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.

@@ -1,0 +1,48 @@
+# Primitives
+
+Every primitive is drawn from the kit table alone, so one call gives the same structure on SKY130 and SG13G2.
+Each has a small test cell with its own schematic, signed off in `signoff/primitives_sky130.toml` and
+`signoff/primitives_sg13g2.toml` for DRC, LVS and extraction.
+
+| primitive | module | test cell | what the test cell holds |
+| --- | --- | --- | --- |
+| MOS device | `mos` | (in all of them) | fingers with contact columns of the first conductor and a gate bar below the diffusion |
+| transmission gate | `tgate` | `prim_tgate` | the storage cell's write switch with a p tap and an n tap in the switch's well |
+| MIM unit and dummy ring | `mim` | `prim_mim` | the storage cell's plate, contacted along its middle, inside four dummy plates whose both plates are on vss |
+| substrate guard ring | `ring` | `prim_ring_substrate` | a closed ring of p taps on vss around an nmos |
+| n-well guard ring | `ring` | `prim_ring_nwell` | a closed ring of n taps on vdd in a ring of n-well, around an nmos with its own p tap |
+| dummy devices | `dummy` | `prim_dummies` | a two-finger nmos between two one-finger dummies, each with drain, gate and source joined on the first conductor and tied to the p tap beside it |
+| mirrored tiler | `tiler` | `prim_tiler` | two rows and two columns of the storage cell, odd columns mirrored in x and odd rows in y |
+| via stacks | `via` | (in all of them) | cut arrays and pads between any two conductors of the stack |
+
+LVS drops the dummies of `prim_dummies` and `prim_mim` as shorted devices, so their schematics hold only the
+live device. `prim_tiler` checks the storage cell's abutment on both kits. Its buses join along the rows and
+its enables along the columns, and each column's vdd line is labelled `vdd` and joined one level up.
+
+## Own rows
+
+The primitive configurations add two rows of our own, derived from the storage cell's specification.
+
+| row | bench | limit | derived from |
+| --- | --- | --- | --- |
+| `tgate_ron` | `benches/prim_tgate_ron.sp`, worst on-resistance from 0.3 V to VDD - 0.3 V in 10 mV steps | 3860 ohm (SKY130), 4040 ohm (SG13G2) | settling: a 0.6 V step within 0.5 mV in 12.5 ns is 7.09 time constants, so (2 kOhm + Ron) x C must stay under 1.763 ns with C at the high-cap corner (300.4 fF on SKY130, 291.3 fF on SG13G2) |
+| `mim_cap` | `benches/prim_mim_cap.sp`, top plate to vss at 1 MHz | at least 211 fF | noise: kT/C at 70 C within (150 uV)^2 needs 210.6 fF |
+
+In `signoff run signoff/primitives_sg13g2.toml` both rows were met at every corner, with 3338 ohm at `ss_hot`
+and 239.8 fF at `ff_hot` as the worst figures. In `signoff run signoff/primitives_sky130.toml` `mim_cap` was met
+(234.3 fF at `ff_hot`), and `tgate_ron` missed at `ss_hot` with 4791 ohm. The first-cut SKY130 write switch is
+therefore too weak by this single time constant estimate, and the row stands in `signoff/pending` until the sizing
+study resizes it. The estimate is pessimistic, because the resistance peaks only near mid-supply, and the lone
+cell's settling bench at ss gave 0.081 mV on the schematic (`benches/review/settling_ss.spice`).
+
+## Ring closure
+
+`elmpac/checks/ring_closure.py` reads a GDS and the list of rings that the generator wrote beside it
+(`CELL.rings.json`, each ring with its layer and a point inside its contents). A ring is closed when exactly
+one merged polygon of its layer holds that point in a hole. An open ring is reported with the place of its gap,
+for example `guard ring substrate of prim_ring_substrate is open at (2.630, 2.405)`. `make check-rings` runs it
+on every listed ring of both kits in CI.
+
+The planted fault `guard_ring_open` (`tests/faults/guard_ring_open.patch`) deletes the top segment of the
+substrate ring in the generator. It is a `[[fault]]` of both primitive configurations, with the ring check as its
+command, and both runs catch it.
