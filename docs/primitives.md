@@ -40,7 +40,7 @@ cell's settling bench at ss gave 0.081 mV on the schematic (`benches/review/sett
 `elmpac/checks/ring_closure.py` reads a GDS and the list of rings that the generator wrote beside it
 (`CELL.rings.json`, each ring with its layer and a point inside its contents). A ring is closed when exactly
 one merged polygon of its layer holds that point in a hole. An open ring is reported with the place of its gap,
-for example `guard ring substrate of prim_ring_substrate is open at (2.630, 2.405)`. `make check-rings` runs it
+as in `guard ring substrate of prim_ring_substrate is open at (1.140, 2.390)`, which is what the check printed for the SKY130 cell with the planted fault below applied. `make check-rings` runs it
 on every listed ring of both kits in CI.
 
 The planted fault `guard_ring_open` (`tests/faults/guard_ring_open.patch`) deletes the top segment of the
