@@ -18,8 +18,9 @@ import subprocess
 import sys
 import tempfile
 
-SKY130_LIB = "/opt/pdk/sky130A/libs.tech/combined"
-SG13G2_TECH = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+PDK_ROOT = os.environ.get("PDK_ROOT") or sys.exit("try_schematic: PDK_ROOT is not set")
+SKY130_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined"
+SG13G2_TECH = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice"
 
 # The corners of signoff/primitives_*.limits.toml that the tries use
 CORNERS = {
@@ -105,7 +106,7 @@ def main():
     env = dict(os.environ)
     if args.kit == "sg13g2":
         shutil.copy(os.path.join(SG13G2_TECH, ".spiceinit"), run_dir)
-        env.update(PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2")
+        env.update(PDK="ihp-sg13g2")
 
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, env=env,
                           capture_output=True, text=True, timeout=600)

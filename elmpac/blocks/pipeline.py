@@ -57,7 +57,6 @@ def draw(tech, sizes):
 
     # storage node up to the MIM: a bus line to a stack beside the read switch, then down to an island
     # of the bottom-plate conductor below the plate
-    cut2, _ = tech.above(bus)
     rules = tech.metal[bottom_metal]
     gap = tech.sheet_space(bottom_metal)
     trial = Shapes()

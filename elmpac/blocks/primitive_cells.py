@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..geometry import Box, Shapes
-from ..primitives import dummy, mim, mos, ring, tgate, tiler, via
+from ..primitives import dummy, mim, mos, ring, tgate, tiler
 from . import pipeline
 
 

@@ -8,7 +8,7 @@ first conductor.
 
 from dataclasses import dataclass, field
 
-from ..geometry import Box, Shapes
+from ..geometry import Box
 from .via import cut_array, cut_count
 
 
@@ -52,7 +52,7 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     contact_layer = tech.cuts[0]
     rules = tech.cut[contact_layer]
     contact = rules["size"].nm
-    pitch, end, lefts, gates = geometry(tech, length, fingers)
+    _, end, lefts, gates = geometry(tech, length, fingers)
     device = Mos(kind, width, length, fingers)
 
     right = lefts[-1] + contact + end

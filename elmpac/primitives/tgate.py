@@ -24,8 +24,8 @@ def size(tech, sizes):
 
 def width(tech, n, p):
     """The x extent of the switch's diffusions, in nm."""
-    pitch_n, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
-    pitch_p, end_p, lefts_p, _ = mos.geometry(tech, p[1], p[2])
+    _, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
+    _, end_p, lefts_p, _ = mos.geometry(tech, p[1], p[2])
     contact = tech.cut[tech.cuts[0]]["size"].nm
     gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
     return lefts_n[-1] + contact + end_n + gap + lefts_p[-1] + contact + end_p
@@ -38,10 +38,9 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
     outer names the terminal on the even (outer) columns. cross is the conductor that the gates are brought
     up to. mirror puts the pmos on the left.
     """
-    bus = tech.metals[1]
     total = width(tech, n, p)
     gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
-    pitch_n, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
+    _, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
     contact = tech.cut[tech.cuts[0]]["size"].nm
     n_right = lefts_n[-1] + contact + end_n
     p_width = total - n_right - gap
