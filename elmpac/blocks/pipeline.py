@@ -90,8 +90,8 @@ def draw(tech, sizes):
     ptap = tap(tech, shapes, "p", edge, edge, height - edge)
     shapes.add("pimplant", Box(0, 0, ptap.right + tech.rule("implant_tap_enclosure"), height))
     # the n-well stops at the cell edge in a lone cell, so the n tap keeps the well's enclosure there
-    inset = max(edge, tech.rule("nwell_ntap_enclosure"))
-    ntap = tap(tech, shapes, "n", ntap_x, inset, height - inset)
+    ntap_inset = max(edge, tech.rule("nwell_ntap_enclosure"))
+    ntap = tap(tech, shapes, "n", ntap_x, ntap_inset, height - ntap_inset)
     if "nimplant" in tech.layers:
         reach = tech.rule("implant_tap_enclosure")
         shapes.add("nimplant", Box(ntap.left - reach, 0, ntap.right + reach, height))
