@@ -132,3 +132,28 @@ def test_report_age_limit(tmp_path):
     written = path.stat().st_mtime
     assert ci.judge(0, OPEN_LOG, path, started=written + 0.5)[0]
     assert not ci.judge(0, OPEN_LOG, path, started=written + 1.5)[0]
+
+
+@pytest.mark.parametrize("order", [("good", "killed"), ("killed", "good")])
+def test_one_failing_run_fails_the_step_in_either_order(tmp_path, monkeypatch, order):
+    monkeypatch.chdir(tmp_path)
+    script = tmp_path / "fake_signoff"
+    script.write_text(
+        "#!/bin/sh\n"
+        "case \"$2\" in\n"
+        "*good.toml)\n"
+        "    mkdir -p build/signoff/good\n"
+        "    echo '{\"verdict\": \"PASS\"}' > build/signoff/good/report.json\n"
+        "    echo 'SIGNOFF PASS good' ;;\n"
+        "*killed.toml)\n"
+        "    echo 'signoff 1.6c: killed'\n"
+        "    kill -9 $$ ;;\n"
+        "esac\n")
+    script.chmod(0o755)
+    configs = []
+    for name in order:
+        path = tmp_path / f"{name}.toml"
+        path.write_text('include = "x.limits.toml"\n')
+        configs.append(str(path))
+    assert ci.main(["--signoff", str(script), "--logs", str(tmp_path / "logs"), *configs]) == 1
+    assert ci.main(["--signoff", str(script), "--logs", str(tmp_path / "logs"), configs[order.index("good")]]) == 0

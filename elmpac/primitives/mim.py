@@ -59,7 +59,7 @@ def draw(tech, shapes, plate, contact_band=None):
 
 def contact_inset(tech, clearance):
     """How far a row of top contacts stays in from a plate's side, so that the top conductor over it keeps
-    half its spacing to a neighbour whose nearest metal is clearance away from the plate."""
+    its spacing to other top-conductor metal that may come as near as clearance outside the plate."""
     rules = tech.cut[tech.mim["top_cut"]]
     space = tech.metal[tech.mim["top"]]["space"].nm
     return tech.snap_up(max(tech.mim["cut_enclosure"].nm, space - clearance + rules["above_enclosure"].nm))

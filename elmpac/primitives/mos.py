@@ -41,6 +41,12 @@ def geometry(tech, length, fingers):
     return pitch, end, lefts, gates
 
 
+def diffusion_length(tech, length, fingers):
+    """The x extent of a device's diffusion, in nm."""
+    _, end, lefts, _ = geometry(tech, length, fingers)
+    return lefts[-1] + tech.cut[tech.cuts[0]]["size"].nm + end
+
+
 def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     """A device with its diffusion's lower left corner at (x, y), in nm.
 
@@ -55,8 +61,7 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     _, end, lefts, gates = geometry(tech, length, fingers)
     device = Mos(kind, width, length, fingers)
 
-    right = lefts[-1] + contact + end
-    device.diffusion = shapes.add("diffusion", Box(x, y, x + right, y + width))
+    device.diffusion = shapes.add("diffusion", Box(x, y, x + diffusion_length(tech, length, fingers), y + width))
     implant = "nimplant" if kind == "n" else "pimplant"
     if implant in tech.layers:
         shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure"), tech.rule("implant_gate_enclosure")))
@@ -103,7 +108,7 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     centre = (cuts.bottom + cuts.top) // 2
     gate = Box(cuts.left - strip_end, centre - bar_height // 2, cuts.right + strip_end,
                centre - bar_height // 2 + bar_height)
-    area = tech.metal[first]["area"].um * 1e6
+    area = tech.metal[first]["area"].um * 1e6 if "area" in tech.metal[first] else 0
     while gate.width * gate.height < area:
         gate = gate.grow(tech.grid, 0)
     device.gate = shapes.add(first, gate)

@@ -22,15 +22,6 @@ def size(tech, sizes):
     return tech.snap(sizes["w"] / fingers), tech.snap(sizes["l"]), fingers
 
 
-def width(tech, n, p):
-    """The x extent of the switch's diffusions, in nm."""
-    _, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
-    _, end_p, lefts_p, _ = mos.geometry(tech, p[1], p[2])
-    contact = tech.cut[tech.cuts[0]]["size"].nm
-    gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
-    return lefts_n[-1] + contact + end_n + gap + lefts_p[-1] + contact + end_p
-
-
 def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
     """A switch with its lower left diffusion corner at (x, y).
 
@@ -38,16 +29,11 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
     outer names the terminal on the even (outer) columns. cross is the conductor that the gates are brought
     up to. mirror puts the pmos on the left.
     """
-    total = width(tech, n, p)
     gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
-    _, end_n, lefts_n, _ = mos.geometry(tech, n[1], n[2])
-    contact = tech.cut[tech.cuts[0]]["size"].nm
-    n_right = lefts_n[-1] + contact + end_n
-    p_width = total - n_right - gap
     if mirror:
-        p_x, n_x = x, x + p_width + gap
+        p_x, n_x = x, x + mos.diffusion_length(tech, p[1], p[2]) + gap
     else:
-        n_x, p_x = x, x + n_right + gap
+        n_x, p_x = x, x + mos.diffusion_length(tech, n[1], n[2]) + gap
     nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, band_top)
     pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, band_top)
     nwell = pmos.diffusion.grow(tech.rule("nwell_pdiffusion_enclosure"))

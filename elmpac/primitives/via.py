@@ -64,8 +64,6 @@ def stack(tech, shapes, x, y, lower, upper, columns=1, rows=1, horizontal=True, 
         cuts = cut_array(tech, shapes, cut, Box(x - width // 2, y - height // 2, x - width // 2 + width,
                                                  y - height // 2 + height), columns, rows)
         for side, metal in (("below", tech.metals[index - 1]), ("above", tech.metals[index])):
-            if side == "below" and f"below_enclosure" not in tech.cut[cut]:
-                continue
             grow = enclosure(tech, cut, side, horizontal)
             box = cuts.grow(*grow)
             pads[metal] = box if metal not in pads else pads[metal].union(box)
