@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Run a primitive bench standalone on a schematic netlist with plain ngspice.
+"""Run a bench deck alone on a schematic netlist with plain ngspice.
 
-    python3 benches/try_schematic.py benches/prim_tgate_ron.sp --kit sky130 --corner ss_hot
-    python3 benches/try_schematic.py benches/prim_mim_cap.sp --kit sg13g2 --netlist build/sg13g2/netlist/prim_mim.spice
+    .venv/bin/python benches/try_schematic.py benches/prim_tgate_ron.sp --kit sky130 --corner ss_hot
+    .venv/bin/python benches/try_schematic.py benches/review/settling_ss.spice --corner ss_hot --temp 27 \\
+        --netlist build/sky130/netlist/pipeline_cell.spice
 
 Like signoff, it puts the models, the supply, the temperature and the cells after the deck's title
-line and drops the deck's own .lib and .include lines. Each run gets a fresh folder under /tmp.
-Without --netlist it uses its own copies of prim_tgate and prim_mim. It prints the figures and
-exits non-zero when ngspice reports an error or the deck prints no figure.
+line and drops the deck's own .lib and .include lines. Each run gets a fresh folder in the system's
+temporary folder. Without --netlist the cells that the deck instantiates come from elmpac.schematic.
+It prints the figures and exits non-zero when ngspice reports an error, when the deck prints no figure,
+when PDK_ROOT is unset or when the kit or corner is unknown.
 """
 
 import argparse
@@ -36,27 +38,6 @@ CORNERS = {
     },
 }
 
-CELLS = {
-    "sky130": """\
-.subckt prim_tgate a b gn gp vdd vss
-XMN a gn b vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4
-XMP a gp b vdd sky130_fd_pr__pfet_01v8 W=12 L=0.16 nf=4
-.ends prim_tgate
-.subckt prim_mim top vss
-XC top vss sky130_fd_pr__cap_mim_m3_1 W=12.16 L=10.615 MF=1
-.ends prim_mim
-""",
-    "sg13g2": """\
-.subckt prim_tgate a b gn gp vdd vss
-XMN a gn b vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMP a gp b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-.ends prim_tgate
-.subckt prim_mim top vss
-XC top vss cap_cmim w=13.2u l=13.275u
-.ends prim_mim
-""",
-}
-
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
@@ -75,29 +56,37 @@ def models(kit, corner):
     ]
 
 
+def schematic_cells(kit, body):
+    from elmpac.schematic import SCHEMATICS
+    used = {word.lower() for line in body if line.lstrip().lower().startswith("x") for word in line.split()}
+    return "".join(SCHEMATICS[name](kit) for name in SCHEMATICS if name in used)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("deck")
     ap.add_argument("--kit", choices=sorted(CORNERS), default="sky130")
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--netlist", action="append", default=[], help="a cell netlist in place of the copies")
+    ap.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
+    ap.add_argument("--netlist", action="append", default=[], help="a cell netlist in place of elmpac.schematic's")
     args = ap.parse_args()
 
     corner = CORNERS[args.kit].get(args.corner)
     if corner is None:
         sys.exit(f"no corner {args.corner} for {args.kit}: {', '.join(CORNERS[args.kit])}")
+    temp = corner["temp"] if args.temp is None else args.temp
 
     with open(args.deck) as f:
         title, *body = f.read().splitlines()
     body = [l for l in body if not re.match(r"\s*\.(lib|include|inc)\b", l, re.IGNORECASE)]
 
-    run_dir = tempfile.mkdtemp(prefix=f"elmpac_{os.path.basename(args.deck).split('.')[0]}_", dir="/tmp")
-    cells = "".join(open(p).read() for p in args.netlist) if args.netlist else CELLS[args.kit]
+    run_dir = tempfile.mkdtemp(prefix=f"elmpac_{os.path.basename(args.deck).split('.')[0]}_")
+    cells = "".join(open(p).read() for p in args.netlist) if args.netlist else schematic_cells(args.kit, body)
     with open(os.path.join(run_dir, "cells.spice"), "w") as f:
         f.write(cells)
     header = models(args.kit, corner) + [
         f".param vdd={corner['vdd']}",
-        f".temp {corner['temp']}",
+        f".temp {temp:g}",
         ".include cells.spice",
     ]
     with open(os.path.join(run_dir, "run.sp"), "w") as f:
@@ -116,11 +105,13 @@ def main():
 
     figures = [m.groups() for m in map(FIGURE.match, proc.stdout.splitlines()) if m]
     errors = [l for l in log.splitlines() if ERROR.search(l)]
-    print(f"{args.kit} {args.corner} ({corner['process']}, vdd {corner['vdd']} V, {corner['temp']} C), in {run_dir}")
+    print(f"{args.kit} {args.corner} ({corner['process']}, vdd {corner['vdd']} V, {temp:g} C), in {run_dir}")
     for name, value in figures:
         print(f"{name} = {value}")
     for line in errors:
         print(f"ngspice: {line.strip()}", file=sys.stderr)
+    if not figures:
+        print("try_schematic: the deck printed no figure", file=sys.stderr)
     if proc.returncode or errors or not figures:
         sys.exit(1)
 

@@ -1,11 +1,6 @@
 read through the read switch, ss_hot
 * case 1: the 1 um read gate against the old 0.42/0.15 nmos read switch
 
-* ss models, high cap corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include ../../build/sky130/netlist/pipeline_cell.spice
-
 * the cell as built, with the old nmos-only read switch
 .subckt pipeline_cell_nread wbus rbus wen wen_b ren ren_b vdd vss
 XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=4
@@ -14,8 +9,6 @@ XMRN rbus ren st vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XC st vss sky130_fd_pr__cap_mim_m3_1 W=12.16 L=10.615 MF=1
 .ends pipeline_cell_nread
 
-.param vdd=1.62
-.temp 70
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 vdd vdd 0 {vdd}
@@ -66,10 +59,5 @@ meas tran n_lo_st_v find v(xn_lo.st) at=29n
 meas tran n_lo_rbus_v find v(rn_lo) at=41.875n
 let n_lo_d = 1e3 * (v(xn_lo.st) - v(rn_lo))
 meas tran n_lo_gap_mv find n_lo_d at=41.875n
-echo
-print tg_hi_st_v tg_hi_rbus_v tg_hi_gap_mv
-print n_hi_st_v n_hi_rbus_v n_hi_gap_mv
-print tg_lo_st_v tg_lo_rbus_v tg_lo_gap_mv
-print n_lo_st_v n_lo_rbus_v n_lo_gap_mv
 .endc
 .end

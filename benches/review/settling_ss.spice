@@ -1,12 +1,7 @@
-settling at ss, 27 C against 70 C
-* case 2: the settling bench at ss process and supply, run at 27 C and at 70 C
+settling at ss process and supply
+* case 2: the settling bench at ss_hot, and at its process and supply at 27 C
 
-* ss models, high cap corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include ../../build/sky130/netlist/pipeline_cell.spice
-
-.param vdd=1.62 vlo={vdd/2-0.3} vhi={vdd/2+0.3}
+.param vlo={vdd/2-0.3} vhi={vdd/2+0.3}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 vdd vdd 0 {vdd}
@@ -41,7 +36,6 @@ xdn_l wdn_l rbus wen_l wen_b_l ren ren_b vdd 0 pipeline_cell
 .control
 set num_threads=1
 * held values 5 ns after each window closes, in mV from the source
-option temp=27
 tran 0.01n 136n 0 0.1n
 let hu_s = 1e3 * (v(xup_s.st) - v(up))
 let hu_l = 1e3 * (v(xup_l.st) - v(up))
@@ -51,19 +45,7 @@ meas tran up_s find hu_s at=47.5n
 meas tran up_l find hu_l at=135n
 meas tran dn_s find hd_s at=47.5n
 meas tran dn_l find hd_l at=135n
-let error_mv_27c = max(abs(up_s - up_l), abs(dn_s - dn_l))
-print error_mv_27c
-option temp=70
-tran 0.01n 136n 0 0.1n
-let hu_s = 1e3 * (v(xup_s.st) - v(up))
-let hu_l = 1e3 * (v(xup_l.st) - v(up))
-let hd_s = 1e3 * (v(xdn_s.st) - v(dn))
-let hd_l = 1e3 * (v(xdn_l.st) - v(dn))
-meas tran up_s find hu_s at=47.5n
-meas tran up_l find hu_l at=135n
-meas tran dn_s find hd_s at=47.5n
-meas tran dn_l find hd_l at=135n
-let error_mv_70c = max(abs(up_s - up_l), abs(dn_s - dn_l))
-print error_mv_70c
+let error_mv = max(abs(up_s - up_l), abs(dn_s - dn_l))
+print error_mv
 .endc
 .end

@@ -1,13 +1,5 @@
-noise sampled at the closing edge, ff_hot
-* case 3: v(st) noise with the write switch on and at its closing point, ff_hot
-
-* ff models, low cap corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include ../../build/sky130/netlist/pipeline_cell.spice
-
-.param vdd=1.98
-.temp 70
+noise sampled at the closing edge
+* case 3: v(st) noise with the write switch on and at its closing point
 
 vdd vdd 0 {vdd}
 vw wbus 0 dc {vdd/2} ac 1
@@ -20,14 +12,14 @@ xdut wbus rbus wen wen_b ren ren_b vdd 0 pipeline_cell
 
 .control
 set num_threads=1
-set vdd = 1.98
-set kt = "1.380649e-23 * 343.15"
+set kt = "1.380649e-23 * ($temp + 273.15)"
 set cmim = "@c.xdut.xc.c1[capacitance]"
 * st node capacitance, MIM and the four devices' source sides
 set cdev = "@m.xdut.xmwn.msky130_fd_pr__nfet_01v8[css] + @m.xdut.xmwn.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xmwp.msky130_fd_pr__pfet_01v8[css] + @m.xdut.xmwp.msky130_fd_pr__pfet_01v8[capbs] + @m.xdut.xmrn.msky130_fd_pr__nfet_01v8[css] + @m.xdut.xmrn.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xmrp.msky130_fd_pr__pfet_01v8[css] + @m.xdut.xmrp.msky130_fd_pr__pfet_01v8[capbs]"
 
 * switch fully on
 op
+set vdd = "$&v(vdd)"
 let c_mim_ff = 1e15 * $cmim
 let ktc_uv = 1e6 * sqrt($kt / $cmim)
 let c_st_on_ff = 1e15 * ($cmim + $cdev)
@@ -40,8 +32,9 @@ print noise_on_uv
 * closing point, wen falling and wen_b = vdd - wen rising.
 * The switch stops tracking where R*C at st reaches 1 ns, the time the
 * edge takes for 0.8 vdd, so |v(st)/v(wbus)| = 1/sqrt(2) at 159 MHz.
-set lo = 0.99
-set hi = 1.98
+let half = $vdd / 2
+set lo = "$&half"
+set hi = "$vdd"
 repeat 24
   let x = ($lo + $hi) / 2
   let xb = $vdd - x

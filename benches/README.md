@@ -1,10 +1,16 @@
 # Primitive benches
 
-`prim_tgate_ron.sp` measures the on-resistance of the storage cell's write transmission gate. With both gates on, it sweeps the level of `a` from 0.3 V to VDD - 0.3 V in steps of 0.05 V, drives 1 uA from `b` to `a`, and prints the largest (v(b) - v(a)) / 1 uA as `ron_ohm` and the level where it occurs as `ron_at_v`. `prim_mim_cap.sp` prints the capacitance of the MIM's top plate to vss as `cap_ff`, taken from the current at a single ac point at 1 MHz. Neither deck carries models or cells of its own, so signoff supplies the kit, `{vdd}`, the temperature and the netlist, and one deck serves both kits.
+`prim_tgate_ron.sp` measures the on-resistance of the storage cell's write transmission gate. With both gates on, it sweeps the level of `a` from 0.3 V to VDD - 0.3 V in steps of 10 mV, drives 1 uA from `b` to `a`, and prints the largest (v(b) - v(a)) / 1 uA as `ron_ohm` and the level where it occurs as `ron_at_v`. `prim_mim_cap.sp` prints the capacitance of the MIM's top plate to vss as `cap_ff`, taken from the current at a single ac point at 1 MHz. Neither deck carries models or cells of its own, so signoff supplies the kit, `{vdd}`, the temperature and the netlist, and one deck serves both kits.
 
-`try_schematic.py` runs a deck alone in a fresh folder under /tmp in the way signoff assembles it, with its own copies of the two cells or with the files given by `--netlist`, for example `python3 benches/try_schematic.py benches/prim_tgate_ron.sp --kit sg13g2 --corner ss_hot`.
+`try_schematic.py` runs a deck alone in a fresh folder in the system's temporary folder, assembled the way signoff assembles it. The models, `{vdd}` and temperature of the corner and the cells go after the title line, and the deck's own `.lib` and `.include` lines are dropped. The cells are read from the files given by `--netlist`, or else written by `elmpac.schematic` for each cell that the deck instantiates, which is why the script runs with the project's Python, for example
 
-The figures below come from schematic runs with plain ngspice on the build's `build/KIT/netlist/prim_tgate.spice` and `prim_mim.spice` (`python3 benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist FILE`), not from extracted netlists. At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM.
+```
+.venv/bin/python benches/try_schematic.py benches/prim_tgate_ron.sp --kit sg13g2 --corner ss_hot
+```
+
+The corners are `tt`, `ss_hot` and `ff_hot` of `signoff/primitives_*.limits.toml`, and `--temp` replaces the corner's temperature. The script prints each figure as `name = value` and exits non-zero when ngspice reports an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.
+
+The figures below come from schematic runs on the build's netlists, not from extracted ones (`.venv/bin/python benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist build/KIT/netlist/CELL.spice`, with `prim_tgate` for `prim_tgate_ron.sp` and `prim_mim` for `prim_mim_cap.sp`). At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM.
 
 | kit | corner | ron_ohm | ron_at_v | cap_ff |
 | --- | --- | --- | --- | --- |
