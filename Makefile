@@ -6,9 +6,19 @@ KITS := sky130 sg13g2
 CONFIGS := signoff/primitives_sg13g2.toml signoff/pipeline_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all layouts test pytest check-rings signoff clean
+.PHONY: all help layouts cell test pytest check-rings signoff clean
 
 all: layouts
+
+help:
+	@echo "make                          set up .venv and build every layout and netlist of both kits into build/"
+	@echo "make cell KIT=sky130 CELL=c   build one cell of one kit (its GDS, rings list and netlist)"
+	@echo "make test                     the unit tests, the ring check and every sign-off run, one at a time"
+	@echo "make pytest                   the unit tests only"
+	@echo "make check-rings              the ring check on every listed guard ring"
+	@echo "make signoff                  every sign-off configuration, longest first"
+	@echo "make clean                    remove build/"
+	@echo "The cells are: $$($(PY) -c 'from elmpac.build import CELLS; print(*CELLS)' 2>/dev/null)"
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +28,10 @@ $(VENV)/.installed: pyproject.toml
 
 layouts: $(VENV)/.installed
 	for kit in $(KITS); do $(PY) -m elmpac.build $$kit || exit 1; done
+
+cell: $(VENV)/.installed
+	@test -n "$(KIT)" -a -n "$(CELL)" || { echo "make cell needs KIT=... and CELL=..."; exit 2; }
+	$(PY) -m elmpac.build $(KIT) --cell $(CELL)
 
 test: all pytest check-rings signoff
 

@@ -1,8 +1,10 @@
-"""Writes every layout and schematic netlist of a kit into build/KIT/."""
+"""Writes the layouts and schematic netlists of a kit into build/KIT/, every cell or the ones named."""
 
 import argparse
 import json
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +13,8 @@ from . import schematic
 from .blocks import pipeline, primitive_cells
 from .tech import KitError, load, sizes
 
+PROJECT = Path(__file__).resolve().parent.parent
+
 
 def new_layout():
     layout = db.Layout()
@@ -18,39 +22,72 @@ def new_layout():
     return layout
 
 
-def write(layout, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+def pipeline_cell(tech, table, layout):
+    drawn = pipeline.draw(tech, table)
+    return primitive_cells.TestCell(drawn.shapes.write(tech, layout, "pipeline_cell"), drawn.box)
 
 
-def build(kit, out):
-    tech, table = load(kit), sizes(kit)
-    out = Path(out)
+CELLS = {"pipeline_cell": pipeline_cell, **primitive_cells.CELLS}
+
+
+def um(box):
+    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
+
+
+def write_cell(tech, table, name, folder):
+    """A cell's GDS, its rings list where it has rings, and its schematic netlist, into folder."""
     layout = new_layout()
-    pipeline.draw(tech, table).shapes.write(tech, layout, "pipeline_cell")
-    write(layout, out / "gds" / "pipeline_cell.gds")
-    for name, draw in primitive_cells.CELLS.items():
-        layout = new_layout()
-        cell = draw(tech, table, layout)
-        write(layout, out / "gds" / f"{name}.gds")
-        if cell.rings:
-            rings = [{"name": ring, "layer": list(tech.layer(role)), "inside": [x / 1000, y / 1000]}
-                     for ring, role, (x, y) in cell.rings]
-            (out / "gds" / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
-    for name, writer in schematic.SCHEMATICS.items():
-        path = out / "netlist" / f"{name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(writer(kit))
+    cell = CELLS[name](tech, table, layout)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "gds" / f"{name}.gds"))
+    if cell.rings:
+        rings = [{"name": ring.name, "layer": list(tech.layer("tap")),
+                  "inside": [ring.inner.center[0] / 1000, ring.inner.center[1] / 1000],
+                  "inner": um(ring.inner), "outer": um(ring.outer)} for ring in cell.rings]
+        (folder / "gds" / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
+    (folder / "netlist").mkdir(parents=True, exist_ok=True)
+    (folder / "netlist" / f"{name}.spice").write_text(schematic.SCHEMATICS[name](tech.name))
+
+
+def build(kit, out, cells=None):
+    """Every cell, or the named ones, into out. The files are written to a folder beside out first and
+    moved into place only when all of them are made, so a failed build leaves out as it was."""
+    tech, table = load(kit), sizes(kit)
+    names = list(CELLS) if cells is None else cells
+    for name in names:
+        if name not in CELLS:
+            raise KitError(f"no cell called {name!r}; the cells are {', '.join(CELLS)}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    stage = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
+    stage.chmod(0o755)
+    try:
+        for name in names:
+            write_cell(tech, table, name, stage)
+        if cells is None:
+            if out.exists():
+                shutil.rmtree(out)
+            stage.rename(out)
+            return
+        for name in names:
+            (out / "gds" / f"{name}.rings.json").unlink(missing_ok=True)
+        for path in sorted(stage.rglob("*.*")):
+            target = out / path.relative_to(stage)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            path.replace(target)
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kit")
-    parser.add_argument("--out", default=None)
+    parser.add_argument("--out", default=None, help="the build folder; build/KIT in the project by default")
+    parser.add_argument("--cell", action="append", help="build only this cell (may be given more than once)")
     args = parser.parse_args(argv)
     try:
-        build(args.kit, args.out or f"build/{args.kit}")
-    except KitError as error:
+        build(args.kit, args.out or PROJECT / "build" / args.kit, args.cell)
+    except (KitError, ValueError) as error:
         print(f"elmpac.build: {error}", file=sys.stderr)
         return 2
     return 0

@@ -26,8 +26,8 @@ def config_name(config):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{config}: cannot read the configuration ({error})") from None
     name = table.get("name", path.stem)
-    if not isinstance(name, str) or "$" in name:
-        raise ValueError(f"{config}: name {name!r} depends on variables; give the runs a plain name")
+    if not isinstance(name, str) or not name or "$" in name:
+        raise ValueError(f"{config}: name {name!r} is no plain name, which the run's report folder needs")
     return name
 
 

@@ -58,6 +58,22 @@ class Label:
     y: int
 
 
+@dataclass(frozen=True)
+class Pin:
+    """A terminal that callers connect to: its name, the conductor it is drawn on and its box there."""
+    name: str
+    conductor: str
+    box: Box
+    at: tuple = None      # where its label goes; the box's centre unless given
+
+    @property
+    def spot(self):
+        return self.at or self.box.center
+
+    def renamed(self, name):
+        return Pin(name, self.conductor, self.box, self.at)
+
+
 @dataclass
 class Shapes:
     boxes: dict = field(default_factory=dict)
@@ -69,6 +85,9 @@ class Shapes:
 
     def label(self, text, metal, x, y):
         self.labels.append(Label(text, metal, x, y))
+
+    def label_pin(self, pin):
+        self.label(pin.name, pin.conductor, *pin.spot)
 
     def extend(self, other):
         for layer, boxes in other.boxes.items():

@@ -53,8 +53,10 @@ def test_garbled_report_fails(tmp_path):
     assert not ci.judge(0, OPEN_LOG, path)[0]
 
 
-def test_report_of_another_verdict_fails(tmp_path):
-    assert not ci.judge(0, OPEN_LOG, report(tmp_path, "FAIL"))[0]
+@pytest.mark.parametrize("log, verdict", [(PASS_LOG, "OPEN"), (OPEN_LOG, "PASS"), (OPEN_LOG, "FAIL")])
+def test_report_of_another_verdict_fails(tmp_path, log, verdict):
+    ok, reason = ci.judge(0, log, report(tmp_path, verdict))
+    assert not ok and f"says {verdict!r}" in reason
 
 
 def test_stale_report_fails(tmp_path):
@@ -116,6 +118,18 @@ def test_missing_configuration_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     command = fake_signoff(tmp_path, "echo 'SIGNOFF PASS demo'\n")
     assert ci.main(["--signoff", command, str(tmp_path / "absent.toml")]) == 1
+
+
+@pytest.mark.parametrize("text", ['include = "x.limits.toml\n', "[library\n", "\x00\xff", 'name = 3\n'])
+def test_garbled_configuration_fails(tmp_path, monkeypatch, text):
+    monkeypatch.chdir(tmp_path)
+    path = tmp_path / "garbled.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="garbled.toml"):
+        ci.config_name(path)
+    body = ("mkdir -p build/signoff/garbled\necho '{\"verdict\": \"PASS\"}' > build/signoff/garbled/report.json\n"
+            "echo 'SIGNOFF PASS garbled'\n")
+    assert ci.main(["--signoff", fake_signoff(tmp_path, body), "--logs", str(tmp_path / "logs"), str(path)]) == 1
 
 
 def test_configuration_name_key(tmp_path):

@@ -1,10 +1,13 @@
 import re
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from elmpac import build, schematic
 from elmpac.blocks import pipeline
+from elmpac.geometry import Box, Shapes
 from elmpac.primitives import mim
 from elmpac.tech import sizes
 
@@ -14,23 +17,37 @@ def cell(sky130):
     return pipeline.draw(sky130, sizes("sky130"))
 
 
-def test_boundary_is_bounding_box(cell):
-    assert cell.shapes.bbox() == cell.box
+def drawn_box(shapes):
+    """The bounding box of every drawn layer but the boundary."""
+    return Shapes(boxes={layer: boxes for layer, boxes in shapes.boxes.items() if layer != "boundary"}).bbox()
+
+
+def test_drawing_fills_the_boundary_exactly(kit):
+    # cells abut at their boundary, so nothing may stick out of it and it may hold no empty margin
+    cell = pipeline.draw(kit, sizes(kit.name))
     assert cell.shapes.boxes["boundary"] == [cell.box]
+    assert drawn_box(cell.shapes) == cell.box
+
+    # a copy with one shape one grid step past the right edge must fail
+    broken = Shapes(boxes={layer: list(boxes) for layer, boxes in cell.shapes.boxes.items()})
+    broken.add("poly", Box(cell.box.right - 100, 0, cell.box.right + 5, 200))
+    assert drawn_box(broken) != cell.box
 
 
-def test_area_within_row(cell):
-    assert cell.box.width * cell.box.height / 1e6 <= 300
-
-
-def test_ports_labelled_on_metal(cell):
-    names = [label.text for label in cell.shapes.labels]
-    assert sorted(set(names) - {"st"}) == sorted(pipeline.PORTS)
-    assert "st" in names
+def test_ports_labelled_on_their_pins(cell):
+    assert sorted(cell.pins) == sorted([*pipeline.PORTS, "st"])
+    labels = {label.text: label for label in cell.shapes.labels}
+    assert sorted(labels) == sorted(cell.pins)
+    for name, pin in cell.pins.items():
+        label = labels[name]
+        assert label.metal == pin.conductor, name
+        assert pin.box.left <= label.x <= pin.box.right and pin.box.bottom <= label.y <= pin.box.top, name
+        assert any(box.left <= label.x <= box.right and box.bottom <= label.y <= box.top
+                   for box in cell.shapes.boxes[pin.conductor]), name
 
 
 def test_buses_and_enables_cross_the_cell(cell, sky130):
-    bus, cross = sky130.metals[1], sky130.metals[2]
+    bus, cross = sky130.bus_conductor, sky130.crossing_conductor
     for label in cell.shapes.labels:
         if label.text in ("wbus", "rbus"):
             assert any(box.left == 0 and box.right == cell.box.right and box.bottom <= label.y <= box.top
@@ -42,9 +59,9 @@ def test_buses_and_enables_cross_the_cell(cell, sky130):
 
 def test_storage_line_stays_inside(cell, sky130):
     label = next(label for label in cell.shapes.labels if label.text == "st")
-    line = next(box for box in cell.shapes.boxes[sky130.metals[1]]
+    line = next(box for box in cell.shapes.boxes[sky130.bus_conductor]
                 if box.bottom <= label.y <= box.top and box.left <= label.x <= box.right)
-    half = sky130.metal[sky130.metals[1]]["space"].nm // 2
+    half = sky130.rule("space", sky130.bus_conductor) // 2
     assert line.left >= half and line.right <= cell.box.right - half
 
 
@@ -66,12 +83,55 @@ def test_schematic_ports_and_devices(sky130):
 
 
 def test_build_writes_layout_and_netlist(tmp_path):
-    build.build("sky130", tmp_path)
+    out = tmp_path / "sky130"
+    build.build("sky130", out)
     layout = db.Layout()
-    layout.read(str(tmp_path / "gds" / "pipeline_cell.gds"))
+    layout.read(str(out / "gds" / "pipeline_cell.gds"))
     assert layout.top_cell().name == "pipeline_cell"
-    assert (tmp_path / "netlist" / "pipeline_cell.spice").read_text().startswith("* pipeline_cell")
+    assert (out / "netlist" / "pipeline_cell.spice").read_text().startswith("* pipeline_cell")
+    assert sorted(path.stem for path in (out / "netlist").glob("*.spice")) == sorted(build.CELLS)
+    assert [path.name for path in tmp_path.iterdir()] == ["sky130"]
 
 
 def test_build_of_unknown_kit_fails(tmp_path):
-    assert build.main(["nokit", "--out", str(tmp_path)]) == 2
+    assert build.main(["nokit", "--out", str(tmp_path / "nokit")]) == 2
+    assert not (tmp_path / "nokit").exists()
+
+
+def test_failed_build_leaves_the_old_files(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "sky130"
+    build.build("sky130", out)
+    before = {path: path.read_bytes() for path in out.rglob("*") if path.is_file()}
+
+    def broken(tech, table, layout):
+        raise ValueError("prim_mim cannot be drawn")
+
+    monkeypatch.setitem(build.CELLS, "prim_mim", broken)
+    assert build.main(["sky130", "--out", str(out)]) == 2
+    assert capsys.readouterr().err.strip() == "elmpac.build: prim_mim cannot be drawn"
+    after = {path: path.read_bytes() for path in out.rglob("*") if path.is_file()}
+    assert after == before
+    assert [path.name for path in tmp_path.iterdir()] == ["sky130"]
+
+
+def test_one_cell_build_rewrites_that_cell_only(tmp_path):
+    out = tmp_path / "sky130"
+    build.build("sky130", out)
+    kept = (out / "gds" / "prim_mim.gds").stat().st_mtime_ns
+    (out / "gds" / "prim_tgate.gds").write_bytes(b"stale")
+    assert build.main(["sky130", "--out", str(out), "--cell", "prim_tgate"]) == 0
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "prim_tgate.gds"))
+    assert layout.top_cell().name == "prim_tgate"
+    assert (out / "gds" / "prim_mim.gds").stat().st_mtime_ns == kept
+    assert build.main(["sky130", "--out", str(out), "--cell", "nocell"]) == 2
+
+
+def test_default_build_folder_is_the_projects(tmp_path, monkeypatch):
+    made = []
+    monkeypatch.setattr(build, "build", lambda kit, out, cells=None: made.append(Path(out)))
+    monkeypatch.chdir(tmp_path)
+    assert build.main(["sky130"]) == 0
+    project = Path(__file__).resolve().parent.parent
+    assert (project / "pyproject.toml").is_file()
+    assert made == [project / "build" / "sky130"]

@@ -27,12 +27,28 @@ def test_cell_ports_match_schematic(kit, name):
     assert texts == set(ports)
 
 
+def drawn_inside_boundary(tech_, cell, box):
+    """Whether every drawn layer of the cell and its subcells lies within box, and the boundary layer is box."""
+    boundary = cell.layout().find_layer(*tech_.layer("boundary"))
+    found = db.Box()
+    for index in cell.layout().layer_indexes():
+        if index != boundary:
+            found += cell.bbox(index)
+    inside = db.Box(box.left, box.bottom, box.right, box.top)
+    return not found.empty() and inside.contains(found.p1) and inside.contains(found.p2) and \
+        cell.bbox(boundary) == inside
+
+
 @pytest.mark.parametrize("name", sorted(primitive_cells.CELLS))
-def test_boundary_is_bounding_box(kit, name):
+def test_drawing_lies_inside_the_boundary(kit, name):
     holder = layout()
     made = primitive_cells.CELLS[name](kit, tech.sizes(kit.name), holder)
-    box = made.cell.bbox()
-    assert (box.left, box.bottom, box.right, box.top) == (made.box.left, made.box.bottom, made.box.right, made.box.top)
+    assert drawn_inside_boundary(kit, made.cell, made.box)
+
+    # a copy with one shape past the boundary's right edge must fail
+    poly = holder.layer(*kit.layer("poly"))
+    made.cell.shapes(poly).insert(db.Box(made.box.right - 100, 0, made.box.right + 5, 200))
+    assert not drawn_inside_boundary(kit, made.cell, made.box)
 
 
 def test_tiler_pitch_is_the_bounding_box(kit):
@@ -70,7 +86,9 @@ def test_substrate_ring_is_closed(tmp_path, kit):
     shapes.write(kit, found, "top")
     path = tmp_path / "ring.gds"
     found.write(str(path))
-    rings = [{"name": "substrate", "layer": list(kit.layer("tap")), "inside": [1.5, 1.0]}]
+    rings = [{"name": "substrate", "layer": list(kit.layer("tap")), "inside": [1.5, 1.0], "inner": [0, 0, 3, 2],
+              "outer": [edge / 1000 for edge in (guard.outer.left, guard.outer.bottom, guard.outer.right,
+                                                 guard.outer.top)]}]
     assert ring_closure.check(str(path), rings) == []
 
 
@@ -88,7 +106,7 @@ def test_rings_of_both_kinds_carry_their_implant_and_well(kit):
 def test_dummy_terminals_are_joined(kit):
     shapes = Shapes()
     device = dummy.draw(kit, shapes, "n", 1000, kit.snap(kit.devices["min_length"]), 0, 0)
-    conductor = shapes.region(kit.metals[0])
+    conductor = shapes.region(kit.first_conductor)
     assert conductor.count() == 1
     for strip, _ in device.columns:
         assert conductor.interacting(db.Region(db.Box(strip.left, strip.bottom, strip.right, strip.top))).count() == 1
@@ -100,12 +118,12 @@ def test_mim_dummy_ring(kit):
     sheet = mim.dummy_ring(kit, shapes, plate)
     plates = shapes.boxes["mim"]
     assert len(plates) == 4
-    space = kit.mim["space"].nm
+    space = kit.rule("space", "mim")
     region = db.Region([db.Box(box.left, box.bottom, box.right, box.top) for box in plates] +
                        [db.Box(plate.left, plate.bottom, plate.right, plate.top)])
     assert region.space_check(space).count() == 0
-    assert all(min(box.width, box.height) >= kit.mim["width"].nm for box in plates)
-    enclosure = kit.mim["bottom_enclosure"].nm
+    assert all(min(box.width, box.height) >= kit.rule("width", "mim") for box in plates)
+    enclosure = kit.rule("bottom_enclosure", "mim")
     assert all(sheet.left <= box.left - enclosure and sheet.right >= box.right + enclosure
                and sheet.bottom <= box.bottom - enclosure and sheet.top >= box.top + enclosure for box in plates)
     # the top conductor of the dummies keeps clear of the live plate

@@ -28,7 +28,7 @@ def test_mim_drawn_plate(sky130):
     drawn = mim.draw(sky130, shapes, plate)
     assert shapes.boxes["mim"] == [plate]
     assert mim.capacitance(sky130, drawn.width_um, drawn.length_um) == pytest.approx(265.0, abs=0.5)
-    inset = sky130.mim["cut_enclosure"].nm
+    inset = sky130.rule("cut_enclosure", "mim")
     for cut in shapes.boxes["via3"]:
         assert cut.left >= plate.left + inset and cut.right <= plate.right - inset
         assert cut.bottom >= plate.bottom + inset and cut.top <= plate.top - inset
@@ -85,14 +85,13 @@ def test_via_stack_enclosures(sky130):
     assert set(pads) == {"li", "met1", "met2", "met3"}
     for cut, below, above in (("mcon", "li", "met1"), ("via", "met1", "met2"), ("via2", "met2", "met3")):
         (box,) = shapes.boxes[cut]
-        rules = sky130.cut[cut]
-        assert box.width == rules["size"].nm
+        assert box.width == sky130.rule("size", cut)
         for metal, side in ((below, "below"), (above, "above")):
             pad = pads[metal]
-            least = rules[f"{side}_enclosure"].nm
+            least = sky130.rule(f"{side}_enclosure", cut)
             assert min(box.left - pad.left, pad.right - box.right, box.bottom - pad.bottom, pad.top - box.top) >= least
     for metal, pad in pads.items():
-        assert pad.width * pad.height >= sky130.metal[metal]["area"].um * 1e6 - 1
+        assert pad.width * pad.height >= sky130.rule("area", metal)
 
 
 def test_via_stack_downward_fails(sky130):
@@ -103,7 +102,7 @@ def test_via_stack_downward_fails(sky130):
 def test_tgate_lines_contact_their_columns(sky130):
     shapes = Shapes()
     n, p = (3000, 150, 4), (3000, 160, 4)
-    switch = tgate.draw(sky130, shapes, n, p, 0, 0, {"a": 500, "b": 2500}, "b", 3000, "met2")
+    switch = tgate.draw(sky130, shapes, n, p, 0, 0, {"a": 500, "b": 2500}, "b", 3000)
     mcons = shapes.boxes["mcon"]
     on_a = [cut for cut in mcons if cut.bottom <= 500 <= cut.top]
     on_b = [cut for cut in mcons if cut.bottom <= 2500 <= cut.top]
@@ -111,4 +110,6 @@ def test_tgate_lines_contact_their_columns(sky130):
     assert len(on_b) == 6 and len(on_a) == 4
     assert switch.nmos.diffusion.right + sky130.rule("nwell_ndiffusion_space") <= switch.nwell.left
     assert switch.nwell.left + sky130.rule("nwell_pdiffusion_enclosure") <= switch.pmos.diffusion.left
-    assert set(switch.gates) == {"n", "p"}
+    assert set(switch.pins) == {"a", "b", "gate_n", "gate_p"}
+    assert {pin.conductor for name, pin in switch.pins.items() if name.startswith("gate")} == {"met2"}
+    assert {switch.pins["a"].conductor, switch.pins["b"].conductor} == {"met1"}

@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from elmpac import tech
@@ -94,3 +96,204 @@ def test_snap(sky130):
     assert sky130.snap_up(121) == 125
     assert sky130.snap_up(125) == 125
     assert sky130.snap_down(124) == 120
+
+
+# rules asked for one way, and rules that a kit does not have
+
+def test_rule_of_each_section(sky130):
+    assert sky130.rule("poly_space") == 210
+    assert sky130.rule("size", "licon") == 170
+    assert sky130.rule("space", "met1") == 140
+    assert sky130.rule("width", "mim") == 1000
+    # li.6 is 0.0561 um2
+    assert sky130.rule("area", "li") == 56100
+
+
+def test_rule_on_no_layer_of_the_stack_fails(sky130):
+    with pytest.raises(tech.KitError, match="'poly' is no cut or conductor"):
+        sky130.rule("space", "poly")
+
+
+def test_rule_missing_from_a_section_is_named(sky130):
+    with pytest.raises(tech.KitError, match=r"metal\.met1\.sheet_space is missing"):
+        sky130.rule("sheet_space", "met1")
+
+
+def test_absent_rule_needs_a_value_from_the_caller(sg13g2):
+    assert sg13g2.rule("cut_space", "mim", absent=0) == 0
+    assert sg13g2.rule("area", "TopMetal1", absent=0) == 0
+    with pytest.raises(tech.KitError, match=r'mim\.cut_space is "none", but the drawing needs it'):
+        sg13g2.rule("cut_space", "mim")
+    assert "nimplant" not in sg13g2.layers
+
+
+def test_roles(sky130, sg13g2):
+    assert (sky130.first_conductor, sky130.bus_conductor, sky130.crossing_conductor, sky130.device_contact) == \
+        ("li", "met1", "met2", "licon")
+    assert (sg13g2.first_conductor, sg13g2.bus_conductor, sg13g2.crossing_conductor, sg13g2.device_contact) == \
+        ("Metal1", "Metal2", "Metal3", "Cont")
+
+
+@pytest.mark.parametrize("section, key", [("rules", "poly_contact_pimplant_space"), ("mim", "cut_space"),
+                                          ("mim", "bottom_plate_space"), ("layers", "nimplant"),
+                                          ("layers", "poly_contact_marker"), ("rules", "poly_contact_marker_enclosure")])
+def test_optional_entry_left_out_is_an_error(section, key):
+    data = table()
+    del data[section][key]
+    with pytest.raises(tech.KitError, match=rf"{section}\.{key} is missing"):
+        tech.Tech(data)
+
+
+@pytest.mark.parametrize("path", [("rules", "poly_width"), ("layers", "poly"), ("mim", "width"),
+                                  ("cut", "licon", "size"), ("metal", "met3", "sheet_space")])
+def test_none_where_every_kit_has_the_rule_fails(path):
+    data = table()
+    entry = data
+    for key in path[:-1]:
+        entry = entry[key]
+    entry[path[-1]] = "none"
+    with pytest.raises(tech.KitError, match=r"\.".join(path)):
+        tech.Tech(data)
+
+
+@pytest.mark.parametrize("path", [("cut", "via", "below_end"), ("cut", "licon", "tap_end"),
+                                  ("metal", "met3", "sheet_space"), ("metal", "met2", "area")])
+def test_rule_of_a_stack_layer_left_out_is_an_error(path):
+    data = table()
+    del data[path[0]][path[1]][path[2]]
+    with pytest.raises(tech.KitError, match=r"\.".join(path) + " is missing"):
+        tech.Tech(data)
+
+
+# the sizes table against the kit
+
+def sizes_table(name):
+    return tech.read(tech.KITS / f"sizes_{name}.toml")
+
+
+def check(kit, data):
+    return tech.check_sizes(kit, data, f"sizes_{kit.name}.toml")
+
+
+def test_sizes_tables_load(kit):
+    assert tech.sizes(kit.name)["pipeline_cell"]["write_n"]["fingers"] >= 1
+
+
+def test_sizes_of_no_kit_fail():
+    with pytest.raises(tech.KitError, match="no kit called 'nokit'"):
+        tech.sizes("nokit")
+
+
+@pytest.mark.parametrize("key", ["write_n", "read_p"])
+def test_finger_width_one_grid_step_under_the_least_fails(kit, key):
+    data = sizes_table(kit.name)
+    least = kit.devices["min_width"]
+    data["pipeline_cell"][key] = {"w": round(2 * least, 3), "l": kit.devices["min_length"], "fingers": 2}
+    check(kit, data)
+    data["pipeline_cell"][key]["w"] = round(2 * (least - kit.grid / 1000), 3)
+    with pytest.raises(tech.KitError, match=rf"pipeline_cell\.{key}\.w per finger = .* below the kit's least"):
+        check(kit, data)
+
+
+def test_length_one_grid_step_under_the_least_fails(kit):
+    data = sizes_table(kit.name)
+    least = kit.devices["min_length"]
+    data["primitives"]["row"]["l"] = least
+    check(kit, data)
+    data["primitives"]["row"]["l"] = round(least - kit.grid / 1000, 3)
+    with pytest.raises(tech.KitError, match=r"primitives\.row\.l = .* below the kit's least"):
+        check(kit, data)
+
+
+@pytest.mark.parametrize("key, value, named", [("l", 0.148, r"write_n\.l = 0\.148 um is off"),
+                                               ("w", 12.004, r"write_n\.w per finger = 3\.001 um is off")])
+def test_size_off_the_grid_fails(sky130, key, value, named):
+    data = sizes_table("sky130")
+    data["pipeline_cell"]["write_n"][key] = value
+    with pytest.raises(tech.KitError, match=named):
+        check(sky130, data)
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 2.5, 2.0, "4", True])
+def test_fingers_must_be_a_positive_whole_number(sky130, fingers):
+    data = sizes_table("sky130")
+    data["pipeline_cell"]["write_p"]["fingers"] = fingers
+    with pytest.raises(tech.KitError, match=r"write_p\.fingers must be a positive whole number"):
+        check(sky130, data)
+
+
+@pytest.mark.parametrize("path, value", [(("pipeline_cell", "write_n", "w"), "12"),
+                                         (("pipeline_cell", "read_n", "l"), "0.15"),
+                                         (("pipeline_cell", "mim_ff"), "265"),
+                                         (("pipeline_cell", "mim_width"), [12.16]),
+                                         (("primitives", "device", "w"), -1.0),
+                                         (("pipeline_cell", "read_p"), 1.0)])
+def test_garbled_size_is_named(sky130, path, value):
+    data = sizes_table("sky130")
+    entry = data
+    for key in path[:-1]:
+        entry = entry[key]
+    entry[path[-1]] = value
+    with pytest.raises(tech.KitError, match=r"\.".join(path)):
+        check(sky130, data)
+
+
+@pytest.mark.parametrize("path", [("pipeline_cell", "write_n", "fingers"), ("pipeline_cell", "write_p"),
+                                  ("pipeline_cell", "mim_ff"), ("primitives", "row"), ("primitives",)])
+def test_missing_size_is_named(sky130, path):
+    data = sizes_table("sky130")
+    entry = data
+    for key in path[:-1]:
+        entry = entry[key]
+    del entry[path[-1]]
+    with pytest.raises(tech.KitError, match=r"\.".join(path) + r"\]? is missing"):
+        check(sky130, data)
+
+
+@pytest.mark.parametrize("path", [("pipeline_cell", "write_m"), ("pipeline_cell", "write_n", "nf"), ("extra",)])
+def test_unknown_size_is_named(sky130, path):
+    data = sizes_table("sky130")
+    entry = data
+    for key in path[:-1]:
+        entry = entry[key]
+    entry[path[-1]] = {}
+    with pytest.raises(tech.KitError, match=r"\.".join(path) + r"\]? is not a"):
+        check(sky130, data)
+
+
+def test_mim_width_one_grid_step_under_the_least_fails(kit):
+    data = sizes_table(kit.name)
+    least = kit.rule("width", "mim") / 1000
+    data["pipeline_cell"]["mim_width"] = least
+    data["pipeline_cell"]["mim_ff"] = 50.0
+    check(kit, data)
+    data["pipeline_cell"]["mim_width"] = round(least - kit.grid / 1000, 3)
+    with pytest.raises(tech.KitError, match=r"pipeline_cell\.mim_width = .* below the kit's least"):
+        check(kit, data)
+
+
+def test_mim_too_short_to_draw_fails(kit):
+    data = sizes_table(kit.name)
+    width = data["pipeline_cell"]["mim_width"]
+    least = kit.rule("width", "mim") / 1000
+    grow = kit.mim["edge_growth"]
+    # the capacitance of a plate whose length is just the least MIM width, and a little less
+    data["pipeline_cell"]["mim_ff"] = kit.mim["density"] * (width + grow) * (least + grow) * 1.0001
+    check(kit, data)
+    data["pipeline_cell"]["mim_ff"] = kit.mim["density"] * (width + grow) * (least + grow) * 0.999
+    with pytest.raises(tech.KitError, match=r"pipeline_cell\.mim_ff: .* under the least MIM width"):
+        check(kit, data)
+
+
+def test_build_refuses_a_bad_sizes_table_in_one_line(tmp_path, monkeypatch, capsys):
+    from elmpac import build
+
+    kits = tmp_path / "kits"
+    shutil.copytree(tech.KITS, kits)
+    path = kits / "sizes_sky130.toml"
+    path.write_text(path.read_text().replace("l = 0.15, fingers = 4", "l = 0.148, fingers = 4", 1))
+    monkeypatch.setattr(tech, "KITS", kits)
+    assert build.main(["sky130", "--out", str(tmp_path / "out")]) == 2
+    error = capsys.readouterr().err
+    assert error == "elmpac.build: sizes_sky130.toml: pipeline_cell.write_n.l = 0.148 um is off the kit's 0.005 um grid\n"
+    assert not (tmp_path / "out").exists()

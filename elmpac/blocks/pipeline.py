@@ -2,13 +2,14 @@
 
 The write switch sits at the left beside a substrate tap, the read switch is mirrored so that both pmos
 share one n-well with its tap, and the MIM plate covers the cell above the switches. The channel buses
-(wbus, rbus) run along the row on the bus conductor and the four enables run across it one conductor up,
-so that the mirrored tiler joins them by abutment. The bottom plate is a sheet over the whole cell, on vss.
+(wbus, rbus) run along the row on the bus conductor and the four enables run across it on the crossing
+conductor, so that the mirrored tiler joins them by abutment. The bottom plate is a sheet over the whole cell,
+on vss.
 """
 
 from dataclasses import dataclass
 
-from ..geometry import Box, Shapes
+from ..geometry import Box, Pin, Shapes
 from ..primitives import mim, tgate, via
 from ..primitives.ring import half, tap, tap_width
 
@@ -21,103 +22,153 @@ class Cell:
     box: Box
     mim: mim.Mim
     sizes: dict
+    pins: dict          # every port, and the storage net st
+
+
+@dataclass
+class Switches:
+    write: tgate.Tgate
+    read: tgate.Tgate
+    ntap_x: int         # left edge of the n tap between the two switches
+    base: int           # bottom of the diffusion band
+    band: int           # its height
 
 
 def draw(tech, sizes):
     """The cell from a kit's sizes table; the lower left corner of its boundary is at (0, 0)."""
     table = sizes["pipeline_cell"]
     shapes = Shapes()
-    first, bus, cross = tech.metals[0], tech.metals[1], tech.metals[2]
-    bottom_metal, top_metal = tech.mim["bottom"], tech.mim["top"]
-    margin = max(half(tech, tech.mim["space"].nm), tech.mim["bottom_enclosure"].nm)
-    plate_width = tech.snap(table["mim_width"])
-    width = plate_width + 2 * margin
+    margin = max(half(tech, tech.rule("space", "mim")), tech.rule("bottom_enclosure", "mim"))
+    width = tech.snap(table["mim_width"]) + 2 * margin
+
+    switches = draw_switches(tech, shapes, table)
+    st_line, island, top_column = route_storage(tech, shapes, switches)
+    capacitor = draw_plate(tech, shapes, table, island, top_column, margin)
+    height = tech.snap_up(capacitor.plate.top + margin)
+    vdd = draw_taps(tech, shapes, switches, height)
+    pins = draw_lines(tech, shapes, switches, vdd, width, height)
+    pins["st"] = Pin("st", tech.bus_conductor, st_line)
+    sheet = Box(0, 0, width, height)
+    pins["vss"] = draw_bottom_plate(tech, shapes, sheet, island, capacitor)
+    for pin in pins.values():
+        shapes.label_pin(pin)
+    shapes.add("boundary", sheet)
+    return Cell(shapes, sheet, capacitor, table, pins)
+
+
+def draw_switches(tech, shapes, table):
+    """Both switches on one band, gates contacted below it; a trial drawing tells how far the gates reach."""
     write_n, write_p = tgate.size(tech, table["write_n"]), tgate.size(tech, table["write_p"])
     read_n, read_p = tgate.size(tech, table["read_n"]), tgate.size(tech, table["read_p"])
     space = tech.rule("diffusion_space")
     edge = half(tech, space)
 
-    # switches on one band, gates contacted below it; a trial drawing tells how far the gates reach down
     band = max(write_n[0], write_p[0], read_n[0], read_p[0])
     trial = Shapes()
-    tgate.draw(tech, trial, write_n, write_p, 0, 0, {"wbus": band, "st": 0}, "st", band, cross)
-    base = tech.snap_up(half(tech, max(tech.rule("poly_space"), *(tech.metal[metal]["space"].nm
-                                                                   for metal in (first, bus, cross))))
-                        - trial.bbox().bottom)
+    tgate.draw(tech, trial, write_n, write_p, 0, 0, {"wbus": band, "st": 0}, "st", band)
+    spaces = (tech.rule("space", metal)
+              for metal in (tech.first_conductor, tech.bus_conductor, tech.crossing_conductor))
+    base = tech.snap_up(half(tech, max(tech.rule("poly_space"), *spaces)) - trial.bbox().bottom)
     band_top = base + band
     lines = {name: tech.snap_down(base + band * share) for name, share in
              (("rbus", 1 / 6), ("st", 3 / 6), ("wbus", 5 / 6))}
+
     write_x = edge + tap_width(tech) + space
     write = tgate.draw(tech, shapes, write_n, write_p, write_x, base,
-                       {"wbus": lines["wbus"], "st": lines["st"]}, "st", band_top, cross)
+                       {"wbus": lines["wbus"], "st": lines["st"]}, "st", band_top)
     ntap_x = write.pmos.diffusion.right + space
     read_x = ntap_x + tap_width(tech) + space
     read = tgate.draw(tech, shapes, read_n, read_p, read_x, base,
-                      {"st": lines["st"], "rbus": lines["rbus"]}, "st", band_top, cross, mirror=True)
+                      {"st": lines["st"], "rbus": lines["rbus"]}, "st", band_top, mirror=True)
+    return Switches(write, read, ntap_x, base, band)
 
-    # storage node up to the MIM: a bus line to a stack beside the read switch, then down to an island
-    # of the bottom-plate conductor below the plate
-    rules = tech.metal[bottom_metal]
-    gap = tech.sheet_space(bottom_metal)
+
+def route_storage(tech, shapes, switches):
+    """The storage line from the write switch along the read switch to a via stack beside it, and on down to
+    an island of the bottom-plate conductor below the plate. Returns the line, the island and the top
+    conductor's pad over the stack."""
+    bus, cross = tech.bus_conductor, tech.crossing_conductor
+    bottom_metal, top_metal = tech.mim["bottom"], tech.mim["top"]
+    gap = tech.rule("sheet_space", bottom_metal)
     trial = Shapes()
     island = via.stack(tech, trial, 0, 0, cross, top_metal, upright=False)[bottom_metal]
-    stack_x = tech.snap_up(read.box.right + gap + island.width)
-    island_y = tech.snap_up(max(rules["width"].nm, gap) + gap - island.bottom)
-    line_height = write.lines["st"].height
-    st_line = shapes.add(bus, Box(write.lines["st"].left, lines["st"] - line_height // 2,
-                                  stack_x + line_height, lines["st"] - line_height // 2 + line_height))
-    upper = via.stack(tech, shapes, stack_x, lines["st"], bus, cross)
+    stack_x = tech.snap_up(switches.read.box.right + gap + island.width)
+    island_y = tech.snap_up(max(tech.rule("width", bottom_metal), gap) + gap - island.bottom)
+
+    start = switches.write.pins["st"].box
+    st_line = shapes.add(bus, Box(start.left, start.bottom, stack_x + start.height, start.top))
+    upper = via.stack(tech, shapes, stack_x, start.center[1], bus, cross)
     lower = via.stack(tech, shapes, stack_x, island_y, cross, top_metal, upright=False)
     shapes.add(cross, Box(lower[cross].left, lower[cross].bottom, lower[cross].right, upper[cross].top))
-    island = lower[bottom_metal]
+    return st_line, lower[bottom_metal], lower[top_metal]
 
-    # plate above the island by the kit's spacing of other bottom-plate metal
-    plate_bottom = tech.snap_up(island.top + tech.mim["bottom_enclosure"].nm
-                                + max(gap, tech.mim_rule("bottom_plate_space", 0)))
+
+def draw_plate(tech, shapes, table, island, top_column, margin):
+    """The MIM plate above the island by the kit's spacing of other bottom-plate metal, contacted along its
+    bottom edge and joined to the storage stack on the top conductor."""
+    top_metal = tech.mim["top"]
+    gap = tech.rule("sheet_space", tech.mim["bottom"])
+    plate_bottom = tech.snap_up(island.top + tech.rule("bottom_enclosure", "mim")
+                                + max(gap, tech.rule("bottom_plate_space", "mim", absent=0)))
+    plate_width = tech.snap(table["mim_width"])
     plate_length = mim.length_for(tech, table["mim_ff"], plate_width)
     plate = Box(margin, plate_bottom, margin + plate_width, plate_bottom + plate_length)
-    # the contact row keeps the top conductor half its spacing from the mirrored neighbour's
-    inset = mim.contact_inset(tech, margin + half(tech, tech.metal[top_metal]["space"].nm))
-    size = tech.cut[tech.mim["top_cut"]]["size"].nm
-    contacts = Box(plate.left + inset, plate.bottom + tech.mim["cut_enclosure"].nm, plate.right - inset,
-                   plate.bottom + tech.mim["cut_enclosure"].nm + size)
-    capacitor = mim.draw(tech, shapes, plate, contact_band=contacts)
-    shapes.add(top_metal, Box(lower[top_metal].left, lower[top_metal].bottom, lower[top_metal].right,
-                              capacitor.top.top))
-    height = tech.snap_up(plate.top + margin)
 
-    # taps over the whole height, the p tap joined to the bottom plate
+    # the contact row keeps the top conductor half its spacing from the mirrored neighbour's
+    inset = mim.contact_inset(tech, margin + half(tech, tech.rule("space", top_metal)))
+    size = tech.rule("size", tech.mim["top_cut"])
+    enclosure = tech.rule("cut_enclosure", "mim")
+    contacts = Box(plate.left + inset, plate.bottom + enclosure, plate.right - inset, plate.bottom + enclosure + size)
+    capacitor = mim.draw(tech, shapes, plate, contact_band=contacts)
+    shapes.add(top_metal, Box(top_column.left, top_column.bottom, top_column.right, capacitor.top.top))
+    return capacitor
+
+
+def draw_taps(tech, shapes, switches, height):
+    """A p tap over the whole height at the left, joined to the bottom plate, and the n tap of the shared
+    n-well between the switches. Returns the n tap's pad on the crossing conductor."""
+    first, cross = tech.first_conductor, tech.crossing_conductor
+    edge = half(tech, tech.rule("diffusion_space"))
     ptap = tap(tech, shapes, "p", edge, edge, height - edge)
     shapes.add("pimplant", Box(0, 0, ptap.right + tech.rule("implant_tap_enclosure"), height))
     # the n-well stops at the cell edge in a lone cell, so the n tap keeps the well's enclosure there
     ntap_inset = max(edge, tech.rule("nwell_ntap_enclosure"))
-    ntap = tap(tech, shapes, "n", ntap_x, ntap_inset, height - ntap_inset)
+    ntap = tap(tech, shapes, "n", switches.ntap_x, ntap_inset, height - ntap_inset)
     if "nimplant" in tech.layers:
         reach = tech.rule("implant_tap_enclosure")
         shapes.add("nimplant", Box(ntap.left - reach, 0, ntap.right + reach, height))
-    gate_y = write.gates["n"].center[1]
-    via.stack(tech, shapes, ptap.center[0], gate_y, first, bottom_metal, top_pad=False)
-    vdd_pads = via.stack(tech, shapes, ntap.center[0], gate_y, first, cross)
-    nwell = Box(write.nwell.left, 0, read.nwell.right, height)
-    shapes.add("nwell", nwell)
 
-    # column lines across the cell and channel lines along it
-    for name, pad in (("wen", write.gates["n"]), ("wen_b", write.gates["p"]), ("ren", read.gates["n"]),
-                      ("ren_b", read.gates["p"]), ("vdd", vdd_pads[cross])):
+    gate_y = switches.write.pins["gate_n"].box.center[1]
+    via.stack(tech, shapes, ptap.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
+    vdd = via.stack(tech, shapes, ntap.center[0], gate_y, first, cross)[cross]
+    shapes.add("nwell", Box(switches.write.nwell.left, 0, switches.read.nwell.right, height))
+    return vdd
+
+
+def draw_lines(tech, shapes, switches, vdd, width, height):
+    """The column lines across the cell and the channel buses along it, as pins."""
+    pins = {}
+    cross, bus = tech.crossing_conductor, tech.bus_conductor
+    label_y = tech.snap_down(switches.base + switches.band // 2)
+    pads = {"wen": switches.write.pins["gate_n"].box, "wen_b": switches.write.pins["gate_p"].box,
+            "ren": switches.read.pins["gate_n"].box, "ren_b": switches.read.pins["gate_p"].box, "vdd": vdd}
+    for name, pad in pads.items():
         line = shapes.add(cross, Box(pad.left, 0, pad.right, height))
-        shapes.label(name, cross, line.center[0], tech.snap_down(base + band // 2))
-    for name in ("wbus", "rbus"):
-        line = next(tgate_lines[name] for tgate_lines in (write.lines, read.lines) if name in tgate_lines)
-        shapes.add(bus, Box(0, line.bottom, width, line.top))
-        shapes.label(name, bus, tech.grid * 20, line.center[1])
-    shapes.label("st", bus, st_line.center[0], st_line.center[1])
+        pins[name] = Pin(name, cross, line, (line.center[0], label_y))
+    for name, switch in (("wbus", switches.write), ("rbus", switches.read)):
+        start = switch.pins[name].box
+        line = shapes.add(bus, Box(0, start.bottom, width, start.top))
+        pins[name] = Pin(name, bus, line, (tech.grid * 20, line.center[1]))
+    return pins
 
-    # bottom plate over the whole cell, with a hole around the island
-    sheet = Box(0, 0, width, height)
-    hole = island.grow(gap)
-    for piece in (Box(0, 0, width, hole.bottom), Box(0, hole.top, width, height),
-                  Box(0, hole.bottom, hole.left, hole.top), Box(hole.right, hole.bottom, width, hole.top)):
+
+def draw_bottom_plate(tech, shapes, sheet, island, capacitor):
+    """The bottom plate as a sheet over the whole cell, with a hole around the storage island."""
+    bottom_metal = tech.mim["bottom"]
+    hole = island.grow(tech.rule("sheet_space", bottom_metal))
+    for piece in (Box(sheet.left, sheet.bottom, sheet.right, hole.bottom),
+                  Box(sheet.left, hole.top, sheet.right, sheet.top),
+                  Box(sheet.left, hole.bottom, hole.left, hole.top),
+                  Box(hole.right, hole.bottom, sheet.right, hole.top)):
         shapes.add(bottom_metal, piece)
-    shapes.label("vss", bottom_metal, sheet.center[0], plate.center[1])
-    shapes.add("boundary", sheet)
-    return Cell(shapes, sheet, capacitor, table)
+    return Pin("vss", bottom_metal, sheet, (sheet.center[0], capacitor.plate.center[1]))

@@ -1,10 +1,10 @@
 """One small test cell per primitive, each with its ports labelled, for unit DRC, LVS and benches."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
-from ..geometry import Box, Shapes
+from ..geometry import Box, Pin, Shapes
 from ..primitives import dummy, mim, mos, ring, tgate, tiler
 from . import pipeline
 
@@ -13,25 +13,24 @@ from . import pipeline
 class TestCell:
     cell: object                                # the KLayout top cell
     box: Box
-    rings: list = field(default_factory=list)   # (name, layer role, inside point in nm)
+    rings: list = field(default_factory=list)   # ring.Ring, moved with the cell, each on the tap layer
 
 
-def _finish(tech, layout, name, shapes, box=None, rings=()):
-    """Shapes moved so that the boundary starts at (0, 0), written as a cell."""
-    box = box or shapes.bbox()
+def _finish(tech, layout, name, shapes, box, rings=()):
+    """Shapes moved so that the boundary box starts at (0, 0), written as a cell."""
     moved = shapes.transformed(lambda piece: piece.moved(-box.left, -box.bottom))
     boundary = box.moved(-box.left, -box.bottom)
     moved.add("boundary", boundary)
     cell = moved.write(tech, layout, name)
-    inside = [(item.name, "tap", (item.inner.center[0] - box.left, item.inner.center[1] - box.bottom))
-              for item in rings]
-    return TestCell(cell, boundary, inside)
+    placed = [replace(item, inner=item.inner.moved(-box.left, -box.bottom),
+                      outer=item.outer.moved(-box.left, -box.bottom)) for item in rings]
+    return TestCell(cell, boundary, placed)
 
 
 def _spacing(tech):
     """A clearance that keeps any layer of the contents away from a ring around them."""
-    return max(tech.rule("diffusion_space"), tech.metal[tech.metals[0]]["space"].nm,
-               tech.metal[tech.metals[1]]["space"].nm, tech.rule("poly_space"))
+    return max(tech.rule("diffusion_space"), tech.rule("space", tech.first_conductor),
+               tech.rule("space", tech.bus_conductor), tech.rule("poly_space"))
 
 
 def _device(tech, shapes, sizes, x, y):
@@ -39,9 +38,9 @@ def _device(tech, shapes, sizes, x, y):
     width, length, fingers = tgate.size(tech, sizes["primitives"]["device"])
     device = mos.draw(tech, shapes, "n", width, length, fingers, x, y)
     lines = mos.lines(tech, shapes, [device], {"d": y + width // 4, "s": y + 3 * width // 4}, "d")
-    for name, line in lines.items():
-        shapes.label(name, tech.metals[1], line.center[0], line.center[1])
-    shapes.label("g", tech.metals[0], device.gate.center[0], device.gate.center[1])
+    for pin in lines.values():
+        shapes.label_pin(pin)
+    shapes.label_pin(Pin("g", tech.first_conductor, device.gate))
     return device
 
 
@@ -51,11 +50,9 @@ def prim_tgate(tech, sizes, layout):
     band = max(n[0], p[0])
     space, width = tech.rule("diffusion_space"), ring.tap_width(tech)
     x = width + space
-    switch = tgate.draw(tech, shapes, n, p, x, 0, {"a": band // 4, "b": 3 * band // 4}, "a", band, tech.metals[2])
-    for name, line in switch.lines.items():
-        shapes.label(name, tech.metals[1], line.center[0], line.center[1])
-    for name, pad in (("gn", switch.gates["n"]), ("gp", switch.gates["p"])):
-        shapes.label(name, tech.metals[2], pad.center[0], pad.center[1])
+    switch = tgate.draw(tech, shapes, n, p, x, 0, {"a": band // 4, "b": 3 * band // 4}, "a", band)
+    for name, port in (("a", "a"), ("b", "b"), ("gate_n", "gn"), ("gate_p", "gp")):
+        shapes.label_pin(switch.pins[name].renamed(port))
     bottom = switch.box.bottom
     top = max(switch.box.top + tech.rule("poly_gate_extension"), switch.nwell.top)
     ptap = ring.tap(tech, shapes, "p", 0, bottom, top)
@@ -64,8 +61,8 @@ def prim_tgate(tech, sizes, layout):
     ntap = ring.tap(tech, shapes, "n", ntap_x, bottom + enclosure, top - enclosure)
     nwell = Box(switch.nwell.left, bottom, max(switch.nwell.right, ntap.right + enclosure), top)
     shapes.add("nwell", nwell)
-    shapes.label("vss", tech.metals[0], ptap.center[0], ptap.center[1])
-    shapes.label("vdd", tech.metals[0], ntap.center[0], ntap.center[1])
+    shapes.label("vss", tech.first_conductor, *ptap.center)
+    shapes.label("vdd", tech.first_conductor, *ntap.center)
     box = shapes.bbox().grow(ring.half(tech, max(tech.rule("diffusion_space"), tech.rule("poly_space"))))
     return _finish(tech, layout, "prim_tgate", shapes, box)
 
@@ -75,14 +72,14 @@ def prim_mim(tech, sizes, layout):
     table = sizes["pipeline_cell"]
     width = tech.snap(table["mim_width"])
     plate = Box(0, 0, width, mim.length_for(tech, table["mim_ff"], width))
-    size = tech.cut[tech.mim["top_cut"]]["size"].nm
-    inset = mim.contact_inset(tech, tech.mim["space"].nm)
+    size = tech.rule("size", tech.mim["top_cut"])
+    inset = mim.contact_inset(tech, tech.rule("space", "mim"))
     middle = plate.center[1]
     band = Box(plate.left + inset, middle - size // 2, plate.right - inset, middle - size // 2 + size)
     unit = mim.draw(tech, shapes, plate, contact_band=band)
     sheet = mim.dummy_ring(tech, shapes, plate)
     shapes.add(tech.mim["bottom"], sheet)
-    shapes.label("top", tech.mim["top"], unit.top.center[0], unit.top.center[1])
+    shapes.label("top", tech.mim["top"], *unit.top.center)
     shapes.label("vss", tech.mim["bottom"], sheet.left + tech.grid * 40, sheet.center[1])
     return _finish(tech, layout, "prim_mim", shapes, sheet)
 
@@ -92,7 +89,7 @@ def prim_ring_substrate(tech, sizes, layout):
     _device(tech, shapes, sizes, 0, 0)
     inner = shapes.bbox().grow(_spacing(tech))
     guard = ring.substrate_ring(tech, shapes, inner)
-    shapes.label("vss", tech.metals[0], guard.outer.left + ring.tap_width(tech) // 2, guard.outer.center[1])
+    shapes.label("vss", tech.first_conductor, guard.outer.left + ring.tap_width(tech) // 2, guard.outer.center[1])
     box = guard.outer.grow(ring.half(tech, tech.rule("diffusion_space")))
     return _finish(tech, layout, "prim_ring_substrate", shapes, box, [guard])
 
@@ -102,11 +99,11 @@ def prim_ring_nwell(tech, sizes, layout):
     device = _device(tech, shapes, sizes, 0, 0)
     space = tech.rule("diffusion_space")
     ptap = ring.tap(tech, shapes, "p", device.diffusion.right + space, device.diffusion.bottom, device.diffusion.top)
-    shapes.label("vss", tech.metals[0], ptap.center[0], ptap.center[1])
+    shapes.label("vss", tech.first_conductor, *ptap.center)
     # the well keeps its own spacing from the contents' n diffusion
     inner = shapes.bbox().grow(max(_spacing(tech), tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_width")))
     guard = ring.nwell_ring(tech, shapes, inner)
-    shapes.label("vdd", tech.metals[0], guard.outer.left + ring.tap_width(tech) // 2, guard.outer.center[1])
+    shapes.label("vdd", tech.first_conductor, guard.outer.left + ring.tap_width(tech) // 2, guard.outer.center[1])
     box = shapes.bbox().grow(ring.half(tech, tech.rule("nwell_space")))
     return _finish(tech, layout, "prim_ring_nwell", shapes, box, [guard])
 
@@ -120,18 +117,18 @@ def prim_dummies(tech, sizes, layout):
     device = mos.draw(tech, shapes, "n", width, length, fingers, left.diffusion.right + space, 0)
     right = dummy.draw(tech, shapes, "n", width, length, device.diffusion.right + space, 0)
     lines = mos.lines(tech, shapes, [device], {"d": width // 4, "s": 3 * width // 4}, "s")
-    for name, line in lines.items():
-        shapes.label(name, tech.metals[1], line.center[0], line.center[1])
-    shapes.label("g", tech.metals[0], device.gate.center[0], device.gate.center[1])
+    for pin in lines.values():
+        shapes.label_pin(pin)
+    shapes.label_pin(Pin("g", tech.first_conductor, device.gate))
     bottom = min(left.poly.bottom, device.poly.bottom)
     top = width + tech.rule("poly_gate_extension")
     taps = [ring.tap(tech, shapes, "p", 0, bottom, top),
             ring.tap(tech, shapes, "p", right.diffusion.right + space, bottom, top)]
     # each dummy's joined terminals run along its gate bar to the tap beside it
-    first = tech.metals[0]
+    first = tech.first_conductor
     shapes.add(first, Box(taps[0].left, left.gate.bottom, left.gate.right, left.gate.top))
     shapes.add(first, Box(right.gate.left, right.gate.bottom, taps[1].right, right.gate.top))
-    shapes.label("vss", first, taps[0].center[0], taps[0].center[1])
+    shapes.label("vss", first, *taps[0].center)
     box = shapes.bbox().grow(ring.half(tech, max(tech.rule("diffusion_space"), tech.rule("poly_space"))))
     return _finish(tech, layout, "prim_dummies", shapes, box)
 
@@ -147,7 +144,6 @@ def prim_tiler(tech, sizes, layout):
     top = layout.create_cell("prim_tiler")
     rows, columns = TILE
     placed = tiler.tile(top, subcell, unit.box, rows, columns)
-    labels = {label.text: label for label in unit.shapes.labels}
     for place in placed:
         names = []
         if place.column == 0:
@@ -158,9 +154,9 @@ def prim_tiler(tech, sizes, layout):
         if place.row == 0 and place.column == 0:
             names.append(("vss", "vss"))
         for text, name in names:
-            label = labels[name]
-            x, y = tiler.point(place, label.x, label.y)
-            top.shapes(layout.layer(*tech.label(label.metal))).insert(db.Text(text, db.Trans(x, y)))
+            pin = unit.pins[name]
+            x, y = tiler.point(place, *pin.spot)
+            top.shapes(layout.layer(*tech.label(pin.conductor))).insert(db.Text(text, db.Trans(x, y)))
     box = Box(0, 0, columns * unit.box.width, rows * unit.box.height)
     top.shapes(layout.layer(*tech.layer("boundary"))).insert(db.Box(box.left, box.bottom, box.right, box.top))
     return TestCell(top, box)

@@ -1,25 +1,31 @@
-"""Checks that every guard ring in a GDS is a closed loop around its contents.
-
-The generator lists the rings it drew in CELL.rings.json beside the GDS, each with its layer and a point
-inside its contents. A ring is closed when exactly one merged polygon of its layer holds that point in a
-hole. Otherwise the check rebuilds the frame the ring should fill and reports where it is not drawn.
-"""
+"""Checks that each guard ring listed beside a GDS is one closed loop within its own frame."""
 
 import argparse
 import json
-import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+KEYS = ("name", "layer", "inside", "inner", "outer")
 
 
 class RingError(Exception):
     """An input the check cannot judge."""
 
 
-def read_rings(path):
+@dataclass
+class Ring:
+    name: str
+    layer: tuple
+    inside: db.Point
+    inner: db.Box
+    outer: db.Box
+
+
+def read_rings(path, dbu):
     path = Path(path)
     try:
         rings = json.loads(path.read_text())
@@ -27,35 +33,63 @@ def read_rings(path):
         raise RingError(f"{path}: cannot read the rings list ({error.strerror or error})") from None
     except ValueError as error:
         raise RingError(f"{path}: the rings list is not JSON ({error})") from None
-    return ring_entries(rings, path)
+    return ring_entries(rings, dbu, path)
 
 
-def ring_entries(rings, source="rings"):
-    """The entries, each held to name, layer and inside."""
+def ring_entries(rings, dbu, source="rings"):
+    """The entries as rings in database units, each held to the format."""
     if not isinstance(rings, list):
         raise RingError(f"{source}: the rings list is not a list")
     if not rings:
         raise RingError(f"{source}: the rings list is empty, so there is nothing to judge")
-    for index, ring in enumerate(rings):
-        if not isinstance(ring, dict):
+    found = {}
+    for index, entry in enumerate(rings):
+        if not isinstance(entry, dict):
             raise RingError(f"{source}: entry {index} is not an object")
-        for key in ("name", "layer", "inside"):
-            if key not in ring:
+        for key in KEYS:
+            if key not in entry:
                 raise RingError(f"{source}: entry {index} has no {key}")
-        name = ring["name"]
+        name = entry["name"]
         if not isinstance(name, str) or not name:
             raise RingError(f"{source}: entry {index} has no usable name: {name!r}")
-        if not pair_of(ring["layer"], int):
-            raise RingError(f"{source}: ring {name}: layer {ring['layer']!r} is not [layer, datatype]")
-        if not pair_of(ring["inside"], (int, float)):
-            raise RingError(f"{source}: ring {name}: inside {ring['inside']!r} is not [x_um, y_um]")
-    return rings
+        if name in found:
+            raise RingError(f"{source}: ring {name}: the name is listed twice (entry {index})")
+        found[name] = ring_of(entry, dbu, f"{source}: ring {name}")
+    return list(found.values())
 
 
-def pair_of(value, kinds):
-    return (isinstance(value, list) and len(value) == 2
-            and all(isinstance(item, kinds) and not isinstance(item, bool) and math.isfinite(item)
+def ring_of(entry, dbu, where):
+    layer, inside, inner, outer = (entry[key] for key in KEYS[1:])
+    if not (numbers(layer, 2, 65535, int) and min(layer) >= 0):
+        raise RingError(f"{where}: layer {layer!r} is not [layer, datatype] of two integers from 0 to 65535")
+
+    # coordinates stay well inside the 32-bit database range
+    limit = 2**30 * dbu
+    if not numbers(inside, 2, limit):
+        raise RingError(f"{where}: inside {inside!r} is not [x, y] of two finite numbers in um")
+    for key, box in (("inner", inner), ("outer", outer)):
+        if not (numbers(box, 4, limit) and box[0] < box[2] and box[1] < box[3]):
+            raise RingError(f"{where}: {key} {box!r} is not [left, bottom, right, top] in um "
+                            f"with left < right and bottom < top")
+
+    # relations are judged on the database grid the shapes are drawn on
+    point = db.Point(*(round(value / dbu) for value in inside))
+    inner_box, outer_box = (db.Box(*(round(value / dbu) for value in box)) for box in (inner, outer))
+    if not strictly_inside(inner_box, outer_box):
+        raise RingError(f"{where}: outer {outer} does not hold inner {inner} with room on every side")
+    if not strictly_inside(db.Box(point, point), inner_box):
+        raise RingError(f"{where}: inside {inside} is not strictly inside inner {inner}")
+    return Ring(entry["name"], tuple(layer), point, inner_box, outer_box)
+
+
+def numbers(value, count, limit, kinds=(int, float)):
+    return (isinstance(value, list) and len(value) == count
+            and all(isinstance(item, kinds) and not isinstance(item, bool) and -limit <= item <= limit
                     for item in value))
+
+
+def strictly_inside(box, bounds):
+    return bounds.left < box.left and bounds.bottom < box.bottom and box.right < bounds.right and box.top < bounds.top
 
 
 def open_cell(gds_path, cell=None):
@@ -85,74 +119,30 @@ def open_cell(gds_path, cell=None):
 def ring_failures(layout, cell, rings):
     failures = []
     for ring in rings:
-        layer, datatype = ring["layer"]
-        index = layout.find_layer(layer, datatype)
+        index = layout.find_layer(*ring.layer)
         drawn = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-        x, y = ring["inside"]
-        point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
-        enclosing = [polygon for polygon in drawn.each()
-                     if db.Polygon(list(polygon.each_point_hull())).inside(point) and not polygon.inside(point)]
-        if len(enclosing) == 1:
+        frame = db.Region(ring.outer) - db.Region(ring.inner)
+        own = drawn & frame
+
+        # own shapes never cover the inside point, so a hull around it means a hole around it
+        if any(db.Polygon(list(polygon.each_point_hull())).inside(ring.inside) for polygon in own.each()):
             continue
-        where = f"guard ring {ring['name']} of {cell.name}"
-        if enclosing:
-            failures.append(f"{where} is not alone: {len(enclosing)} rings on {layer}/{datatype} "
-                            f"enclose ({x:.3f}, {y:.3f})")
-            continue
-        found = ring_pieces(drawn, point)
-        if found is None:
+        where = f"guard ring {ring.name} of {cell.name}"
+        if own.is_empty():
             failures.append(f"{where} is missing")
             continue
-        gap = gap_centre(drawn, *found)
-        if gap is None:
-            failures.append(f"{where} does not enclose its inside point ({x:.3f}, {y:.3f})")
-        else:
-            failures.append(f"{where} is open at ({gap.x * layout.dbu:.3f}, {gap.y * layout.dbu:.3f})")
+        gap = max((frame - own).each(), key=lambda polygon: polygon.area()).bbox().center()
+        failures.append(f"{where} is open at ({gap.x * layout.dbu:.3f}, {gap.y * layout.dbu:.3f})")
     return failures
-
-
-def reach(polygon, point):
-    """Half the side of the least square around the point that meets the polygon's bounding box."""
-    box = polygon.bbox()
-    return max(box.left - point.x, point.x - box.right, box.bottom - point.y, point.y - box.top, 0)
-
-
-def ring_pieces(drawn, point):
-    """(pieces, bounds) of the ring around the point, None where no ring is near."""
-    # the pieces are the polygons clear of the point that a square grown around the point meets, up to
-    # the first size at which their joint bounding box holds the point
-    candidates = sorted((polygon for polygon in drawn.each() if not polygon.inside(point)),
-                        key=lambda polygon: reach(polygon, point))
-    bounds = db.Box()
-    for count, polygon in enumerate(candidates, 1):
-        bounds += polygon.bbox()
-        if count < len(candidates) and reach(candidates[count], point) == reach(polygon, point):
-            continue
-        if bounds.left < point.x < bounds.right and bounds.bottom < point.y < bounds.top:
-            return candidates[:count], bounds
-    return None
-
-
-def gap_centre(drawn, pieces, bounds):
-    """The centre of the largest undrawn part of the ring's frame, None where the frame is whole."""
-    # ring width, from the pieces on the border of the bounds; pieces off it are contents
-    border = [polygon for polygon in pieces if not polygon.bbox().inside(bounds.enlarged(-1, -1))]
-    limit = max(bounds.width(), bounds.height()) + 1
-    pairs = db.Region(border).width_check(limit, False, db.Metrics.Projection)
-    width = min(pair.distance() for pair in pairs.each())
-
-    # expected frame less drawn
-    frame = db.Region(bounds) - db.Region(bounds.enlarged(-width, -width))
-    missing = list((frame - drawn).merged().each())
-    if not missing:
-        return None
-    return max(missing, key=lambda polygon: polygon.area()).bbox().center()
 
 
 def check(gds_path, rings, cell=None):
     """Failure messages, empty when every ring is closed. rings is the list or the path of its JSON."""
     layout, top = open_cell(gds_path, cell)
-    rings = read_rings(rings) if isinstance(rings, (str, os.PathLike)) else ring_entries(rings)
+    if isinstance(rings, (str, os.PathLike)):
+        rings = read_rings(rings, layout.dbu)
+    else:
+        rings = ring_entries(rings, layout.dbu)
     return ring_failures(layout, top, rings)
 
 
@@ -165,7 +155,7 @@ def main(argv=None):
     rings_path = args.rings or str(Path(args.gds).with_suffix(".rings.json"))
     try:
         layout, top = open_cell(args.gds, args.cell)
-        rings = read_rings(rings_path)
+        rings = read_rings(rings_path, layout.dbu)
         failures = ring_failures(layout, top, rings)
     except RingError as error:
         print(f"ring closure: cannot judge: {error}", file=sys.stderr)

@@ -26,7 +26,7 @@ def length_for(tech, femtofarads, width_nm):
     grow = tech.mim["edge_growth"]
     width_um = width_nm / 1000
     length_um = femtofarads / tech.mim["density"] / (width_um + grow) - grow
-    if length_um * 1000 < tech.mim["width"].nm:
+    if length_um * 1000 < tech.rule("width", "mim"):
         raise ValueError(f"{femtofarads} fF needs a plate under the least MIM width at {width_um} um")
     return tech.snap(length_um)
 
@@ -42,27 +42,26 @@ def draw(tech, shapes, plate, contact_band=None):
 
     The bottom plate is the caller's: it must enclose the plate by the kit's enclosure.
     """
-    if min(plate.width, plate.height) < tech.mim["width"].nm:
-        raise ValueError(f"MIM plate {plate} is narrower than {tech.mim['width'].name}")
+    if min(plate.width, plate.height) < tech.rule("width", "mim"):
+        raise ValueError(f"MIM plate {plate} is narrower than the kit's least MIM width")
     shapes.add("mim", plate)
     cut = tech.mim["top_cut"]
-    inset = tech.mim["cut_enclosure"].nm
-    rules = tech.cut[cut]
-    size = rules["size"].nm
+    inset = tech.rule("cut_enclosure", "mim")
+    size = tech.rule("size", cut)
     band = contact_band or Box(plate.left + inset, plate.bottom + inset, plate.right - inset,
                                plate.bottom + inset + size)
     cuts = cut_array(tech, shapes, cut, band, rows=1)
-    top = shapes.add(tech.mim["top"], pad(tech, tech.mim["top"], cuts.grow(rules["above_enclosure"].nm,
-                                                                           rules["above_end"].nm), upright=True))
+    grown = cuts.grow(tech.rule("above_enclosure", cut), tech.rule("above_end", cut))
+    top = shapes.add(tech.mim["top"], pad(tech, tech.mim["top"], grown, upright=True))
     return Mim(plate, top, plate.width / 1000, plate.height / 1000)
 
 
 def contact_inset(tech, clearance):
     """How far a row of top contacts stays in from a plate's side, so that the top conductor over it keeps
     its spacing to other top-conductor metal that may come as near as clearance outside the plate."""
-    rules = tech.cut[tech.mim["top_cut"]]
-    space = tech.metal[tech.mim["top"]]["space"].nm
-    return tech.snap_up(max(tech.mim["cut_enclosure"].nm, space - clearance + rules["above_enclosure"].nm))
+    space = tech.rule("space", tech.mim["top"])
+    return tech.snap_up(max(tech.rule("cut_enclosure", "mim"),
+                            space - clearance + tech.rule("above_enclosure", tech.mim["top_cut"])))
 
 
 def dummy_ring(tech, shapes, plate):
@@ -73,14 +72,14 @@ def dummy_ring(tech, shapes, plate):
     contacts keep the top conductor's enclosure from that edge. Returns the box that the bottom plate must cover.
     """
     cut = tech.mim["top_cut"]
-    rules = tech.cut[cut]
-    size, inset = rules["size"].nm, tech.mim["cut_enclosure"].nm
-    near = max(inset, rules["above_enclosure"].nm)
-    width = tech.snap_up(max(tech.mim["width"].nm, size + inset + near))
-    space = tech.mim["space"].nm
-    clear = max(tech.mim_rule("cut_space", 0), rules["below_enclosure"].nm)
-    reach = width + clear + size + max(rules["above_enclosure"].nm, rules.get("below_end", rules["below_enclosure"]).nm)
-    reach = max(reach, tech.metal[tech.mim["top"]]["width"].nm)
+    size, inset = tech.rule("size", cut), tech.rule("cut_enclosure", "mim")
+    above, below = tech.rule("above_enclosure", cut), tech.rule("below_enclosure", cut)
+    near = max(inset, above)
+    width = tech.snap_up(max(tech.rule("width", "mim"), size + inset + near))
+    space = tech.rule("space", "mim")
+    clear = max(tech.rule("cut_space", "mim", absent=0), below)
+    reach = width + clear + size + max(above, tech.rule("below_end", cut))
+    reach = max(reach, tech.rule("width", tech.mim["top"]))
     inner = plate.grow(space)
     outer = inner.grow(width)
     down = outer.grow(clear + size // 2)
@@ -109,5 +108,5 @@ def dummy_ring(tech, shapes, plate):
         cut_array(tech, shapes, cut, band, **({"rows": 1} if lying else {"columns": 1}))
         cut_array(tech, shapes, cut, row, **({"rows": 1} if lying else {"columns": 1}))
         shapes.add(tech.mim["top"], top)
-    bottom = max(tech.mim["bottom_enclosure"].nm, clear + size + rules["below_enclosure"].nm, reach - width)
+    bottom = max(tech.rule("bottom_enclosure", "mim"), clear + size + below, reach - width)
     return outer.grow(bottom)

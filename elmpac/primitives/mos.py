@@ -8,7 +8,7 @@ first conductor.
 
 from dataclasses import dataclass, field
 
-from ..geometry import Box
+from ..geometry import Box, Pin, centered
 from .via import cut_array, cut_count
 
 
@@ -30,10 +30,9 @@ class Mos:
 
 def geometry(tech, length, fingers):
     """Column pitch, end overhang and the x of each contact column's left edge, from the diffusion's left."""
-    rules = tech.cut[tech.cuts[0]]
-    contact = rules["size"].nm
+    contact = tech.rule("size", tech.device_contact)
     gap = tech.rule("contact_gate_space")
-    end = max(rules["diffusion_end"].nm, tech.rule("diffusion_gate_extension") - gap - contact)
+    end = max(tech.rule("diffusion_end", tech.device_contact), tech.rule("diffusion_gate_extension") - gap - contact)
     inner = max(contact + 2 * gap, tech.rule("poly_space"), tech.rule("diffusion_gate_extension"))
     pitch = tech.snap_up(inner + length)
     lefts = [end + index * pitch for index in range(fingers + 1)]
@@ -44,7 +43,7 @@ def geometry(tech, length, fingers):
 def diffusion_length(tech, length, fingers):
     """The x extent of a device's diffusion, in nm."""
     _, end, lefts, _ = geometry(tech, length, fingers)
-    return lefts[-1] + tech.cut[tech.cuts[0]]["size"].nm + end
+    return lefts[-1] + tech.rule("size", tech.device_contact) + end
 
 
 def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
@@ -54,10 +53,8 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     """
     if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
         raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
-    first = tech.metals[0]
-    contact_layer = tech.cuts[0]
-    rules = tech.cut[contact_layer]
-    contact = rules["size"].nm
+    first, contact_layer = tech.first_conductor, tech.device_contact
+    contact = tech.rule("size", contact_layer)
     _, end, lefts, gates = geometry(tech, length, fingers)
     device = Mos(kind, width, length, fingers)
 
@@ -67,14 +64,13 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
         shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure"), tech.rule("implant_gate_enclosure")))
 
     # source and drain columns
-    edge = rules["diffusion_end"].nm
-    strip_end = rules["above_end"].nm
+    edge = tech.rule("diffusion_end", contact_layer)
+    strip_end, side = tech.rule("above_end", contact_layer), tech.rule("above_enclosure", contact_layer)
     count = max(1, cut_count(tech, contact_layer, width - 2 * edge))
     top = max(y + width, band_top or 0)
     for index, left in enumerate(lefts):
         cuts = cut_array(tech, shapes, contact_layer, Box(x + left, y + edge, x + left + contact, y + width - edge),
                          columns=1, rows=count)
-        side = rules["above_enclosure"].nm
         strip = Box(cuts.left - side, cuts.bottom - strip_end, cuts.right + side,
                     max(cuts.top + strip_end, top - strip_end if band_top else 0))
         shapes.add(first, strip)
@@ -82,33 +78,33 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
 
     # gate fingers and the bar that joins them below the diffusion
     strip_bottom = min(strip.bottom for strip, _ in device.columns)
-    space = tech.metal[first]["space"].nm
+    space = tech.rule("space", first)
     clearance = tech.rule("poly_contact_diffusion_space")
     if kind == "p":
-        clearance = max(clearance, tech.rule("poly_contact_pimplant_space", 0) + tech.rule("implant_gate_enclosure"))
+        clearance = max(clearance, tech.rule("poly_contact_pimplant_space", absent=0)
+                        + tech.rule("implant_gate_enclosure"))
     # the bar of the first conductor must hold the pad of the first via above it too
-    via_cut = tech.cut[tech.cuts[1]]
-    bar_height = tech.snap_up(max(contact + 2 * rules["above_enclosure"].nm,
-                                  via_cut["size"].nm + 2 * via_cut["below_enclosure"].nm))
+    via_cut, _ = tech.above(first)
+    bar_height = tech.snap_up(max(contact + 2 * side,
+                                  tech.rule("size", via_cut) + 2 * tech.rule("below_enclosure", via_cut)))
     contact_top = tech.snap_down(min(y - clearance,
                                      strip_bottom - space - (bar_height - contact) // 2))
     contact_bottom = contact_top - contact
     # Magic wants the larger enclosure on both sides of one direction for every contact on the bar
     cuts = Box(x + gates[0] + length // 2 - contact // 2, contact_bottom,
                x + gates[-1] + length // 2 - contact // 2 + contact, contact_top)
-    bar = cuts.grow(rules["poly_end"].nm)
+    bar = cuts.grow(tech.rule("poly_end", contact_layer))
     device.poly = shapes.add("poly", bar)
     for gate in gates:
         shapes.add("poly", Box(x + gate, bar.bottom, x + gate + length,
                                y + width + tech.rule("poly_gate_extension")))
-        centre = x + gate + length // 2
-        shapes.add(contact_layer, Box(centre - contact // 2, contact_bottom, centre - contact // 2 + contact, contact_top))
+        shapes.add(contact_layer, centered(x + gate + length // 2, contact_bottom + contact // 2, contact, contact))
     if "poly_contact_marker" in tech.layers:
         shapes.add("poly_contact_marker", cuts.grow(tech.rule("poly_contact_marker_enclosure")))
     centre = (cuts.bottom + cuts.top) // 2
     gate = Box(cuts.left - strip_end, centre - bar_height // 2, cuts.right + strip_end,
                centre - bar_height // 2 + bar_height)
-    area = tech.metal[first]["area"].um * 1e6 if "area" in tech.metal[first] else 0
+    area = tech.rule("area", first, absent=0)
     while gate.width * gate.height < area:
         gate = gate.grow(tech.grid, 0)
     device.gate = shapes.add(first, gate)
@@ -116,33 +112,33 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
 
 
 def lines(tech, shapes, devices, centres, outer):
-    """Lines on the conductor above the columns, one per terminal, each contacting its own columns.
+    """Lines on the bus conductor over the columns, one per terminal, each contacting its own columns;
+    returns {terminal: pin}.
 
     centres: {terminal: y of the line's centre}; outer names the terminal of the even columns.
     """
-    first, bus = tech.metals[0], tech.metals[1]
-    cut, _ = tech.above(first)
-    rules = tech.cut[cut]
-    size = rules["size"].nm
-    height = max(size + 2 * rules["above_enclosure"].nm, tech.metal[bus]["width"].nm)
+    first = tech.first_conductor
+    cut, bus = tech.above(first)
+    size = tech.rule("size", cut)
+    height = max(size + 2 * tech.rule("above_enclosure", cut), tech.rule("width", bus))
     left = min(device.diffusion.left for device in devices)
     right = max(device.diffusion.right for device in devices)
     drawn = {}
     for name, centre in centres.items():
-        drawn[name] = shapes.add(bus, Box(left, centre - height // 2, right, centre - height // 2 + height))
+        drawn[name] = Pin(name, bus, shapes.add(bus, Box(left, centre - height // 2, right,
+                                                         centre - height // 2 + height)))
         for device in devices:
             for strip, side in device.columns:
                 if (side == "outer") != (name == outer):
                     continue
                 x = strip.center[0]
-                placed = shapes.add(cut, Box(x - size // 2, centre - size // 2, x - size // 2 + size,
-                                             centre - size // 2 + size))
+                placed = shapes.add(cut, centered(x, centre, size, size))
                 # a cut wider than the strip gets its own pad, with its end enclosure along the strip
-                shapes.add(first, placed.grow(rules["below_enclosure"].nm, rules["below_end"].nm))
+                shapes.add(first, placed.grow(tech.rule("below_enclosure", cut), tech.rule("below_end", cut)))
     return drawn
 
 
 def tie(tech, shapes, device):
     """Every terminal of a device joined on the first conductor: columns down to the gate bar."""
     for strip, _ in device.columns:
-        shapes.add(tech.metals[0], Box(strip.left, device.gate.bottom, strip.right, strip.bottom))
+        shapes.add(tech.first_conductor, Box(strip.left, device.gate.bottom, strip.right, strip.bottom))

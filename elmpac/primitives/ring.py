@@ -21,36 +21,38 @@ def half(tech, value):
 
 
 def tap_side(tech):
-    rules = tech.cut[tech.cuts[0]]
-    return tech.snap_up(max(rules["diffusion_enclosure"].nm, (tech.rule("diffusion_width") - rules["size"].nm) // 2))
+    contact = tech.device_contact
+    return tech.snap_up(max(tech.rule("diffusion_enclosure", contact),
+                            (tech.rule("diffusion_width") - tech.rule("size", contact)) // 2))
 
 
 def tap_width(tech):
-    return tech.cut[tech.cuts[0]]["size"].nm + 2 * tap_side(tech)
+    return tech.rule("size", tech.device_contact) + 2 * tap_side(tech)
 
 
 def tap(tech, shapes, kind, x, bottom, top, horizontal=False, end=None):
     """A tap strip of kind "p" or "n" with its first-conductor strip; upright from bottom to top at x,
     or, if horizontal, lying from x = bottom to x = top at height x. end keeps the contacts that far
     in from the strip's ends."""
-    rules = tech.cut[tech.cuts[0]]
+    contact = tech.device_contact
     side, width = tap_side(tech), tap_width(tech)
-    end = end if end is not None else rules.get("tap_end", rules["diffusion_end"]).nm
+    end = end if end is not None else tech.rule("tap_end", contact)
+    along, across = tech.rule("above_end", contact), tech.rule("above_enclosure", contact)
     if horizontal:
         strip = Box(bottom, x, top, x + width)
         inside = Box(bottom + end, x + side, top - end, x + width - side)
-        cuts = cut_array(tech, shapes, tech.cuts[0], inside, rows=1)
-        conductor = cuts.grow(rules["above_end"].nm, rules["above_enclosure"].nm)
+        cuts = cut_array(tech, shapes, contact, inside, rows=1)
+        conductor = cuts.grow(along, across)
     else:
         strip = Box(x, bottom, x + width, top)
         inside = Box(x + side, bottom + end, x + width - side, top - end)
-        cuts = cut_array(tech, shapes, tech.cuts[0], inside, columns=1)
-        conductor = cuts.grow(rules["above_enclosure"].nm, rules["above_end"].nm)
+        cuts = cut_array(tech, shapes, contact, inside, columns=1)
+        conductor = cuts.grow(across, along)
     shapes.add("tap", strip)
     implant = "pimplant" if kind == "p" else "nimplant"
     if implant in tech.layers:
         shapes.add(implant, strip.grow(tech.rule("implant_tap_enclosure")))
-    shapes.add(tech.metals[0], conductor)
+    shapes.add(tech.first_conductor, conductor)
     return strip
 
 
@@ -67,9 +69,9 @@ def frame(inner, width, sides=SIDES):
 
 def _loop(tech, shapes, kind, inner, sides):
     width = tap_width(tech)
-    rules = tech.cut[tech.cuts[0]]
+    contact = tech.device_contact
     # the upright strips' contacts keep the contact spacing from those of the lying strips at the corners
-    end = max(rules.get("tap_end", rules["diffusion_end"]).nm, rules["space"].nm - tap_side(tech))
+    end = max(tech.rule("tap_end", contact), tech.rule("space", contact) - tap_side(tech))
     for piece in frame(inner, width, sides):
         if piece.width >= piece.height:
             tap(tech, shapes, kind, piece.bottom, piece.left, piece.right, horizontal=True)
@@ -77,7 +79,7 @@ def _loop(tech, shapes, kind, inner, sides):
             tap(tech, shapes, kind, piece.left, piece.bottom, piece.top, end=tech.snap_up(end))
     # the first conductor closes at the corners, where the strips' contacts stop short
     for piece in frame(inner.grow(tap_side(tech)), width - 2 * tap_side(tech), sides):
-        shapes.add(tech.metals[0], piece)
+        shapes.add(tech.first_conductor, piece)
     return inner.grow(width)
 
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..geometry import Box
+from ..geometry import Box, Pin
 from . import mos, via
 
 
@@ -11,8 +11,7 @@ class Tgate:
     nmos: mos.Mos
     pmos: mos.Mos
     nwell: Box
-    lines: dict        # terminal -> line on the bus conductor over both devices
-    gates: dict        # "n", "p" -> pad on the crossing conductor above the gate bar
+    pins: dict         # the two terminals' lines on the bus conductor, and gate_n and gate_p on the crossing one
     box: Box
 
 
@@ -22,12 +21,12 @@ def size(tech, sizes):
     return tech.snap(sizes["w"] / fingers), tech.snap(sizes["l"]), fingers
 
 
-def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
+def draw(tech, shapes, n, p, x, y, lines, outer, band_top, mirror=False):
     """A switch with its lower left diffusion corner at (x, y).
 
     n, p: (width per finger, length, fingers) in nm. lines: {terminal: y of its line centre}, two terminals;
-    outer names the terminal on the even (outer) columns. cross is the conductor that the gates are brought
-    up to. mirror puts the pmos on the left.
+    outer names the terminal on the even (outer) columns. The gates are brought up to the crossing conductor.
+    mirror puts the pmos on the left.
     """
     gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
     if mirror:
@@ -38,13 +37,13 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, cross, mirror=False):
     pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, band_top)
     nwell = pmos.diffusion.grow(tech.rule("nwell_pdiffusion_enclosure"))
 
-    drawn = mos.lines(tech, shapes, (nmos, pmos), lines, outer)
+    pins = mos.lines(tech, shapes, (nmos, pmos), lines, outer)
 
-    gates = {}
-    for key, device in (("n", nmos), ("p", pmos)):
+    cross = tech.crossing_conductor
+    for name, device in (("gate_n", nmos), ("gate_p", pmos)):
         cx, cy = device.gate.center
-        pads = via.stack(tech, shapes, tech.snap_down(cx), tech.snap_down(cy), tech.metals[0], cross)
-        gates[key] = pads[cross]
+        pads = via.stack(tech, shapes, tech.snap_down(cx), tech.snap_down(cy), tech.first_conductor, cross)
+        pins[name] = Pin(name, cross, pads[cross])
     box = Box(min(nmos.diffusion.left, pmos.diffusion.left), min(nmos.poly.bottom, pmos.poly.bottom),
               max(nmos.diffusion.right, pmos.diffusion.right), band_top)
-    return Tgate(nmos, pmos, nwell, drawn, gates, box)
+    return Tgate(nmos, pmos, nwell, pins, box)

@@ -1,17 +1,17 @@
 """Cut arrays and via stacks between conductors of the kit's stack."""
 
-from ..geometry import Box
+from ..geometry import Box, centered
 
 
 def cut_count(tech, cut, length):
     """How many cuts fit side by side in a length of nm."""
-    size, space = tech.cut[cut]["size"].nm, tech.cut[cut]["space"].nm
+    size, space = tech.rule("size", cut), tech.rule("space", cut)
     return max(0, (length + space) // (size + space))
 
 
 def cut_array(tech, shapes, cut, area, columns=None, rows=None):
     """Cuts centred in area, as many as fit unless given; returns the box around them."""
-    size, space = tech.cut[cut]["size"].nm, tech.cut[cut]["space"].nm
+    size, space = tech.rule("size", cut), tech.rule("space", cut)
     columns = columns or max(1, cut_count(tech, cut, area.width))
     rows = rows or max(1, cut_count(tech, cut, area.height))
     width, height = columns * size + (columns - 1) * space, rows * size + (rows - 1) * space
@@ -26,18 +26,15 @@ def cut_array(tech, shapes, cut, area, columns=None, rows=None):
 
 def enclosure(tech, cut, side, horizontal=True):
     """The pad around a cut array on the conductor below or above: (x, y) growth in nm."""
-    rules = tech.cut[cut]
-    least = rules[f"{side}_enclosure"].nm
-    end = rules.get(f"{side}_end", rules[f"{side}_enclosure"]).nm
+    least, end = tech.rule(f"{side}_enclosure", cut), tech.rule(f"{side}_end", cut)
     return (end, least) if horizontal else (least, end)
 
 
 def pad(tech, metal, box, upright=False):
     """Grow a pad to the conductor's least width and area, about its centre, sideways or upright."""
-    rules = tech.metal[metal]
-    width = max(box.width, rules["width"].nm)
-    height = max(box.height, rules["width"].nm)
-    area = rules["area"].um * 1e6 if "area" in rules else 0
+    least = tech.rule("width", metal)
+    width, height = max(box.width, least), max(box.height, least)
+    area = tech.rule("area", metal, absent=0)
     while width * height < area:
         if upright:
             height += 2 * tech.grid
@@ -59,10 +56,9 @@ def stack(tech, shapes, x, y, lower, upper, columns=1, rows=1, horizontal=True, 
         raise ValueError(f"a stack runs upward, not from {lower} to {upper}")
     for index in range(first + 1, last + 1):
         cut = tech.cuts[index]
-        size, space = tech.cut[cut]["size"].nm, tech.cut[cut]["space"].nm
+        size, space = tech.rule("size", cut), tech.rule("space", cut)
         width, height = columns * size + (columns - 1) * space, rows * size + (rows - 1) * space
-        cuts = cut_array(tech, shapes, cut, Box(x - width // 2, y - height // 2, x - width // 2 + width,
-                                                 y - height // 2 + height), columns, rows)
+        cuts = cut_array(tech, shapes, cut, centered(x, y, width, height), columns, rows)
         for side, metal in (("below", tech.metals[index - 1]), ("above", tech.metals[index])):
             grow = enclosure(tech, cut, side, horizontal)
             box = cuts.grow(*grow)

@@ -38,10 +38,28 @@ cell's settling bench at ss gave 0.081 mV on the schematic (`benches/review/sett
 ## Ring closure
 
 `elmpac/checks/ring_closure.py` reads a GDS and the list of rings that the generator wrote beside it
-(`CELL.rings.json`, each ring with its layer and a point inside its contents). A ring is closed when exactly
-one merged polygon of its layer holds that point in a hole. An open ring is reported with the place of its gap,
-as in `guard ring substrate of prim_ring_substrate is open at (1.140, 2.390)`, which is what the check printed for the SKY130 cell with the planted fault below applied. `make check-rings` runs it
-on every listed ring of both kits in CI.
+(`CELL.rings.json`). Each entry describes one ring, with lengths in um and boxes as [left, bottom, right, top]:
+
+| Key | Value |
+|---|---|
+| `name` | the ring's name, unique in the list |
+| `layer` | [layer, datatype] of the ring's shapes |
+| `inside` | a point strictly inside `inner` |
+| `inner` | the box the ring surrounds |
+| `outer` | the ring's outer edge, clear of `inner` on every side |
+
+The ring's frame is `outer` less `inner`, and its own shapes are the merged shapes of its layer clipped to that
+frame. The ring is closed when one polygon of its own shapes holds the inside point in a hole. Contents and other
+rings outside the frame do not count, so nested rings on one layer (a substrate ring inside an n-well ring, both
+on the tap layer) each get their own verdict. A ring with nothing drawn in its frame is reported missing, and an
+open ring is reported at the centre of the largest undrawn piece of its frame, as in
+`guard ring substrate of prim_ring_substrate is open at (1.140, 2.640)`, which is what the check printed for the
+SKY130 cell built from a copy of the project with the planted fault below applied (the middle of the missing top
+strip). When every ring is closed the check prints
+`ring closure: N rings closed in CELL` and exits with 0. A failed ring gives exit code 1. An input it cannot judge
+(an unreadable GDS or rings list, a missing or malformed key, a repeated name, an empty list) gives exit code 2
+and one line that names the file and, for the rings list, the entry. `make check-rings` runs it on every listed
+ring of both kits in CI.
 
 The planted fault `guard_ring_open` (`tests/faults/guard_ring_open.patch`) deletes the top segment of the
 substrate ring in the generator. It is a `[[fault]]` of both primitive configurations, with the ring check as its
