@@ -2,8 +2,18 @@
 
 The generator reads one technology table per kit (`elmpac/kits/sky130.toml`, `elmpac/kits/sg13g2.toml`) and a
 sizes table beside it. The primitive and block code names no layer, rule or device of either kit. It asks the
-table for roles instead (the first conductor, the bus conductor one level up, the crossing conductor above
-that, the MIM's bottom and top conductors), so the same code draws both kits.
+table for roles instead (`first_conductor`, `bus_conductor` one level up, `crossing_conductor` above that,
+`device_contact`, and the MIM's bottom and top conductors), so the same code draws both kits. Every rule is
+asked for in one way, `tech.rule(name, on)`, where `on` is a cut or conductor of the stack, `"mim"`, or nothing
+for a front-end rule. Lengths come back in nm on the kit's grid and areas in nm2.
+
+A rule or layer that the drawing uses but a kit does not have is written `"none"` in that kit's table (for
+example the pSD spacing of a gate contact and the n implant on SG13G2), and the code that asks for it states
+the value it then takes. A key left out of a table is an error. The sizes table is checked against the kit when
+it is loaded: each finger's width and each length at or above the kit's least and on its grid, fingers a
+positive whole number, and a MIM plate that the kit can draw. Every table error is one line naming the entry,
+for example `elmpac.build: sizes_sky130.toml: pipeline_cell.write_n.l = 0.148 um is off the kit's 0.005 um
+grid`, and the build then exits 2 and leaves `build/KIT/` as it was.
 
 | | SKY130 | SG13G2 |
 | --- | --- | --- |

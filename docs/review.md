@@ -17,7 +17,7 @@ its row stands in `signoff/pending`.
 | DR-7 | the pattern test could not see a wrong read address | not built yet: the register file and its pattern bench, with a fault that ties one read address bit. |
 | DR-8 | CACE could not run the sign-off benches | not built yet: CACE templates under `cace/` and the comparison with `signoff sim --schematic`. |
 | DR-9 | the register file's Liberty was never held against the transistors | not built yet: the `regfile_liberty_KIT` configurations, or the `read_ns` stand-in. |
-| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` and `tests/test_kits.py` check on both kits that the drawn shapes' bounding box equals it. `tests/test_primitive_cells.py` checks that the tiler's pitch equals the cell's bounding box, and `prim_tiler` (two by two mirrored storage cells) passes DRC and LVS in both primitive configurations. `pipeline_cell.area_um2` is held by `signoff`. |
+| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` checks on both kits that the drawn shapes' bounding box equals it, with a broken copy that sticks out by one grid step and must fail. `tests/test_primitive_cells.py` checks that the tiler's pitch equals the cell's bounding box, and `prim_tiler` (two by two mirrored storage cells) passes DRC and LVS in both primitive configurations. `pipeline_cell.area_um2` is held by `signoff`. |
 | DR-11 | CI could not end within 60 minutes on two cores | each issue with a heavy bench reports the CI time under `taskset -c 0,1`; with the four configurations of the primitives and the storage cell, `.ci/run` on a fresh clone of commit "Pipeline cell: one name per inset" took 67 s on eight cores and 78 s under `taskset -c 0,1`. Liberty characterisation never runs in CI. |
 | DR-12 | parallel sign-off runs overloaded cores and memory | `make test` passes the configurations, longest first (`primitives_sg13g2`, `pipeline_sg13g2`, `primitives_sky130`, `pipeline_sky130`), to `elmpac/ci.py`, which runs them one after another, each with `-j $(nproc)`. The CI log shows one configuration at a time. The largest resident set of any one process in that two-core run was 409 MB (`/usr/bin/time -v`). |
 | DR-13 | the pattern row with samples ran only at `tt` | not built yet: the locked `pattern` and `pattern_mismatch` rows, and `bitcell_write_weak` at `ss_hot`. |
@@ -30,8 +30,34 @@ schematic cell as built, with the decks in `benches/review/` (their README gives
 
 | case | subject | outcome |
 | --- | --- | --- |
-| 1 | no bench reads a cell, so an nmos-only read switch passes | Held for the plan. The cell keeps a transmission gate for the read switch. At `ss_hot` after writing 1.32 V, `read_ss_hot.spice` shows rbus ending within 0.0001 mV of st through the gate and 487 mV short through the old 0.42/0.15 nmos, onto 100 fF of rbus. The read row for cell and slice at every corner comes with the cell benches and is named in the reason of `pipeline_sky130:spec:transfer`. |
-| 2 | settling at ss only at 70 C | Held for the plan. At ss and 1.62 V, `settling_ss.spice` gives 0.0808 mV at 27 C against 0.0168 mV at 70 C for the lone cell. The sizing study must accept a size only when both temperatures pass, as the reason of `elmpac:sizing:switches` says. |
-| 3 | noise bench counts channel capacitance gone at sampling | Wrong as put. With the enables at the closing point the switch adds only 5 to 10 fF and the noise falls (107.7 uV against 110.3 uV fully on at `tt`). The runs showed a larger fault instead. `.noise` reads 10 to 13 % below kT/C of the node's own capacitance, so the noise bench flatters its row. The kT/C comparison of the extracted node must stand beside the noise row, as the reason of `pipeline_sky130:spec:noise` says. |
+| 1 | no bench reads a cell, so an nmos-only read switch passes | Held for the plan. The cell keeps a transmission gate for the read switch. At `ss_hot` after writing 1.32 V, `read_ss_hot.spice` shows rbus ending within 0.0001 mV of st through the gate and 487 mV short through the old 0.42/0.15 nmos, onto 100 fF of rbus. The project rows `read` and `slice_read` of both pipeline configurations hold the read at 27 and 70 C, and stand in `signoff/pending` until the read bench lands. |
+| 2 | settling at ss only at 70 C | Held for the plan. At ss and 1.62 V, `settling_ss.spice` gives 0.0808 mV at 27 C against 0.0168 mV at 70 C for the lone cell, on steps centred on mid-supply (DR-15 later showed that a step ending near 0.9 V reads far worse). The locked `settling_cold` rows now hold the slow corner at 27 C, and the sizing study must accept a size only when both temperatures pass, as the reason of `elmpac:sizing:switches` says. |
+| 3 | noise bench counts channel capacitance gone at sampling | Wrong as put. With the enables at the closing point the switch adds only 5 to 10 fF and the noise falls (107.7 uV against 110.3 uV fully on at `tt`). The runs showed a larger fault instead. `.noise` reads 10 to 13 % below kT/C of the node's own capacitance, so the noise bench flatters its row. The locked `noise_ktc` rows now hold kT/C of the held node beside the noise row (DR-18), and the kT/C comparison of the extracted node comes with the noise bench. |
 | 4 | both pattern passes write in ascending order | Held for the plan by reasoning. The register file is not built yet; its pattern bench must write the inverse data in descending address order, as the reasons of `elmpac:layout:regfile_KIT` say. |
 | 5 | no test shows that `we` low blocks a write | Held for the plan by reasoning. Not built yet; the final reads will hold `we` low while `wa` steps through unread words with inverse data, and `we` must be stable while `clk` is high. Both are in the reasons of `elmpac:layout:regfile_KIT`. |
+
+## Review of the first landed cells
+
+The findings below came from measurements of the extracted cells and from probes of the generator and the ring
+check. DR-19 and DR-20 are mended in the project. The electrical findings belong to the sizing issues, and their
+rows stand in `signoff/pending` until those land.
+
+| finding | subject | covered by |
+| --- | --- | --- |
+| DR-15 | the SKY130 write switch has a dead zone at the slow corner | not built yet: the SKY130 write-switch study, on the steps that end near mid-supply at 27 and 70 C. The locked `settling_cold` row of `pipeline_sky130` (the `ss_hot` process and supply at 27 C) is in the configuration and pending, and `primitives_sky130:spec:tgate_ron` stays pending with 4791 ohm against 3860 ohm. |
+| DR-16 | charge injection breaks the SKY130 transfer row | not built yet: the same study sizes storage-side dummies with the switch and accepts a size only when `transfer` and `settling_cold` both hold. `pipeline_sky130:spec:transfer` is pending. |
+| DR-17 | the droop bench left out the buses' coupling kick | not built yet: the sizing issue shields `st` from both buses on both kits and reports the coupling capacitance of `st` to each bus, and the droop bench moves both buses during the hold. The `droop` rows are pending. |
+| DR-18 | the kits' noise models do not agree with kT/C | the locked `noise_ktc` and `slice_noise_ktc` rows are in both pipeline configurations and pending until the noise bench prints `ktc_uv`. Not built yet: the kT/C comparison with the expected ratio of the two devices' noise factors, and the SG13G2 MIM grown to about 300 fF (sizing issue). |
+| DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). |
+| DR-20 | the generator drew what the kit forbids | mended. The sizes table is checked on load against the kit (`elmpac.tech.check_sizes`): widths per finger and lengths at or above the kit's minimums and on its grid, fingers a positive whole number, a MIM that the kit can draw, and no unknown or missing entry. A rule or layer that a kit lacks is written `"none"` in its table, and a key left out is an error. Every table error is one line naming the entry, `elmpac.build` exits 2, and a failed build leaves `build/KIT/` as it was. `tests/test_tech.py` and `tests/test_pipeline.py` hold a case one grid step past each minimum, a missing key, zero, negative and fractional fingers, a string where a number belongs, and `nokit`. |
+
+## Review of the updated plan and the channel-row check
+
+| finding | subject | covered by |
+| --- | --- | --- |
+| DR-21 | the settling steps never ended in SG13G2's weak zone | not built yet: the settling bench with end levels every 50 mV across the range plus VDD/2, from both sides (sizing issue). |
+| DR-22 | a locked row cannot be marked out of reach by the project | a process rule: attempts are recorded in the docs and the closing note, the row stays pending, and the SKY130 cell benches enter CI with the study's switch. |
+| DR-23 | the read row was never run cool | the project rows `read` and `slice_read` run at 27 and 70 C at every corner (`at = {temp = [27, 70]}` in `signoff/pipeline_KIT.toml`) and are pending until the read bench lands. |
+| DR-24 | the noise bench ran only at mid-supply | not built yet: the noise bench runs at 0.3 V, VDD/2 and VDD - 0.3 V and prints the worst (sizing issue). |
+| DR-25 | bias ports on both kits would short on SG13G2 | not built yet: a `vpw` port exists only if the SKY130 study chooses one, with each kit's benches and symbol written from one source with its own port list. |
+| DR-26 | a 2 kOhm source cannot charge the channel bus in time | not built yet: the sizing studies' channel-row tables, and `slice_settling` and `slice_settling_cold` after extraction. |
