@@ -9,6 +9,7 @@ analogue pipeline, after "A 128 Channel Analogue Pipeline Chip for MSGC Read-out
 
     make          # sets up .venv, builds every layout and netlist into build/
     make test     # the unit tests, then every sign-off run, one configuration at a time
+    make help     # the other targets, such as a one-cell build: make cell KIT=sky130 CELL=prim_tgate
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, together with Magic, Netgen, ngspice and
 KLayout, which it calls. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -20,10 +21,10 @@ packages it uses and runs `make test` with an empty `HOME`.
 | path | contents |
 | --- | --- |
 | `elmpac/kits/` | technology tables and the sizes tables of each kit |
-| `elmpac/tech.py` | loads a table and snaps to its grid |
+| `elmpac/tech.py` | loads a kit table and its sizes table, checks both against the kit, and snaps to its grid |
 | `elmpac/primitives/` | MOS device, transmission gate, MIM unit and dummy ring, guard rings, dummies, tiler, via stacks |
 | `elmpac/blocks/` | the pipeline storage cell and the primitives' test cells |
-| `elmpac/checks/` | our own layout checks (ring closure) |
+| `elmpac/checks/` | our own layout checks (ring closure, each ring judged in the frame that the generator lists) |
 | `benches/` | ngspice benches that `signoff` runs, and the short runs of the second review |
 | `elmpac/schematic.py` | SPICE schematics from the sizes tables, apart from the layout code |
 | `elmpac/ci.py` | CI's sign-off step and its verdict |
