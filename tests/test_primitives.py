@@ -113,3 +113,16 @@ def test_tgate_lines_contact_their_columns(sky130):
     assert set(switch.pins) == {"a", "b", "gate_n", "gate_p"}
     assert {pin.conductor for name, pin in switch.pins.items() if name.startswith("gate")} == {"met2"}
     assert {switch.pins["a"].conductor, switch.pins["b"].conductor} == {"met1"}
+
+
+def test_tgate_strips_stop_at_their_own_line(kit):
+    # a narrow switch whose "b" line runs above its diffusion, as the read switch's st line does
+    length = kit.snap(kit.devices["min_length"])
+    switch = tgate.draw(kit, Shapes(), (1000, length, 1), (1000, length, 1), 0, 0, {"a": 500, "b": 2000}, "b", 2500)
+    line = switch.pins["b"].box
+    for device in (switch.nmos, switch.pmos):
+        outer = [strip for strip, group in device.columns if group == "outer"]
+        inner = [strip for strip, group in device.columns if group == "inner"]
+        assert all(strip.top == line.top for strip in outer)
+        assert all(strip.top <= device.diffusion.top + kit.rule("above_end", kit.device_contact) for strip in inner)
+        assert all(strip.top < line.bottom for strip in inner)

@@ -1,9 +1,9 @@
 """A MOS device drawn from the kit table: fingers, diffusion contacts and a gate bar below the diffusion.
 
 Source and drain columns alternate between two terminals: the even columns (the outer ones) and the odd ones.
-Each column carries a strip of the first conductor, long enough for the caller to contact it anywhere along
-the band it asks for. The fingers are joined by a poly bar below the diffusion, contacted to a bar of the
-first conductor.
+Each column carries a strip of the first conductor over its contacts, raised where the caller asks, so that a
+line above the diffusion still meets it. The fingers are joined by a poly bar below the diffusion, contacted to
+a bar of the first conductor.
 """
 
 from dataclasses import dataclass, field
@@ -46,10 +46,11 @@ def diffusion_length(tech, length, fingers):
     return lefts[-1] + tech.rule("size", tech.device_contact) + end
 
 
-def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
+def draw(tech, shapes, kind, width, length, fingers, x, y, reach=None):
     """A device with its diffusion's lower left corner at (x, y), in nm.
 
-    band_top raises the contact strips to that height, so that lines above a narrow device still reach it.
+    reach, {"outer": y, "inner": y}, raises the strips of each kind of column to that height. Ask for no more
+    than the strip's own line needs, because a strip that runs on beside or under another net couples to it.
     """
     if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
         raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
@@ -67,14 +68,14 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     edge = tech.rule("diffusion_end", contact_layer)
     strip_end, side = tech.rule("above_end", contact_layer), tech.rule("above_enclosure", contact_layer)
     count = max(1, cut_count(tech, contact_layer, width - 2 * edge))
-    top = max(y + width, band_top or 0)
     for index, left in enumerate(lefts):
         cuts = cut_array(tech, shapes, contact_layer, Box(x + left, y + edge, x + left + contact, y + width - edge),
                          columns=1, rows=count)
+        group = "outer" if index % 2 == 0 else "inner"
         strip = Box(cuts.left - side, cuts.bottom - strip_end, cuts.right + side,
-                    max(cuts.top + strip_end, top - strip_end if band_top else 0))
+                    max(cuts.top + strip_end, (reach or {}).get(group, 0)))
         shapes.add(first, strip)
-        device.columns.append((strip, "outer" if index % 2 == 0 else "inner"))
+        device.columns.append((strip, group))
 
     # gate fingers and the bar that joins them below the diffusion
     strip_bottom = min(strip.bottom for strip, _ in device.columns)
@@ -111,6 +112,12 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, band_top=None):
     return device
 
 
+def line_height(tech):
+    """The height of a line on the bus conductor that takes the cuts from the contact strips."""
+    cut, bus = tech.above(tech.first_conductor)
+    return max(tech.rule("size", cut) + 2 * tech.rule("above_enclosure", cut), tech.rule("width", bus))
+
+
 def lines(tech, shapes, devices, centres, outer):
     """Lines on the bus conductor over the columns, one per terminal, each contacting its own columns;
     returns {terminal: pin}.
@@ -120,7 +127,7 @@ def lines(tech, shapes, devices, centres, outer):
     first = tech.first_conductor
     cut, bus = tech.above(first)
     size = tech.rule("size", cut)
-    height = max(size + 2 * tech.rule("above_enclosure", cut), tech.rule("width", bus))
+    height = line_height(tech)
     left = min(device.diffusion.left for device in devices)
     right = max(device.diffusion.right for device in devices)
     drawn = {}

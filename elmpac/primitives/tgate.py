@@ -25,16 +25,19 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, mirror=False):
     """A switch with its lower left diffusion corner at (x, y).
 
     n, p: (width per finger, length, fingers) in nm. lines: {terminal: y of its line centre}, two terminals;
-    outer names the terminal on the even (outer) columns. The gates are brought up to the crossing conductor.
-    mirror puts the pmos on the left.
+    outer names the terminal on the even (outer) columns. band_top is the top of the switch's box. The gates are
+    brought up to the crossing conductor. mirror puts the pmos on the left.
     """
     gap = tech.rule("nwell_ndiffusion_space") + tech.rule("nwell_pdiffusion_enclosure")
     if mirror:
         p_x, n_x = x, x + mos.diffusion_length(tech, p[1], p[2]) + gap
     else:
         n_x, p_x = x, x + mos.diffusion_length(tech, n[1], n[2]) + gap
-    nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, band_top)
-    pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, band_top)
+    # each terminal's strips stop at the top of its own line
+    height = mos.line_height(tech)
+    reach = {("outer" if name == outer else "inner"): centre - height // 2 + height for name, centre in lines.items()}
+    nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, reach)
+    pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, reach)
     nwell = pmos.diffusion.grow(tech.rule("nwell_pdiffusion_enclosure"))
 
     pins = mos.lines(tech, shapes, (nmos, pmos), lines, outer)
