@@ -65,6 +65,60 @@ def test_storage_line_stays_inside(cell, sky130):
     assert line.left >= half and line.right <= cell.box.right - half
 
 
+def region(box):
+    return db.Region(db.Box(box.left, box.bottom, box.right, box.top))
+
+
+def shield_between(tech, shapes, st, bus):
+    """The polygon on the bus conductor that runs between the storage line and a bus line over the storage
+    line's whole length, joined to neither and tied by a cut to the first conductor over a p tap; None if
+    there is none."""
+    apart = shapes.region(tech.bus_conductor).not_interacting(region(st)).not_interacting(region(bus))
+    low, high = sorted((st, bus), key=lambda box: box.bottom)
+    between = apart & region(Box(st.left, low.top, st.right, high.bottom))
+    cut, _ = tech.above(tech.first_conductor)
+    taps = shapes.region(tech.first_conductor).interacting(shapes.region("tap") & shapes.region("pimplant"))
+    for piece in between.each():
+        if piece.bbox().width() < st.width:
+            continue
+        line = apart.interacting(db.Region(piece))
+        if not (shapes.region(cut) & line).interacting(taps).is_empty():
+            return line
+    return None
+
+
+def copy_of(shapes):
+    return Shapes(boxes={layer: list(boxes) for layer, boxes in shapes.boxes.items()})
+
+
+def test_storage_line_shielded_from_both_buses(kit):
+    cell = pipeline.draw(kit, sizes(kit.name))
+    bus_conductor, grid = kit.bus_conductor, kit.grid
+    cut, _ = kit.above(kit.first_conductor)
+    st = cell.pins["st"].box
+    for name in ("wbus", "rbus"):
+        bus, shield = cell.pins[name].box, cell.shields[name].box
+        found = shield_between(kit, cell.shapes, st, bus)
+        assert found is not None, name
+        # it reaches both edges, so that it joins the shields of the mirrored neighbours
+        assert found.bbox() == db.Box(0, shield.bottom, cell.box.right, shield.top), name
+
+        # copies with the shield removed, cut short of the storage line's end, left untied, or joined to st
+        removed = copy_of(cell.shapes)
+        removed.boxes[bus_conductor].remove(shield)
+        short = copy_of(cell.shapes)
+        short.boxes[bus_conductor][short.boxes[bus_conductor].index(shield)] = Box(
+            0, shield.bottom, st.right - grid, shield.top)
+        untied = copy_of(cell.shapes)
+        untied.boxes[cut] = [box for box in untied.boxes[cut]
+                             if not (shield.bottom <= box.center[1] <= shield.top)]
+        joined = copy_of(cell.shapes)
+        low, high = sorted((st, shield), key=lambda box: box.bottom)
+        joined.add(bus_conductor, Box(st.left, low.top - grid, st.left + 10 * grid, high.bottom + grid))
+        for broken in (removed, short, untied, joined):
+            assert shield_between(kit, broken, st, bus) is None, name
+
+
 def test_mim_matches_schematic(cell, sky130):
     text = schematic.pipeline_cell("sky130")
     found = re.search(r"^XC st vss (\S+) W=(\S+) L=(\S+)", text, re.M)

@@ -5,12 +5,15 @@ share one n-well with its tap, and the MIM plate covers the cell above the switc
 (wbus, rbus) run along the row on the bus conductor and the four enables run across it on the crossing
 conductor, so that the mirrored tiler joins them by abutment. The bottom plate is a sheet over the whole cell,
 on vss.
+
+The buses keep moving while the cell holds, so a vss line on the bus conductor runs between the storage line and
+each bus, over the whole width of the cell, and takes the wiring's share of the coupling to st.
 """
 
 from dataclasses import dataclass
 
-from ..geometry import Box, Pin, Shapes
-from ..primitives import mim, tgate, via
+from ..geometry import Box, Pin, Shapes, centered
+from ..primitives import mim, mos, tgate, via
 from ..primitives.ring import half, tap, tap_width
 
 PORTS = ["wbus", "rbus", "wen", "wen_b", "ren", "ren_b", "vdd", "vss"]
@@ -23,6 +26,7 @@ class Cell:
     mim: mim.Mim
     sizes: dict
     pins: dict          # every port, and the storage net st
+    shields: dict       # the vss lines between st and each bus, by bus
 
 
 @dataclass
@@ -45,15 +49,16 @@ def draw(tech, sizes):
     st_line, island, top_column = route_storage(tech, shapes, switches)
     capacitor = draw_plate(tech, shapes, table, island, top_column, margin)
     height = tech.snap_up(capacitor.plate.top + margin)
-    vdd = draw_taps(tech, shapes, switches, height)
+    ptap, vdd = draw_taps(tech, shapes, switches, height)
     pins = draw_lines(tech, shapes, switches, vdd, width, height)
     pins["st"] = Pin("st", tech.bus_conductor, st_line)
+    shields = draw_shields(tech, shapes, st_line, pins, ptap, width)
     sheet = Box(0, 0, width, height)
     pins["vss"] = draw_bottom_plate(tech, shapes, sheet, island, capacitor)
     for pin in pins.values():
         shapes.label_pin(pin)
     shapes.add("boundary", sheet)
-    return Cell(shapes, sheet, capacitor, table, pins)
+    return Cell(shapes, sheet, capacitor, table, pins, shields)
 
 
 def draw_switches(tech, shapes, table):
@@ -126,7 +131,7 @@ def draw_plate(tech, shapes, table, island, top_column, margin):
 
 def draw_taps(tech, shapes, switches, height):
     """A p tap over the whole height at the left, joined to the bottom plate, and the n tap of the shared
-    n-well between the switches. Returns the n tap's pad on the crossing conductor."""
+    n-well between the switches. Returns the p tap and the n tap's pad on the crossing conductor."""
     first, cross = tech.first_conductor, tech.crossing_conductor
     edge = half(tech, tech.rule("diffusion_space"))
     ptap = tap(tech, shapes, "p", edge, edge, height - edge)
@@ -142,7 +147,7 @@ def draw_taps(tech, shapes, switches, height):
     via.stack(tech, shapes, ptap.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
     vdd = via.stack(tech, shapes, ntap.center[0], gate_y, first, cross)[cross]
     shapes.add("nwell", Box(switches.write.nwell.left, 0, switches.read.nwell.right, height))
-    return vdd
+    return ptap, vdd
 
 
 def draw_lines(tech, shapes, switches, vdd, width, height):
@@ -160,6 +165,26 @@ def draw_lines(tech, shapes, switches, vdd, width, height):
         line = shapes.add(bus, Box(0, start.bottom, width, start.top))
         pins[name] = Pin(name, bus, line, (tech.grid * 20, line.center[1]))
     return pins
+
+
+def draw_shields(tech, shapes, st_line, pins, ptap, width):
+    """A vss line on the bus conductor midway between the storage line and each bus, across the whole cell.
+    Returns the lines by the bus that each one faces."""
+    first, bus = tech.first_conductor, tech.bus_conductor
+    cut, _ = tech.above(first)
+    size, height = tech.rule("size", cut), mos.line_height(tech)
+    shields = {}
+    for name in ("wbus", "rbus"):
+        low, high = sorted((st_line, pins[name].box), key=lambda box: box.bottom)
+        if high.bottom - low.top < height + 2 * tech.rule("space", bus):
+            raise ValueError(f"no room for a shield between st and {name}")
+        centre = tech.snap_down((low.top + high.bottom) // 2)
+        line = shapes.add(bus, Box(0, centre - height // 2, width, centre - height // 2 + height))
+        # tied down to the p tap at the left edge, because a via up to the bottom plate would sit under the MIM
+        placed = shapes.add(cut, centered(tech.snap_down(ptap.center[0]), centre, size, size))
+        shapes.add(first, placed.grow(tech.rule("below_enclosure", cut), tech.rule("below_end", cut)))
+        shields[name] = Pin("vss", bus, line)
+    return shields
 
 
 def draw_bottom_plate(tech, shapes, sheet, island, capacitor):
