@@ -18,7 +18,7 @@ grid`, and the build then exits 2 and leaves `build/KIT/` as it was.
 | | SKY130 | SG13G2 |
 | --- | --- | --- |
 | first conductor, landed by the contact | li (licon) | Metal1 (Cont) |
-| channel buses, along the row | met1 | Metal2 |
+| channel buses, the `st` line and its vss shields, along the row | met1 | Metal2 |
 | enables and vdd, across the row | met2 | Metal3 |
 | MIM bottom plate, a sheet over the cell on vss | met3 | Metal5 |
 | MIM top plate contacted from | met4 (via3) | TopMetal1 (TopVia1) |
@@ -30,6 +30,38 @@ extends 0.18 um beyond Activ along the channel (pSD.c), 0.3 um beyond it at the 
 around a p tap (pSD.c1). A sheet of the bottom-plate conductor keeps its wide-metal spacing around the storage
 island (m3.3cd on SKY130, M5.f on SG13G2), and the cell margin is the larger of half the MIM spacing and the
 bottom plate's enclosure of the MIM (0.42 um on SKY130 from capm.2a, 0.6 um on SG13G2 from MIM.c).
+
+## Storage line shields
+
+The buses keep moving while a cell holds, and any capacitance between `st` and a bus moves the held value by its
+share of the node's capacitance times the bus swing. So the storage cell draws a vss line on the bus conductor
+midway between the `st` line and each bus (met1 on SKY130, Metal2 on SG13G2). Both shields run across the whole
+cell, so they abut the mirrored neighbours' shields as the buses do, and `pipeline.draw` returns them as pins
+(`Cell.shields`). Each is tied down to the p tap's strip at the left edge, because a via up to the bottom plate
+would land under the MIM plate. The switches' contact strips also stop at their own line now. Before, they ran to
+the top of the band, so the read switch's `st` and `rbus` strips faced each other over three to four times the
+device's width, and its `st` strips passed under `wbus`. The shields fit between the lines of the existing band, so
+the cell keeps its size (`pipeline_cell.area_um2` in `signoff run signoff/pipeline_KIT.toml --only drc,lvs,pex` is
+175.56 um2 on SKY130 and 243.29 um2 on SG13G2).
+
+The table gives the capacitors that `signoff extract signoff/pipeline_KIT.toml pipeline_cell` writes into
+`build/extracted/pipeline_cell.spice`, summed per pair of nets, before the change (commit f23a4db) and after it.
+The kick is coupling x swing / C(st) with both buses swinging VDD - 0.6 V at `ff_hot` (1.38 V on SKY130,
+0.72 V on SG13G2), where C(st) is the MIM at the `ff_hot` density plus the wiring on `st` (about 245 fF). This
+is an estimate from the extracted capacitors, not a bench figure, and it leaves out the devices' junctions on `st`,
+which the models carry.
+
+| | SKY130 before | SKY130 after | SG13G2 before | SG13G2 after |
+| --- | --- | --- | --- | --- |
+| `st` to `wbus` | 2.150 fF | 1.636 fF | 1.988 fF | 1.389 fF |
+| `st` to `rbus` | 1.176 fF | 0.402 fF | 1.418 fF | 0.366 fF |
+| all wiring on `st` | 8.40 fF | 8.58 fF | 8.20 fF | 7.73 fF |
+| kick of both buses | 18.8 mV | 11.5 mV | 9.9 mV | 5.1 mV |
+
+Most of what is left between `st` and `wbus` is the write switch's own source and drain columns, which face each
+other across every gate, where no shield can go. It depends on the switch's fingers, so the sizing study has to
+count it against the 2 mV `droop` row. In the same netlists the wiring on each cell's `wbus` grows by 0.34 fF
+(SKY130) and 0.53 fF (SG13G2), because a shield sits nearer the bus than the `st` line does.
 
 ## Magic on SG13G2
 
