@@ -24,17 +24,21 @@ PDK_ROOT = os.environ.get("PDK_ROOT") or sys.exit("try_schematic: PDK_ROOT is no
 SKY130_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined"
 SG13G2_TECH = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice"
 
-# The corners of signoff/primitives_*.limits.toml that the tries use
+# The corners of signoff/pipeline_*.limits.toml that the tries use
 CORNERS = {
     "sky130": {
         "tt": dict(process="tt", vdd=1.8, temp=27, rc="nom"),
         "ss_hot": dict(process="ss", vdd=1.62, temp=70, rc="high"),
         "ff_hot": dict(process="ff", vdd=1.98, temp=70, rc="low"),
+        "sf_hot": dict(process="sf", vdd=1.62, temp=70, rc="nom"),
+        "fs_hot": dict(process="fs", vdd=1.62, temp=70, rc="nom"),
     },
     "sg13g2": {
         "tt": dict(process="tt", vdd=1.2, temp=27, rc="typ"),
         "ss_hot": dict(process="ss", vdd=1.08, temp=70, rc="wcs"),
         "ff_hot": dict(process="ff", vdd=1.32, temp=70, rc="bcs"),
+        "sf_hot": dict(process="sf", vdd=1.08, temp=70, rc="typ"),
+        "fs_hot": dict(process="fs", vdd=1.08, temp=70, rc="typ"),
     },
 }
 

@@ -115,14 +115,17 @@ def test_tgate_lines_contact_their_columns(sky130):
     assert {switch.pins["a"].conductor, switch.pins["b"].conductor} == {"met1"}
 
 
-def test_tgate_strips_stop_at_their_own_line(kit):
-    # a narrow switch whose "b" line runs above its diffusion, as the read switch's st line does
+def test_tgate_columns_are_contacted_at_their_own_line(kit):
     length = kit.snap(kit.devices["min_length"])
-    switch = tgate.draw(kit, Shapes(), (1000, length, 1), (1000, length, 1), 0, 0, {"a": 500, "b": 2000}, "b", 2500)
-    line = switch.pins["b"].box
-    for device in (switch.nmos, switch.pmos):
-        outer = [strip for strip, group in device.columns if group == "outer"]
-        inner = [strip for strip, group in device.columns if group == "inner"]
-        assert all(strip.top == line.top for strip in outer)
-        assert all(strip.top <= device.diffusion.top + kit.rule("above_end", kit.device_contact) for strip in inner)
-        assert all(strip.top < line.bottom for strip in inner)
+    # a narrow switch whose "b" line runs above its diffusion, as the read switch's st line does
+    narrow = tgate.draw(kit, Shapes(), (1000, length, 1), (1000, length, 1), 0, 0, {"a": 500, "b": 2000}, "b", 2500)
+    # a wide one, as the write switch, whose facing strips must not overlap
+    wide = tgate.draw(kit, Shapes(), (3000, length, 2), (3000, length, 2), 0, 0, {"a": 2500, "b": 1500}, "a", 3000)
+    for switch, outer_line, inner_line in ((narrow, 2000, 500), (wide, 2500, 1500)):
+        for device in (switch.nmos, switch.pmos):
+            outer = [strip for strip, group in device.columns if group == "outer"]
+            inner = [strip for strip, group in device.columns if group == "inner"]
+            assert all(strip.bottom <= outer_line <= strip.top for strip in outer)
+            assert all(strip.bottom <= inner_line <= strip.top for strip in inner)
+            if switch is wide:
+                assert all(strip.top < other.bottom or other.top < strip.bottom for strip in outer for other in inner)

@@ -46,11 +46,14 @@ def diffusion_length(tech, length, fingers):
     return lefts[-1] + tech.rule("size", tech.device_contact) + end
 
 
-def draw(tech, shapes, kind, width, length, fingers, x, y, reach=None):
+def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None):
     """A device with its diffusion's lower left corner at (x, y), in nm.
 
-    reach, {"outer": y, "inner": y}, raises the strips of each kind of column to that height. Ask for no more
-    than the strip's own line needs, because a strip that runs on beside or under another net couples to it.
+    Without lines_at every column is contacted over the whole width of the diffusion. lines_at, {"outer": y,
+    "inner": y}, gives the centre of the line that each kind of column is joined to: the column then gets one
+    contact, as near that line as the diffusion allows, and a strip only from there to the line. A switch
+    draws its columns so, because facing strips of its two terminals couple the held node to the bus. The
+    price is the diffusion's resistance from the contact to the far end of each finger.
     """
     if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
         raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
@@ -67,13 +70,23 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, reach=None):
     # source and drain columns
     edge = tech.rule("diffusion_end", contact_layer)
     strip_end, side = tech.rule("above_end", contact_layer), tech.rule("above_enclosure", contact_layer)
-    count = max(1, cut_count(tech, contact_layer, width - 2 * edge))
+    area = tech.rule("area", first, absent=0)
     for index, left in enumerate(lefts):
-        cuts = cut_array(tech, shapes, contact_layer, Box(x + left, y + edge, x + left + contact, y + width - edge),
-                         columns=1, rows=count)
         group = "outer" if index % 2 == 0 else "inner"
-        strip = Box(cuts.left - side, cuts.bottom - strip_end, cuts.right + side,
-                    max(cuts.top + strip_end, (reach or {}).get(group, 0)))
+        if lines_at is None:
+            window = Box(x + left, y + edge, x + left + contact, y + width - edge)
+        else:
+            centre = min(max(lines_at[group], y + edge + contact // 2), y + width - edge - contact + contact // 2)
+            bottom = tech.snap_down(centre - contact // 2)
+            window = Box(x + left, bottom, x + left + contact, bottom + contact)
+        cuts = cut_array(tech, shapes, contact_layer, window, columns=1,
+                         rows=max(1, cut_count(tech, contact_layer, window.height)))
+        strip = cuts.grow(side, strip_end)
+        if lines_at is not None:
+            line = lines_at[group]
+            strip = Box(strip.left, min(strip.bottom, line), strip.right, max(strip.top, line))
+            while strip.width * strip.height < area:
+                strip = strip.grow(0, tech.grid)
         shapes.add(first, strip)
         device.columns.append((strip, group))
 
@@ -105,7 +118,6 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, reach=None):
     centre = (cuts.bottom + cuts.top) // 2
     gate = Box(cuts.left - strip_end, centre - bar_height // 2, cuts.right + strip_end,
                centre - bar_height // 2 + bar_height)
-    area = tech.rule("area", first, absent=0)
     while gate.width * gate.height < area:
         gate = gate.grow(tech.grid, 0)
     device.gate = shapes.add(first, gate)

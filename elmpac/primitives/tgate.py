@@ -33,11 +33,10 @@ def draw(tech, shapes, n, p, x, y, lines, outer, band_top, mirror=False):
         p_x, n_x = x, x + mos.diffusion_length(tech, p[1], p[2]) + gap
     else:
         n_x, p_x = x, x + mos.diffusion_length(tech, n[1], n[2]) + gap
-    # each terminal's strips stop at the top of its own line
-    height = mos.line_height(tech)
-    reach = {("outer" if name == outer else "inner"): centre - height // 2 + height for name, centre in lines.items()}
-    nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, reach)
-    pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, reach)
+    # each terminal's columns are contacted at its own line only
+    lines_at = {("outer" if name == outer else "inner"): centre for name, centre in lines.items()}
+    nmos = mos.draw(tech, shapes, "n", n[0], n[1], n[2], n_x, y, lines_at)
+    pmos = mos.draw(tech, shapes, "p", p[0], p[1], p[2], p_x, y, lines_at)
     nwell = pmos.diffusion.grow(tech.rule("nwell_pdiffusion_enclosure"))
 
     pins = mos.lines(tech, shapes, (nmos, pmos), lines, outer)

@@ -51,17 +51,22 @@ The kick is coupling x swing / C(st) with both buses swinging VDD - 0.6 V at `ff
 is an estimate from the extracted capacitors, not a bench figure, and it leaves out the devices' junctions on `st`,
 which the models carry.
 
-| | SKY130 before | SKY130 after | SG13G2 before | SG13G2 after |
-| --- | --- | --- | --- | --- |
-| `st` to `wbus` | 2.150 fF | 1.636 fF | 1.988 fF | 1.389 fF |
-| `st` to `rbus` | 1.176 fF | 0.402 fF | 1.418 fF | 0.366 fF |
-| all wiring on `st` | 8.40 fF | 8.58 fF | 8.20 fF | 7.73 fF |
-| kick of both buses | 18.8 mV | 11.5 mV | 9.9 mV | 5.1 mV |
+| | SKY130 first cut | shields | one contact | SG13G2 first cut | shields | one contact |
+| --- | --- | --- | --- | --- | --- | --- |
+| `st` to `wbus` | 2.150 fF | 1.636 fF | 0.102 fF | 1.988 fF | 1.389 fF | 0.071 fF |
+| `st` to `rbus` | 1.176 fF | 0.402 fF | 0.130 fF | 1.418 fF | 0.366 fF | 0.153 fF |
+| all wiring on `st` | 8.40 fF | 8.58 fF | 6.02 fF | 8.20 fF | 7.73 fF | 5.39 fF |
+| kick of both buses | 18.8 mV | 11.5 mV | 1.3 mV | 9.9 mV | 5.1 mV | 0.7 mV |
 
-Most of what is left between `st` and `wbus` is the write switch's own source and drain columns, which face each
-other across every gate, where no shield can go. It depends on the switch's fingers, so the sizing study has to
-count it against the 2 mV `droop` row. In the same netlists the wiring on each cell's `wbus` grows by 0.34 fF
-(SKY130) and 0.53 fF (SG13G2), because a shield sits nearer the bus than the `st` line does.
+With the shields alone, most of what was left between `st` and `wbus` was the write switch's own source and drain
+columns, whose contact strips faced each other across every gate over the whole finger. The switches therefore
+contact each column once, as near its own line as the diffusion allows (`lines_at` in `mos.draw`), so the strips
+of the two terminals sit at different heights and no longer face each other (the "one contact" columns). The
+price is the diffusion's resistance from the contact to the far end of each finger. It is small on SG13G2, whose
+Activ is silicided, but SKY130's diffusion is not (120 and 197 ohm per square for n and p in the kit's Magic
+tech file), and the extraction that `signoff` simulates does not carry it, so the SKY130 write-switch study has
+to count it. The `droop` bench on the extracted SG13G2 first-cut cell at `ff_hot` went from 5.39 mV with the
+shields alone to 1.12 mV with one contact per column (`signoff sim` of `benches/droop.sp`).
 
 ## Magic on SG13G2
 

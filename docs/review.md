@@ -46,7 +46,7 @@ rows stand in `signoff/pending` until those land.
 | --- | --- | --- |
 | DR-15 | the SKY130 write switch has a dead zone at the slow corner | not built yet: the SKY130 write-switch study, on the steps that end near mid-supply at 27 and 70 C. The locked `settling_cold` row of `pipeline_sky130` (the `ss_hot` process and supply at 27 C) is in the configuration and pending, and `primitives_sky130:spec:tgate_ron` stays pending with 4791 ohm against 3860 ohm. |
 | DR-16 | charge injection breaks the SKY130 transfer row | not built yet: the same study sizes storage-side dummies with the switch and accepts a size only when `transfer` and `settling_cold` both hold. `pipeline_sky130:spec:transfer` is pending. |
-| DR-17 | the droop bench left out the buses' coupling kick | partly built: the cell shields `st` from both buses on both kits with a vss line on the bus conductor on each side, and `tests/test_pipeline.py` checks the shields on both kits, with broken copies that must fail. The coupling of `st` to each bus before and after is given in `docs/kits.md` (Storage line shields). What is left is mostly the write switch's own columns, which the sizing study must count. The droop bench that moves both buses during the hold is not built yet, and the `droop` rows are pending. |
+| DR-17 | the droop bench left out the buses' coupling kick | partly built: the cell shields `st` from both buses on both kits with a vss line on the bus conductor on each side, and `tests/test_pipeline.py` checks the shields on both kits, with broken copies that must fail. The switches contact each column once, at its own line, so the strips of the two terminals no longer face each other. The coupling of `st` to each bus at each step is given in `docs/kits.md` (Storage line shields): 0.10 and 0.13 fF to `wbus` and `rbus` on SKY130, 0.07 and 0.15 fF on SG13G2. The droop bench that moves both buses during the hold (`benches/droop.sp`) is not yet in CI, and the `droop` rows are pending. |
 | DR-18 | the kits' noise models do not agree with kT/C | the locked `noise_ktc` and `slice_noise_ktc` rows are in both pipeline configurations and pending until the noise bench prints `ktc_uv`. Not built yet: the kT/C comparison with the expected ratio of the two devices' noise factors, and the SG13G2 MIM grown to about 300 fF (sizing issue). |
 | DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). |
 | DR-20 | the generator drew what the kit forbids | mended. The sizes table is checked on load against the kit (`elmpac.tech.check_sizes`): widths per finger and lengths at or above the kit's minimums and on its grid, fingers a positive whole number, a MIM that the kit can draw, and no unknown or missing entry. A rule or layer that a kit lacks is written `"none"` in its table, and a key left out is an error. Every table error is one line naming the entry, `elmpac.build` exits 2, and a failed build leaves `build/KIT/` as it was. `tests/test_tech.py` and `tests/test_pipeline.py` hold a case one grid step past each minimum, a missing key, zero, negative and fractional fingers, a string where a number belongs, and `nokit`. |
