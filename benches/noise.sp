@@ -18,7 +18,9 @@ xmid wmid mid wen wen_b off off_b vdd 0 pipeline_cell
 xhi whi hi wen wen_b off off_b vdd 0 pipeline_cell
 
 * both switches off, st held at the level for the operating point
-* The inductor ties st to its level at dc and is an open circuit at the probe frequency.
+* The top-level elements on xplo.st and the like join the cell's own st net. A misspelt node would be a
+* new net, without a warning, and its capacitance would read near zero. The inductor ties st to its level
+* at dc and is an open circuit at the probe frequency.
 vplo plo 0 dc 0.3
 vpmid pmid 0 dc {vdd/2}
 vphi phi 0 dc {vdd-0.3}
@@ -55,6 +57,7 @@ let const.c[1] = 1e15 * imag(1 / v(xpmid.st)) / (2 * pi * 1e6)
 let const.c[2] = 1e15 * imag(1 / v(xphi.st)) / (2 * pi * 1e6)
 let noise_uv = vecmax(noise)
 let c_st_ff = vecmin(c)
+* $temp is the run's own temperature, from its .temp line
 let ktc_uv = 1e6 * sqrt(1.380649e-23 * ($temp + 273.15) / (1e-15 * c_st_ff))
 print noise c
 print noise_uv

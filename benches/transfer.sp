@@ -76,6 +76,7 @@ let residual = pedestal - pedestal_mean - slope * (level - level_mean)
 let deviation_mv = vecmax(abs(residual))
 let pedestal_min_mv = vecmin(pedestal)
 let pedestal_max_mv = vecmax(pedestal)
+print level pedestal residual
 print pedestal_min_mv pedestal_max_mv
 print deviation_mv
 .endc
