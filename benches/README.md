@@ -26,3 +26,95 @@ Every `cap_ff` matches the model's own value to better than 0.01 %. On SKY130 th
 The resistance peaks sharply near the middle of the range, where neither device has much overdrive, so the deck sweeps in steps of 10 mV. The drop across the switch is only a few millivolts, so the deck sets reltol to 1e-6 inside `.control`, because with the default tolerances the same sweep read up to 30 % wrong.
 
 The schematic and the extraction agree once the fingers are written as drawn. On SKY130 at `ss_hot` the write switch written as W=12 nf=4 read 4252 ohm, while four fingers of 3 um (W=3 m=4, as the schematic now has it) read 4797 ohm, and `signoff run signoff/primitives_sky130.toml` gave 4791 ohm on the extracted cell. The SKY130 models bin an nf device by its total width. On SG13G2, w=6u ng=2 and two separate 3 um devices both read 3338.4 ohm, against 3338.4 ohm from signoff's extracted run.
+
+# Storage cell benches
+
+Six decks measure the extracted `pipeline_cell` alone, one for each row of the cell's specification (`settling.sp`, `droop.sp`, `noise.sp`, `pedestal.sp`, `transfer.sp` and `read.sp`). They take every level from `{vdd}` and carry no models or cells, so the same deck serves both kits. Each places the cell as `xNAME wbus rbus wen wen_b ren ren_b vdd 0 pipeline_cell` and probes the storage node as `v(xNAME.st)`. The source is an ideal source behind 2 kOhm, which stands for the channel's shaper.
+
+The enables are ideal sources with 1.25 ns linear edges, which is 1 ns from 10 to 90 %, and `wen_b` is the complement of `wen`. `wen` is high at t = 0, so the operating point puts st at the first level written, and it falls at 5.625 ns. The write window then runs from 15.625 ns to 28.125 ns between the 50 % points, and the held value is read 5 ns later, at 33.125 ns. `ren` stays low and `ren_b` high except in the read bench. The maximum time step is 0.1 ns everywhere, also in the 3.2 us hold of the droop bench, because ngspice allows only one maximum step per run (the hold costs about 4 s). The decks set reltol to 1e-6 and vntol to 1e-9, and every held error is a difference of small quantities in mV, such as `1e3 * (v(xdut.st) - v(mid))`. An abstol of 1e-15 made the operating point of the 13-cell transfer deck fail and cost 4 minutes, so abstol keeps its default.
+
+| bench | stimulus | prints |
+| --- | --- | --- |
+| `settling` | End levels every 50 mV from 0.3 V to VDD - 0.3 V, VDD - 0.3 V itself and VDD/2, each reached from below (from max(0.3, L - 0.6)) and from above (from min(VDD - 0.3, L + 0.6)). Where the range is narrower than 0.6 V (SG13G2 at 1.08 V), the 0.6 V steps from 0.3 V, centred on VDD/2 and ending at VDD - 0.3 V are run too, both ways. The cell holds the start level, and the source steps over the rising edge of `wen`. Each step is written once in 12.5 ns and once in 100 ns, with the same rising edge. | `error_mv`, the worst difference of the two held values, each read 5 ns after its own window, and the worst step as `worst_from_v` and `worst_to_v` |
+| `droop` | 0.3 V and VDD - 0.3 V written into two cells. Both buses stay at the written level until 10 ns after the window and then move to the other level, with 1 ns edges (`rbus` from an ideal source, `wbus` through the 2 kOhm). | `droop_mv`, the worst change of st from its value 5 ns after the window until 3.2 us after it, and the pedestals `held_lo` and `held_hi` |
+| `noise` | `.noise` of st from 1 kHz to 100 GHz with `wen` high and the source at 0.3 V, VDD/2 and VDD - 0.3 V. Three more cells with both switches off give the capacitance of st at the same levels. | `noise_uv`, the worst of the three, `ktc_uv`, the worst sqrt(kT/C) at the run's temperature, and `c_st_ff`, the smallest C |
+| `pedestal` | VDD/2 written. signoff runs it as 30 mismatch samples. | `pedestal_mv`, st 5 ns after the window minus the source level |
+| `transfer` | 13 levels evenly spaced from 0.3 V to VDD - 0.3 V, written into 13 cells. | `deviation_mv`, the largest distance of the pedestals (in mV) from their least-squares line against the level, and the range of the pedestals |
+| `read` | Levels every 100 mV from 0.3 V, and VDD - 0.3 V, written one run each, then `ren` rises at 40.625 ns. `rbus` is precharged to VDD/2 through 100 ohm (a behavioural current source that lets go at 38 ns) and loaded by 100 fF, which stands for the read amplifier's input. | `error_mv`, the worst abs difference of `rbus` and st 12.5 ns after `ren` rises, and its level as `worst_level_v` |
+
+The settling bench builds its step list from `{vdd}` in the control section and runs one transient per end level, with four cells side by side (the step from below and from above, each with the short and the long window). The sources are altered between runs, so the netlist is read once. On SG13G2 that is 13 to 17 runs, on SKY130 23 to 30. Figures below about 0.005 mV are at the solver's resolution, so their worst step means nothing. The read bench loops over its levels the same way.
+
+The noise bench needs an ac current into st, which is inside the cell. A top-level element on node `xplo.st` joins the cell's own st net once ngspice flattens the instance, on the extracted netlist as well, where st is a labelled net. The bench ties st to its level through a 1 MH inductor, which fixes the operating point and is an open circuit at 1 MHz, and drives 1 A of ac current into it, so C is Im(1 / v(st)) / (2 pi f). A node name that misses the cell's net makes a new net without any warning, and C then reads about zero. The temperature comes from the `.temp` line that signoff writes, as `$temp`.
+
+## Figures of the first-cut cells
+
+The first-cut SG13G2 cell has a write gate of nmos 6/0.13 um and pmos 8/0.13 um (two fingers each), a 1/0.13 um read gate and a 13.2 um MIM. The figures below came from
+
+    signoff sim -j 2 signoff/pipeline_sg13g2.toml settling droop noise pedestal transfer read --corner tt,ss_hot,ff_hot,sf_hot,fs_hot --samples 0
+    signoff sim -j 2 signoff/pipeline_sg13g2.toml pedestal --corner tt --samples 30
+
+tt runs at 27 C and the other corners at 70 C, and droop and read run at both temperatures at every corner. The row for ss_hot at 27 C is the `settling_cold` row.
+
+| corner | settling error_mv | worst step (V) | droop_mv 27 C | droop_mv 70 C | noise_uv | ktc_uv | c_st_ff | pedestal_mv | deviation_mv | read error_mv 27 C | read error_mv 70 C |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.0007 | 0.3 to 0.5 | 7.22 | 7.37 | 130.5 | 120.8 | 284.2 | -0.379 | 0.189 | 0.00002 | 0.00003 |
+| ss_hot | 0.164 | 0.78 to 0.55 | 5.27 | 5.37 | 139.2 | 123.4 | 311.0 | -0.339 | 0.090 | 1.809 | 0.221 |
+| ss_hot at 27 C | 1.079 | 0.78 to 0.54 | | | | | | | | | |
+| ff_hot | 0.0010 | 0.3 to 0.9 | 9.69 | 9.98 | 143.1 | 135.6 | 257.6 | -0.458 | 0.446 | 0.00002 | 0.00001 |
+| sf_hot | 0.0013 | 0.3 to 0.55 | 5.80 | 5.94 | 142.2 | 129.1 | 284.4 | 0.123 | 0.115 | 0.0006 | 0.00004 |
+| fs_hot | 0.0018 | 0.3 to 0.6 | 5.76 | 5.88 | 143.8 | 129.1 | 284.4 | -0.741 | 0.096 | 0.0033 | 0.00007 |
+
+Over 30 mismatch samples at tt the pedestal has a sigma of 0.048 mV, and the 30 values printed average -0.365 mV.
+
+The first-cut SKY130 cell has a write gate of nfet 12/0.15 um and pfet 12/0.16 um (four fingers of 3 um each), a 1 um read gate and a 265 fF MIM. Its figures came from the same two commands on `signoff/pipeline_sky130.toml`, with the six `[[bench]]` entries of `pipeline_sg13g2.toml` copied into it for the run. They are not in CI, since the SKY130 cell benches enter it with the SKY130 write-switch study.
+
+| corner | settling error_mv | worst step (V) | droop_mv 27 C | droop_mv 70 C | noise_uv | ktc_uv | c_st_ff | pedestal_mv | deviation_mv | read error_mv 27 C | read error_mv 70 C |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.0127 | 1.5 to 1.0 | 13.97 | 13.98 | 116.2 | 120.2 | 286.6 | -14.95 | 2.642 | 0.0158 | 0.0005 |
+| ss_hot | 1.246 | 1.32 to 0.85 | 10.54 | 10.54 | 118.7 | 121.1 | 323.3 | -10.67 | 0.608 | 21.25 | 2.790 |
+| ss_hot at 27 C | 16.71 | 1.32 to 0.85 | | | | | | | | | |
+| ff_hot | 0.0040 | 0.3 to 0.45 | 18.27 | 18.49 | 132.5 | 137.0 | 252.5 | -17.44 | 5.496 | 0.00002 | 0.00002 |
+| sf_hot | 0.119 | 0.35 to 0.95 | 11.91 | 11.90 | 124.7 | 128.7 | 286.2 | -14.62 | 1.658 | 16.26 | 0.968 |
+| fs_hot | 0.0242 | 1.32 to 0.85 | 11.86 | 11.89 | 125.3 | 128.3 | 287.6 | -10.09 | 0.962 | 0.425 | 0.0147 |
+
+Over 30 mismatch samples at tt the pedestal has a sigma of 0.119 mV, and the 30 values printed average -14.97 mV.
+
+## Checks against hand figures
+
+Each kind of figure was compared once with a hand calculation or a second simulation, closely enough to show a factor of 2, a swapped edge or a wrong sign.
+
+Settling. A step of dV that ends at level L leaves about dV exp(-12.5 ns / tau), with tau = (2 kOhm + Ron) C. On SG13G2, `signoff sim -j 2 signoff/primitives_sg13g2.toml tgate_ron --corner ss_hot --at temp=27,70` gives a peak Ron of 5562 ohm at 0.55 V at 27 C and 3338 ohm at 0.56 V at 70 C, and the noise bench gives C = 310.9 fF. At 27 C tau is then 2.35 ns, and the step from 0.78 V to 0.54 V should leave 1.18 mV, against 1.079 mV simulated (whose own tau is 2.31 ns). At 70 C the hand figure for the step to 0.55 V is 0.123 mV against 0.164 mV (tau 1.66 ns against 1.73 ns). A factor of 2 in the error is only 9 to 13 % in tau here, and the two agree within 4 % in tau, which is as close as a peaked Ron allows. On SKY130 the step from 0.3 V to 0.9 V at ss_hot leaves 12.82 mV at 27 C and 1.18 mV at 70 C in the settling bench's log, the figures of DR-15.
+
+Droop. The moving buses couple into st through the wiring from st to `wbus` and `rbus`, which `signoff extract signoff/pipeline_sg13g2.toml pipeline_cell` gives as 1.99 fF and 1.42 fF (2.15 fF and 1.18 fF on SKY130). At tt this predicts 3.41 fF / 284.2 fF x 0.6 V = 7.19 mV against 7.22 mV, and on SKY130 3.33 fF / 286.6 fF x 1.2 V = 13.93 mV against 13.97 mV. The remainder is leakage, about 0.5 mV at ff_hot and 70 C on SG13G2. The kick of `wbus` alone on SKY130 (2.15 fF / 323.2 fF x 1.02 V = 6.8 mV at ss_hot, and 11.7 mV at ff_hot) matches the 6.8 to 11.7 mV of DR-17, so the bench reads more than DR-17 because `rbus` moves as well.
+
+Noise. sqrt(kT/C) of the printed C gives the printed `ktc_uv`, for example 1.3806e-23 x 343.15 K / 257.57 fF gives 135.62 uV at ff_hot. The capacitance is the MIM (264.96 fF at tt, from `prim_mim_cap.sp`), 8.20 fF of wiring on st and about 11 fF of device junctions and overlaps, 284.2 fF in all. `noise_uv` is 1.06 to 1.13 times `ktc_uv` on SG13G2 and 0.97 to 0.98 times on SKY130, inside the bands of the kT/C comparison. The 2 kOhm source has a noise factor of 1, which dilutes the SG13G2 pfet's 1.85. For a trial run of `signoff sim -j 2 signoff/pipeline_sg13g2.toml noise --corner tt,ss_hot,ff_hot,sf_hot,fs_hot` with the three 2 kOhm resistors of `noise.sp` set to 1 mOhm, the deck reads 159.3 uV at sf_hot and 156.4 uV at ff_hot at mid-supply, the figures in the architecture's hazards, and up to 184.7 uV at VDD - 0.3 V. There only the pfet conducts, and 184.7 uV is sqrt(1.85) x 135.6 uV, while at 0.3 V, where only the nfet conducts, the deck reads 135.9 uV.
+
+Pedestal. An nmos that turns off pushes its channel electrons onto st and a pmos its holes, so the nmos alone must give a negative pedestal and the pmos alone a positive one. `benches/review/pedestal_split.spice` runs the pedestal bench with both devices, with the pmos held off and with the nmos held off:
+
+    signoff extract signoff/pipeline_sg13g2.toml pipeline_cell
+    .venv/bin/python benches/try_schematic.py benches/review/pedestal_split.spice --kit sg13g2 --corner tt --netlist build/extracted/pipeline_cell.spice
+
+On SG13G2 the nmos alone gives -13.39 mV and the pmos alone +12.90 mV, which sum to -0.49 mV against -0.378 mV with both. By hand, the nmos carries W L Cox = 12 fF of channel with about 0.2 V of overdrive at VDD/2, half of whose charge goes to st, and its overlap (about 3 fF from the model's overlap length) swings about 1 V after cut-off, which gives 13 to 19 mV. The pmos (18 fF, 4 fF of overlap) gives 18 to 24 mV. Both have the simulated signs and lie within a factor of 2. On SKY130 (`--kit sky130` after extracting `signoff/pipeline_sky130.toml`) the nfet gives -25.98 mV and the pfet +10.21 mV, so the pedestal at VDD/2 is -14.9 mV. The transfer bench shows the same sense across the range, negative at 0.3 V where the nmos dominates (-3.30 mV on SG13G2) and positive at VDD - 0.3 V (+2.22 mV).
+
+Transfer. The transfer bench prints its levels, pedestals and residuals in its log. A least-squares line fitted by hand to the 13 SG13G2 pedestals at tt has a slope of 9.57 mV per V and a largest residual of 0.1894 mV, the printed `deviation_mv`. The SKY130 figures, 2.64 mV at tt and 5.50 mV at ff_hot, with pedestals from -36.0 mV at 0.3 V to +9.1 mV at 1.5 V, are those of DR-16.
+
+Read. The read gate shares the charge of st and `rbus`, so their gap decays with tau = R C_st C_bus / (C_st + C_bus). `benches/review/read_tau.spice` reads 0.6 V at ss_hot and 27 C and takes the small-signal R of the read gate at 0.585 V, where st and the 0.54 V precharge meet:
+
+    .venv/bin/python benches/try_schematic.py benches/review/read_tau.spice --kit sg13g2 --corner ss_hot --temp 27 --netlist build/extracted/pipeline_cell.spice
+
+It gives R = 42.2 kOhm, C_st = 309.7 fF and C_bus = 103.3 fF, so tau is 3.27 ns, against 3.39 ns fitted to the simulated gap between 44 ns and 52 ns. A 60 mV gap then leaves 1.3 to 1.5 mV after 12 to 12.5 ns of conduction, against the 1.81 mV printed. The resistance comes from an ac probe, because a dc test current of 1 uA would drop tens of millivolts across the gate, where the resistance changes fast with the level.
+
+## Run times
+
+The times below were taken with `-j 2` on an 8-core machine that other work shared. The single runs are `ngspice -b run.sp` in the run folders that the `signoff sim` commands above leave, at ss_hot.
+
+| bench | SG13G2 | SKY130 |
+| --- | --- | --- |
+| settling | 4.8 s | 5.6 s |
+| droop | 3.6 s | 2.6 s |
+| noise | 0.2 s | 0.4 s |
+| pedestal | 0.15 s | 0.2 s |
+| transfer | 0.6 s | 0.9 s |
+| read | 0.4 s | 0.6 s |
+
+`signoff sim` adds about 0.8 s for LVS and extraction, and the 30 pedestal samples take about 4 s. The whole `signoff run signoff/pipeline_sg13g2.toml -j 2` took 46 s of wall time and 88 s of processor time, almost all of it in the spec check.

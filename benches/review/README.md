@@ -25,3 +25,7 @@ Every figure below was printed by one of these commands:
 `noise_closing.spice`, at `tt` (1.8 V, 27 C) and at `ff_hot` (ff, 1.98 V, 70 C, low-cap MIM), runs `.noise` of v(st) from 1 kHz to 100 GHz with wbus at VDD/2, once with the write switch fully on and once at the wen level where the RC of st reaches the 1 ns edge time (wen 1.693 V at tt and 1.706 V at ff_hot, wen_b at VDD minus wen). The supply and the temperature for kT come from the run. The noise is 110.3 uV on and 107.7 uV at closing at tt, and 127.0 uV and 123.1 uV at ff_hot, against kT/C of the MIM alone of 125.0 uV and 142.9 uV. The case does not hold as put, because the switch adds only 5 to 10 fF to st and the closing-point noise is lower, not higher, yet both `.noise` figures fall 9 to 13 % below kT/C of st's own capacitance, so the bench's figure flatters the row and kT/C of the MIM alone (142.9 uV at ff_hot, inside 150 uV) is the safer figure.
 
 All these figures come from the schematic with m=4. With nf=4 the SKY130 models bin the write switch by its total width, and its on-resistance read 13 % low against the drawn fingers (see `benches/README.md`).
+
+## Checks of the storage cell benches
+
+`pedestal_split.spice` and `read_tau.spice` back the hand checks of the storage cell benches in `benches/README.md`, where their commands and figures are given. They run on the extracted cell of either kit (`--netlist build/extracted/pipeline_cell.spice` after `signoff extract`). The first runs the pedestal bench three times over, with both devices of the write gate, with the nmos alone and with the pmos alone. The second reads 0.6 V as the read bench does and compares the decay of the gap between `rbus` and st with the time constant of the read gate's small-signal resistance and the two capacitances.
