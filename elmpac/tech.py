@@ -48,8 +48,12 @@ class KitError(ValueError):
     pass
 
 
+# tables that sit beside the kit tables without being kits
+TABLES = ("sizes_", "devices_")
+
+
 def kits():
-    return sorted(path.stem for path in KITS.glob("*.toml") if not path.stem.startswith("sizes_"))
+    return sorted(path.stem for path in KITS.glob("*.toml") if not path.stem.startswith(TABLES))
 
 
 @dataclass
@@ -232,7 +236,7 @@ class Tech:
 
 def load(name):
     path = KITS / f"{name}.toml"
-    if not path.is_file() or name.startswith("sizes_"):
+    if not path.is_file() or name.startswith(TABLES):
         raise KitError(f"no kit called {name!r}; the kits are {', '.join(kits())}")
     return Tech(read(path), source=path.name)
 
