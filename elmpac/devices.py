@@ -461,8 +461,11 @@ def run(kit, corner):
         if kit == "sg13g2":
             shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
             environment["PDK"] = "ihp-sg13g2"
-        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                 text=True)
+        try:
+            process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                     text=True)
+        except FileNotFoundError:
+            raise SimulationError(f"ngspice is not on PATH (deck kept in {folder})") from None
         log = process.stdout + process.stderr
         (folder / "run.log").write_text(log)
         errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
