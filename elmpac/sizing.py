@@ -358,11 +358,13 @@ def kick(devices, candidate, corner, level):
 
 
 def droop(devices, candidate, corner):
-    """(volts over 3.2 us from leakage, and from the bus kick), at the written level that droops most."""
+    """(volts over 3.2 us from leakage, and from the bus kick), each at the written level where it is worse."""
     vdd = devices.corner(corner)["vdd"]
     current = leakage(devices, candidate, corner)
-    return max((current * HOLD_US * 1e-6 / (node_ff(devices, candidate, corner, level, writing=False) * 1e-15),
-                kick(devices, candidate, corner, level)) for level in (MARGIN_V, vdd - MARGIN_V))
+    levels = (MARGIN_V, vdd - MARGIN_V)
+    return (max(current * HOLD_US * 1e-6 / (node_ff(devices, candidate, corner, level, writing=False) * 1e-15)
+                for level in levels),
+            max(kick(devices, candidate, corner, level) for level in levels))
 
 
 # pedestal

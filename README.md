@@ -20,17 +20,18 @@ packages it uses and runs `make test` with an empty `HOME`.
 
 | path | contents |
 | --- | --- |
-| `elmpac/kits/` | technology tables and the sizes tables of each kit |
+| `elmpac/kits/` | technology tables, and the sizes and generated devices tables of each kit |
 | `elmpac/tech.py` | loads a kit table and its sizes table, checks both against the kit, and snaps to its grid |
 | `elmpac/primitives/` | MOS device, transmission gate, MIM unit and dummy ring, guard rings, dummies, tiler, via stacks |
 | `elmpac/blocks/` | the pipeline storage cell and the primitives' test cells |
 | `elmpac/checks/` | our own layout checks (ring closure, each ring judged in the frame that the generator lists) |
 | `benches/` | ngspice benches that `signoff` runs, and the short runs of the second review |
 | `elmpac/schematic.py` | SPICE schematics from the sizes tables, apart from the layout code |
+| `elmpac/sizing.py`, `elmpac/devices.py` | hand sizing of the storage cell's switches, and the device figures per um that it reads (`python -m elmpac.sizing devices KIT`) |
 | `elmpac/ci.py` | CI's sign-off step and its verdict |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |
-| `docs/` | the review table, the kits, the primitives |
+| `docs/` | the review table, the kits, the primitives, the sizing study |
 
 The locked limits under `signoff/*.limits.toml` are copies and are never edited. They are refreshed with
 `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.
