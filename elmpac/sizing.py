@@ -74,7 +74,7 @@ class Devices:
             _number(entry.get(key), f"{self.source}: corners.{name}.{key}")
         levels = entry.get("levels")
         if not isinstance(levels, list) or len(levels) < 2 or not all(_is_number(level) for level in levels) \
-                or levels != sorted(levels):
+                or any(high <= low for low, high in zip(levels, levels[1:])):
             raise SizingError(f"{self.source}: corners.{name}.levels must be a rising list of levels in V")
         return entry
 
@@ -116,7 +116,7 @@ class Devices:
 
     def matching(self, kind, length):
         entry = self.table["matching"].get(kind, {})
-        if not isinstance(entry, dict) or f"{length:g}" not in entry:
+        if not isinstance(entry, dict) or not isinstance(entry.get(f"{length:g}"), dict):
             raise SizingError(f"{self.source}: matching.{kind}.{length:g} is missing")
         return _number(entry[f"{length:g}"].get("avt_mv_um"), f"{self.source}: matching.{kind}.{length:g}.avt_mv_um")
 

@@ -347,6 +347,7 @@ def test_unknown_corner_is_named(corner):
     (lambda table: table["nmos"]["0.15"]["tt"].update(gds_us_per_um="100"), r"nmos\.0\.15\.tt\.gds_us_per_um"),
     (lambda table: table["nmos"]["0.15"]["tt"].update(leakage_pa_per_um=[1.0]), r"tt\.leakage_pa_per_um"),
     (lambda table: table["corners"]["tt"].update(levels=[0.9, 0.3, 0.6, 1.2, 1.5]), r"corners\.tt\.levels"),
+    (lambda table: table["corners"]["tt"].update(levels=[0.3, 0.6, 0.6, 1.2, 1.5]), r"corners\.tt\.levels"),
     (lambda table: table["corners"]["tt"].update(vdd="1.8"), r"corners\.tt\.vdd"),
     (lambda table: table["matching"]["nmos"].clear(), r"matching\.nmos\.0\.15"),
 ])
