@@ -77,7 +77,7 @@ def prim_dummies(kit):
 
 
 def prim_tiler(kit):
-    """Two rows (channels) by two columns of the storage cell."""
+    """The storage cell in rows (channels) and columns, TILE of them."""
     from .blocks.pipeline import PORTS
     from .blocks.primitive_cells import TILE
     rows, columns = TILE

@@ -161,7 +161,7 @@ class Candidate:
     st_wire_ff: float = 0.0
 
     @classmethod
-    def first_cut(cls, kit, **changes):
+    def from_sizes(cls, kit, **changes):
         table = tech.sizes(kit)["pipeline_cell"]
         switches = {name: Device(float(table[name]["w"]), float(table[name]["l"]), int(table[name]["fingers"]))
                     for name in ("write_n", "write_p", "read_n", "read_p")}
@@ -523,7 +523,7 @@ def against_simulation(devices, candidate, check):
 
 def device_figures(devices, candidate):
     """Lines of the key figures of a devices table."""
-    lines = ["| corner | Ron of 1/1 um at peak (kOhm um) | at (V) | first-cut write switch (Ohm) | "
+    lines = ["| corner | Ron of 1/1 um at peak (kOhm um) | at (V) | write switch of the sizes table (Ohm) | "
              "leakage nmos, pmos (pA/um) | charge at VDD/2 nmos, pmos (fC/um) |", "|" + " --- |" * 6]
     unit = replace(candidate, write_n=replace(candidate.write_n, w=1.0, fingers=1),
                    write_p=replace(candidate.write_p, w=1.0, fingers=1))
@@ -584,13 +584,21 @@ def main(argv=None):
     commands.add_parser("devices", help="simulate the device figures of a kit into elmpac/kits/devices_KIT.toml"
                         ).add_argument("kit")
     commands.add_parser("figures", help="print the key figures of a kit's devices table").add_argument("kit")
-    estimate = commands.add_parser("estimate", help="print the hand estimates of the first-cut cell")
+    estimate = commands.add_parser("estimate", help="print the hand estimates of the cell in the sizes table")
     estimate.add_argument("kit")
     estimate.add_argument("--corner", action="append", help="a corner of the devices table (every one by default)")
     estimate.add_argument("--row", action="store_true", help="the cell on a channel row rather than alone")
     estimate.add_argument("--coupling-ff", type=float, default=0.0, help="st to each bus, fF")
+    study_command = commands.add_parser("study", help="screen candidates, simulate the best alone and on a channel "
+                                        "row, and write the chosen sizes")
+    study_command.add_argument("kit")
+    study_command.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
+    study_command.add_argument("--report", action="store_true", help="print the study without writing the sizes")
     args = parser.parse_args(argv)
     try:
+        if args.command == "study":
+            from . import study
+            return study.main(args.kit, args.workers, write=not args.report)
         if args.command == "devices":
             start = time.monotonic()
             for path in simulation.write(args.kit):
@@ -598,7 +606,7 @@ def main(argv=None):
             print(f"{args.kit}: {time.monotonic() - start:.0f} s")
             return 0
         devices = Devices.load(args.kit)
-        candidate = Candidate.first_cut(args.kit, coupling_ff=getattr(args, "coupling_ff", 0.0))
+        candidate = Candidate.from_sizes(args.kit, coupling_ff=getattr(args, "coupling_ff", 0.0))
         if args.command == "figures":
             print("\n".join(device_figures(devices, candidate)))
         else:

@@ -22,6 +22,7 @@ REQUIRED = {
         "nwell_ndiffusion_space", "nwell_ntap_enclosure", "nwell_ptap_space", "poly_width", "poly_space",
         "poly_diffusion_space", "diffusion_gate_extension", "poly_gate_extension", "contact_gate_space",
         "poly_contact_diffusion_space", "poly_contact_pimplant_space", "poly_contact_marker_enclosure",
+        "poly_contact_marker_space",
         "implant_enclosure", "implant_gate_enclosure", "implant_tap_enclosure", "implant_width", "implant_space",
     ),
     "mim": ("bottom", "top", "top_cut", "density", "edge_growth", "width", "space", "bottom_enclosure",
@@ -30,7 +31,8 @@ REQUIRED = {
                 "mos_parameters", "mim_parameters"),
 }
 MAY_BE_ABSENT = {"layers.nimplant", "layers.poly_contact_marker", "rules.poly_contact_pimplant_space",
-                 "rules.poly_contact_marker_enclosure", "mim.cut_space", "mim.bottom_plate_space"}
+                 "rules.poly_contact_marker_enclosure", "rules.poly_contact_marker_space", "mim.cut_space",
+                 "mim.bottom_plate_space"}
 CUT_KEYS = ("size", "space", "above_enclosure", "above_end")
 CONTACT_KEYS = ("diffusion_enclosure", "diffusion_end", "tap_end", "poly_enclosure", "poly_end")
 VIA_KEYS = ("below_enclosure", "below_end")

@@ -55,7 +55,7 @@ def cell(**changes):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_estimates_agree_with_the_simulated_switch(kit):
-    rows = sizing.against_simulation(sizing.Devices.load(kit), sizing.Candidate.first_cut(kit), check_table(kit))
+    rows = sizing.against_simulation(sizing.Devices.load(kit), sizing.Candidate.from_sizes(kit), check_table(kit))
     assert [name.split()[1] for name, _, _ in rows] == ["switch", "leakage", "charge", "leakage", "charge"]
     for name, estimate, simulated in rows:
         sizing.check_agreement(name, estimate, simulated)
@@ -81,7 +81,7 @@ def test_check_table_without_a_figure_fails():
     check = check_table("sky130")
     del check["corners"]["ff_hot"]["leakage_pa_pmos"]
     with pytest.raises(sizing.SizingError, match=r"ff_hot\.leakage_pa_pmos"):
-        sizing.against_simulation(sizing.Devices.load("sky130"), sizing.Candidate.first_cut("sky130"), check)
+        sizing.against_simulation(sizing.Devices.load("sky130"), sizing.Candidate.from_sizes("sky130"), check)
 
 
 # settling
@@ -149,9 +149,21 @@ def test_on_resistance_at_the_edge_of_the_range():
     assert sizing.on_resistance(table, cell(), "tt") == (pytest.approx(1 / 30e-6), 1.5)
 
 
+# the first-cut write switches that benches/README.md measured with prim_tgate_ron.sp
+FIRST_CUT = {"sky130": {"write_n": {"w": 12.0, "l": 0.15, "fingers": 4}, "write_p": {"w": 12.0, "l": 0.16, "fingers": 4}},
+             "sg13g2": {"write_n": {"w": 6.0, "l": 0.13, "fingers": 2}, "write_p": {"w": 8.0, "l": 0.13, "fingers": 2}}}
+
+
+def first_cut(kit):
+    def device(key):
+        entry = FIRST_CUT[kit][key]
+        return sizing.Device(entry["w"], entry["l"], entry["fingers"])
+    return sizing.Candidate.from_sizes(kit, write_n=device("write_n"), write_p=device("write_p"))
+
+
 def test_on_resistance_of_the_first_cut_near_the_bench(kit_devices):
     # benches/README.md: 4797 Ohm at 0.88 V on SKY130 and 3338 Ohm at 0.56 V on SG13G2, at ss_hot
-    ohms, level = sizing.on_resistance(kit_devices, sizing.Candidate.first_cut(kit_devices.kit), "ss_hot")
+    ohms, level = sizing.on_resistance(kit_devices, first_cut(kit_devices.kit), "ss_hot")
     bench = {"sky130": (4797.0, 0.88), "sg13g2": (3338.4, 0.56)}[kit_devices.kit]
     assert ohms == pytest.approx(bench[0], rel=0.03) and level == pytest.approx(bench[1], abs=0.02)
 
@@ -281,7 +293,7 @@ def test_device_figures_show_the_noise_factors_of_the_review():
     for kit, bands in (("sg13g2", {"nmos": (0.98, 1.05), "pmos": (1.8, 1.95)}),
                        ("sky130", {"nmos": (0.76, 0.88), "pmos": (0.72, 0.86)})):
         table = sizing.Devices.load(kit)
-        first = sizing.Candidate.first_cut(kit)
+        first = sizing.Candidate.from_sizes(kit)
         for corner in table.corners():
             half = table.corner(corner)["vdd"] / 2
             for kind, name in (("nmos", "write_n"), ("pmos", "write_p")):
@@ -315,7 +327,7 @@ def test_worst_of_no_figure_fails(figures):
 
 
 def test_worst_droop_of_the_first_cut_is_at_ff_hot(kit_devices):
-    first = sizing.Candidate.first_cut(kit_devices.kit)
+    first = sizing.Candidate.from_sizes(kit_devices.kit)
     corner, _ = sizing.worst_corner(kit_devices, lambda table, name: sum(sizing.droop(table, first, name)))
     assert corner == "ff_hot"
 
@@ -339,7 +351,7 @@ def test_missing_length_is_named():
 def test_unknown_corner_is_named(corner):
     table = sizing.Devices.load("sky130")
     with pytest.raises(sizing.SizingError, match=rf"devices_sky130\.toml has no corner '{corner}'; the corners are tt"):
-        sizing.worst_settling(table, sizing.Candidate.first_cut("sky130"), corner)
+        sizing.worst_settling(table, sizing.Candidate.from_sizes("sky130"), corner)
 
 
 @pytest.mark.parametrize("change, named", [
@@ -394,7 +406,7 @@ def test_no_kit_fails(capsys):
     with pytest.raises(tech.KitError, match="no kit called 'nokit'"):
         sizing.Devices.load("nokit")
     with pytest.raises(tech.KitError, match="no kit called 'nokit'"):
-        sizing.Candidate.first_cut("nokit")
+        sizing.Candidate.from_sizes("nokit")
     with pytest.raises(tech.KitError, match="no models known for kit 'nokit'"):
         devices.models("nokit", devices.corners("sky130")["tt"])
     with pytest.raises(tech.KitError, match="no locked limits for kit 'nokit'"):
@@ -426,10 +438,10 @@ def test_decks_of_a_corner():
 def test_drawn_junctions_of_the_first_cut():
     sky130, sg13g2 = tech.load("sky130"), tech.load("sg13g2")
     # four fingers of 3 um: the bus on two inner columns, st on two end columns and one inner, per finger
-    line = devices.drawn(sky130, "x", "nmos", "d", "g", "s", "0", tech.sizes("sky130")["pipeline_cell"]["write_n"])
+    line = devices.drawn(sky130, "x", "nmos", "d", "g", "s", "0", FIRST_CUT["sky130"]["write_n"])
     assert line.endswith("m=4 ad=0.42 as=0.6375 pd=3.28 ps=4.925")
     # two fingers as one device, which is what the SG13G2 model computes for itself
-    line = devices.drawn(sg13g2, "x", "nmos", "d", "g", "s", "0", tech.sizes("sg13g2")["pipeline_cell"]["write_n"])
+    line = devices.drawn(sg13g2, "x", "nmos", "d", "g", "s", "0", FIRST_CUT["sg13g2"]["write_n"])
     assert line.endswith("ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u")
 
 

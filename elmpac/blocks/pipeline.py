@@ -34,6 +34,7 @@ class Switches:
     write: tgate.Tgate
     read: tgate.Tgate
     ntap_x: int         # left edge of the n tap between the two switches
+    right_tap_x: int    # left edge of the p tap right of the read switch
     base: int           # bottom of the diffusion band
     band: int           # its height
 
@@ -71,9 +72,11 @@ def draw_switches(tech, shapes, table):
     band = max(write_n[0], write_p[0], read_n[0], read_p[0])
     trial = Shapes()
     tgate.draw(tech, trial, write_n, write_p, 0, 0, {"wbus": band, "st": 0}, "st", band)
-    spaces = (tech.rule("space", metal)
-              for metal in (tech.first_conductor, tech.bus_conductor, tech.crossing_conductor))
-    base = tech.snap_up(half(tech, max(tech.rule("poly_space"), *spaces)) - trial.bbox().bottom)
+    spaces = [tech.rule("space", metal) for metal in (tech.first_conductor, tech.bus_conductor, tech.crossing_conductor)]
+    spaces += [tech.rule("poly_space"), tech.rule("poly_contact_marker_space", absent=0)]
+    # every layer of the gate bars keeps half its spacing from the bottom edge, where a neighbour mirrored in y
+    # brings its own
+    base = tech.snap_up(half(tech, max(spaces)) - trial.bbox().bottom)
     band_top = base + band
     lines = {name: tech.snap_down(base + band * share) for name, share in
              (("rbus", 1 / 6), ("st", 3 / 6), ("wbus", 5 / 6))}
@@ -85,7 +88,7 @@ def draw_switches(tech, shapes, table):
     read_x = ntap_x + tap_width(tech) + space
     read = tgate.draw(tech, shapes, read_n, read_p, read_x, base,
                       {"st": lines["st"], "rbus": lines["rbus"]}, "st", band_top, mirror=True)
-    return Switches(write, read, ntap_x, base, band)
+    return Switches(write, read, ntap_x, tech.snap_up(read.box.right + space), base, band)
 
 
 def route_storage(tech, shapes, switches):
@@ -96,9 +99,13 @@ def route_storage(tech, shapes, switches):
     bottom_metal, top_metal = tech.mim["bottom"], tech.mim["top"]
     gap = tech.rule("sheet_space", bottom_metal)
     trial = Shapes()
-    island = via.stack(tech, trial, 0, 0, cross, top_metal, upright=False)[bottom_metal]
-    stack_x = tech.snap_up(switches.read.box.right + gap + island.width)
-    island_y = tech.snap_up(max(tech.rule("width", bottom_metal), gap) + gap - island.bottom)
+    pads = via.stack(tech, trial, 0, 0, cross, top_metal, upright=False)
+    island = pads[bottom_metal]
+    stack_x = tech.snap_up(switches.right_tap_x + tap_width(tech) + gap + island.width)
+    # the island keeps the sheet's spacing below it, and every pad of the stack half its conductor's spacing
+    # from the bottom edge, where a neighbour mirrored in y brings its own stack
+    island_y = tech.snap_up(max([max(tech.rule("width", bottom_metal), gap) + gap - island.bottom]
+                                + [half(tech, tech.rule("space", metal)) - pad.bottom for metal, pad in pads.items()]))
 
     start = switches.write.pins["st"].box
     st_line = shapes.add(bus, Box(start.left, start.bottom, stack_x + start.height, start.top))
@@ -130,21 +137,32 @@ def draw_plate(tech, shapes, table, island, top_column, margin):
 
 
 def draw_taps(tech, shapes, switches, height):
-    """A p tap over the whole height at the left, joined to the bottom plate, and the n tap of the shared
-    n-well between the switches. Returns the p tap and the n tap's pad on the crossing conductor."""
+    """A p tap over the whole height on each side of the switches, joined to the bottom plate, and the n tap
+    of the shared n-well between them. Returns the left p tap and the n tap's pad on the crossing conductor.
+
+    The n-wells of a column of cells join into one strip over the whole array, which no substrate path
+    crosses, so the read nmos gets a p tap of its own on its side of the well (latch-up reach)."""
     first, cross = tech.first_conductor, tech.crossing_conductor
     edge = half(tech, tech.rule("diffusion_space"))
     ptap = tap(tech, shapes, "p", edge, edge, height - edge)
     shapes.add("pimplant", Box(0, 0, ptap.right + tech.rule("implant_tap_enclosure"), height))
+    right = tap(tech, shapes, "p", switches.right_tap_x, edge, height - edge)
+    reach = tech.rule("implant_tap_enclosure")
+    shapes.add("pimplant", Box(right.left - reach, 0, right.right + reach, height))
     # the n-well stops at the cell edge in a lone cell, so the n tap keeps the well's enclosure there
     ntap_inset = max(edge, tech.rule("nwell_ntap_enclosure"))
     ntap = tap(tech, shapes, "n", switches.ntap_x, ntap_inset, height - ntap_inset)
     if "nimplant" in tech.layers:
-        reach = tech.rule("implant_tap_enclosure")
         shapes.add("nimplant", Box(ntap.left - reach, 0, ntap.right + reach, height))
 
     gate_y = switches.write.pins["gate_n"].box.center[1]
-    via.stack(tech, shapes, ptap.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
+    via.stack(tech, shapes, right.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
+    pads = via.stack(tech, shapes, ptap.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
+    # a neighbour mirrored onto the left edge brings its own pad as near, so a pad that comes within half the
+    # first conductor's spacing of the edge runs on to it and joins the neighbour's
+    for metal, pad in pads.items():
+        if metal != tech.mim["bottom"] and 0 < pad.left < half(tech, tech.rule("space", metal)):
+            shapes.add(metal, Box(0, pad.bottom, pad.right, pad.top))
     vdd = via.stack(tech, shapes, ntap.center[0], gate_y, first, cross)[cross]
     shapes.add("nwell", Box(switches.write.nwell.left, 0, switches.read.nwell.right, height))
     return ptap, vdd

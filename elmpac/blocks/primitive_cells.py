@@ -133,11 +133,12 @@ def prim_dummies(tech, sizes, layout):
     return _finish(tech, layout, "prim_dummies", shapes, box)
 
 
-TILE = (2, 2)
+TILE = (3, 3)
 
 
 def prim_tiler(tech, sizes, layout):
-    """Two rows and two columns of the storage cell, mirrored, with the buses and enables labelled on top."""
+    """Three rows and three columns of the storage cell, mirrored, so that every kind of abutment occurs (edge to
+    edge on both sides in x and in y), with the buses and enables labelled on top."""
     unit = pipeline.draw(tech, sizes)
     bare = Shapes(boxes=unit.shapes.boxes)
     subcell = bare.write(tech, layout, "pipeline_cell")

@@ -1,0 +1,384 @@
+"""The sizing study: candidates screened by the hand formulas, the best few simulated with the sign-off benches
+at schematic level, alone and on a channel row, and the chosen size written to the kit's sizes table."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import devices as simulation
+from . import sizing, tech
+from .blocks import pipeline
+from .primitives.mim import length_for
+
+PROJECT = Path(__file__).resolve().parents[1]
+BENCHES = PROJECT / "benches"
+COLUMNS = 16
+EDGE_DUMMIES = 2
+# the channel bus along 16 cells on the bus conductor: the resistance is a round figure above what the
+# conductor's sheet resistance gives over some 250 um, and the capacitance is the hand formulas' wire
+WIRE_OHM = 300.0
+WIRE_FF = sizing.BUS_WIRE_FF
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Row:
+    """A row of the specification as the study runs it: bench, figure, limit and where."""
+    name: str
+    bench: str
+    figure: str
+    limit: float
+    corners: tuple
+    temps: tuple = (None,)      # None: the corner's own temperature
+
+
+CORNERS = ("tt", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
+AREA_UM2 = 300.0
+ROWS = (
+    Row("settling", "settling", "error_mv", 0.5, CORNERS),
+    Row("settling_cold", "settling", "error_mv", 0.5, ("ss_hot",), (27.0,)),
+    Row("droop", "droop", "droop_mv", 2.0, CORNERS, (27.0, 70.0)),
+    Row("noise", "noise", "noise_uv", 150.0, CORNERS),
+    Row("noise_ktc", "noise", "ktc_uv", 150.0, CORNERS),
+    Row("transfer", "transfer", "deviation_mv", 2.0, CORNERS),
+    Row("read", "read", "error_mv", 0.5, CORNERS, (27.0, 70.0)),
+)
+
+
+class StudyError(tech.KitError):
+    pass
+
+
+# netlists
+
+def cell_lines(kit_tech, table, name="pipeline_cell"):
+    """The storage cell of a sizes entry as a subcircuit, with the junctions of the drawing."""
+    width_nm = kit_tech.snap(table["mim_width"])
+    length_nm = length_for(kit_tech, table["mim_ff"], width_nm)
+    devices = [("MWN", "nmos", "wbus", "wen", "st", "vss", "write_n"),
+               ("MWP", "pmos", "wbus", "wen_b", "st", "vdd", "write_p"),
+               ("MRN", "nmos", "rbus", "ren", "st", "vss", "read_n"),
+               ("MRP", "pmos", "rbus", "ren_b", "st", "vdd", "read_p")]
+    body = [simulation.drawn(kit_tech, device, kind, drain, gate, source, body, table[key])
+            for device, kind, drain, gate, source, body, key in devices]
+    body.append(f"XC st vss {kit_tech.devices['mim']} "
+                + kit_tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000))
+    return [f".subckt {name} {' '.join(pipeline.PORTS)}", *body, f".ends {name}"]
+
+
+def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=WIRE_OHM, wire_ff=WIRE_FF):
+    """A channel row with the ports of one cell: the cells of the other columns (enables off) and the edge
+    dummies on both buses, the bus wire as a ladder, and the cell under test at the far end from the ports.
+    The cell under test is written out flat, so that the benches still find its storage node as st."""
+    unit = cell_lines(kit_tech, table, "pipeline_unit")
+    under_test = unit[1:-1]
+    places = ["dummy"] * (dummies // 2) + ["idle"] * (columns - 1) + ["test"] + ["dummy"] * (dummies - dummies // 2)
+    segment_ohm, node_ff = wire_ohm / len(places), wire_ff / len(places)
+    body = []
+    for bus in ("wbus", "rbus"):
+        previous = bus
+        for index in range(len(places)):
+            node = f"{bus}{index}"
+            body += [f"R{bus}{index} {previous} {node} {segment_ohm:g}", f"C{bus}{index} {node} vss {node_ff:g}f"]
+            previous = node
+    for index, place in enumerate(places):
+        if place == "test":
+            for line in under_test:
+                words = line.split()
+                words[0] = f"{words[0]}_test"
+                words = [f"{word}{index}" if word in ("wbus", "rbus") else word for word in words]
+                body.append(" ".join(words))
+        else:
+            body.append(f"X{place}{index} wbus{index} rbus{index} vss vdd vss vdd vdd vss pipeline_unit")
+    return unit + [f".subckt pipeline_cell {' '.join(pipeline.PORTS)}", *body, ".ends pipeline_cell"]
+
+
+# runs
+
+def assemble(kit, corner, text, cells, temp=None):
+    """A deck with the corner's models, supply and temperature and the cells after its title line, and its own
+    model and include lines dropped, as signoff assembles it."""
+    title, *body = text.splitlines()
+    body = [line for line in body if not re.match(r"\s*\.(lib|include|inc)\b", line, re.IGNORECASE)]
+    header = simulation.models(kit, corner) + [
+        f".param vdd={corner.vdd:g}", f".temp {corner.temp if temp is None else temp:g}", *cells]
+    return "\n".join([title, *header, *body]) + "\n"
+
+
+def deck(kit, corner, bench, cells, temp=None):
+    return assemble(kit, corner, (BENCHES / f"{bench}.sp").read_text(), cells, temp)
+
+
+def ngspice(kit, text, prefix="elmpac_study"):
+    """(folder, stdout, errors, exit code) of one batch run in a new temporary folder, which is kept."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{prefix}_{kit}_"))
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ)
+    if kit == "sg13g2":
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+        environment["PDK"] = "ihp-sg13g2"
+    try:
+        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                 text=True)
+    except FileNotFoundError:
+        raise StudyError(f"ngspice is not on PATH (deck kept in {folder})") from None
+    log = process.stdout + process.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    return folder, process.stdout, errors, process.returncode
+
+
+def run(kit, text):
+    """The figures that one deck prints; a run that fails or prints nothing raises and keeps its folder."""
+    folder, stdout, errors, code = ngspice(kit, text)
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)}
+    if code or errors or not figures:
+        raise StudyError(f"ngspice failed (exit {code}) in {folder}: " + ("; ".join(errors[:3]) or "no figure printed"))
+    shutil.rmtree(folder)
+    return figures
+
+
+def measure(kit, table, row=False, rows=ROWS, workers=4):
+    """{(row name, corner, temp): figure} of a sizes entry, alone or on a channel row."""
+    kit_tech = tech.load(kit)
+    cells = row_lines(kit_tech, table) if row else cell_lines(kit_tech, table)
+    corners = simulation.corners(kit)
+    runs = {}
+    for spec in rows:
+        for corner in spec.corners:
+            for temp in spec.temps:
+                runs.setdefault((spec.bench, corner, temp), deck(kit, corners[corner], spec.bench, cells, temp))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(runs, pool.map(lambda text: run(kit, text), runs.values())))
+    found = {}
+    for spec in rows:
+        for corner in spec.corners:
+            for temp in spec.temps:
+                figures = results[(spec.bench, corner, temp)]
+                if spec.figure not in figures:
+                    raise StudyError(f"{spec.bench} at {corner} printed no {spec.figure}")
+                found[(spec.name, corner, temp)] = figures[spec.figure]
+    return found
+
+
+def worst(found, spec):
+    """(figure, corner, temp) of the worst run of a row, the largest figure, since every row is a maximum."""
+    entries = [(value, corner, temp) for (name, corner, temp), value in found.items() if name == spec.name]
+    if not entries:
+        raise StudyError(f"no figure of row {spec.name}")
+    if any(not math.isfinite(value) for value, _, _ in entries):
+        raise StudyError(f"row {spec.name} has a figure that is not a number")
+    return max(entries, key=lambda entry: entry[0])
+
+
+def margin(found, spec):
+    """The worst run's room to the limit, as a share of the limit; negative where the row is missed."""
+    return 1 - worst(found, spec)[0] / spec.limit
+
+
+def least(found, rows=ROWS, area=None):
+    """The least room over the rows, and over the area row where the cell's area is given."""
+    rooms = [margin(found, spec) for spec in rows]
+    return min(rooms + ([1 - area / AREA_UM2] if area is not None else []))
+
+
+def pick(results, rows=ROWS, areas=None):
+    """The candidate to keep, from {name: (lone figures, row figures)}: one that meets every row alone and on
+    the channel row with the most room, else the one that meets every row alone with the most room (the
+    priority of the plan's known hazards). The area, where {name: um2} is given, counts as a lone-cell row.
+    None where no candidate meets every row alone."""
+    def alone(name):
+        return least(results[name][0], rows, (areas or {}).get(name))
+
+    def channel(name):
+        return least(results[name][1], rows)
+
+    both = [name for name in results if alone(name) >= 0 and channel(name) >= 0]
+    if both:
+        return max(both, key=lambda name: min(alone(name), channel(name)))
+    lone = [name for name in results if alone(name) >= 0]
+    if lone:
+        return max(lone, key=alone)
+    return None
+
+
+# candidates
+
+# (write nmos fingers, write pmos fingers, finger width um) and MIM values tried on each kit; the read switch
+# is one finger of READ_UM per device. The SKY130 write switch has a study of its own, so that kit keeps its
+# present sizes here.
+GRID = {
+    "sg13g2": {"switches": [(2, 2, 3.0), (3, 4, 3.0), (4, 4, 3.0), (4, 5, 3.0), (3, 4, 4.0), (4, 4, 4.0)],
+               "mim_ff": [290.0, 305.0, 320.0], "read_um": 2.0},
+}
+# the extracted cell's coupling of st to each bus (the larger of the two) and its wiring on st, in fF, from
+# docs/kits.md (Storage line shields), which the hand formulas take as given
+EXTRACTED = {"sky130": {"coupling_ff": 0.13, "st_wire_ff": 6.0}, "sg13g2": {"coupling_ff": 0.15, "st_wire_ff": 5.4}}
+# The hand formulas are good to a factor of about 1.5 to 2 (docs/sizing.md), so they only turn away a candidate
+# that one of them puts beyond twice its limit, or that is too large; every other one is simulated alone.
+SCREEN_FACTOR = 2.0
+ON_ROW = 2          # the candidates with the most room alone, simulated on the channel row
+
+
+def entry(w, l, fingers):
+    return {"w": round(w, 6), "l": l, "fingers": fingers}
+
+
+def candidates(kit):
+    """Sizes entries of the kit's grid, each with a plate as near square as the grid allows."""
+    kit_tech, present = tech.load(kit), tech.sizes(kit)["pipeline_cell"]
+    grid = GRID.get(kit)
+    if grid is None:
+        return {"present": present}
+    length = kit_tech.devices["min_length"]
+    from .primitives.mim import side_for
+    found = {}
+    for n_fingers, p_fingers, finger in grid["switches"]:
+        for femtofarads in grid["mim_ff"]:
+            name = f"{n_fingers * finger:g}/{p_fingers * finger:g} um, {femtofarads:g} fF"
+            found[name] = {"mim_ff": femtofarads, "mim_width": side_for(kit_tech, femtofarads) / 1000,
+                           "write_n": entry(n_fingers * finger, length, n_fingers),
+                           "write_p": entry(p_fingers * finger, length, p_fingers),
+                           "read_n": entry(grid["read_um"], length, 1), "read_p": entry(grid["read_um"], length, 1)}
+    return found
+
+
+def as_candidate(kit, table):
+    def device(key):
+        return sizing.Device(float(table[key]["w"]), float(table[key]["l"]), int(table[key]["fingers"]))
+    return sizing.Candidate(device("write_n"), device("write_p"), device("read_n"), device("read_p"),
+                            float(table["mim_ff"]), **EXTRACTED[kit])
+
+
+def area_um2(kit, table):
+    kit_tech = tech.load(kit)
+    sizes = dict(tech.sizes(kit))
+    sizes["pipeline_cell"] = table
+    tech.check_sizes(kit_tech, sizes, f"candidate of {kit}")
+    box = pipeline.draw(kit_tech, sizes).box
+    return box.width * box.height / 1e6
+
+
+def screen(kit, table, devices):
+    """The hand estimates of the rows that the formulas can judge: {row: (worst figure, limit)}."""
+    candidate = as_candidate(kit, table)
+    corners = [name for name in CORNERS]
+    settling = max(sizing.worst_settling(devices, candidate, corner)[0] for corner in corners) * 1e3
+    cold = sizing.worst_settling(devices, candidate, "ss_cold")[0] * 1e3
+    droop = max(sum(sizing.droop(devices, candidate, corner)) for corner in corners) * 1e3
+    noise = max(sizing.noise(devices, candidate, corner)[0] for corner in corners) * 1e6
+    ktc = max(sizing.noise(devices, candidate, corner)[1] for corner in corners) * 1e6
+    spread = max(sizing.pedestal_spread(devices, candidate, corner) for corner in corners) * 1e3
+    return {"settling": (settling, 0.5), "settling_cold": (cold, 0.5), "droop": (droop, 2.0), "noise": (noise, 150.0),
+            "noise_ktc": (ktc, 150.0), "transfer": (spread, 2.0), "area": (area_um2(kit, table), AREA_UM2)}
+
+
+def least_room(estimates):
+    return min(1 - value / limit for value, limit in estimates.values())
+
+
+def passes_screen(estimates):
+    """Whether no hand estimate is beyond SCREEN_FACTOR times its limit, and the cell is within its area."""
+    value, limit = estimates["area"]
+    return value <= limit and all(value <= SCREEN_FACTOR * limit for row, (value, limit) in estimates.items()
+                                  if row != "area")
+
+
+def study(kit, workers=4, log=print):
+    """(chosen name, {name: table}, {name: estimates}, {name: (lone, row)}). The chosen name is None where no
+    candidate meets every row alone."""
+    devices = sizing.Devices.load(kit)
+    tables = candidates(kit)
+    estimates = {name: screen(kit, table, devices) for name, table in tables.items()}
+    for name, found in estimates.items():
+        log(f"screened {name}: " + ", ".join(f"{row} {value:.3g}" for row, (value, _) in found.items()))
+    lone = {}
+    for name in [name for name in tables if passes_screen(estimates[name])]:
+        lone[name] = measure(kit, tables[name], workers=workers)
+        log(f"alone {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}" for spec in ROWS))
+    areas = {name: estimates[name]["area"][0] for name in lone}
+    chosen_alone = sorted(lone, key=lambda name: least(lone[name], area=areas[name]), reverse=True)
+    results = {}
+    for name in chosen_alone[:ON_ROW]:
+        channel = measure(kit, tables[name], row=True, workers=workers)
+        results[name] = (lone[name], channel)
+        log(f"on the row {name}: " + ", ".join(f"{spec.name} {worst(channel, spec)[0]:.3g}" for spec in ROWS))
+    return pick(results, areas=areas), tables, estimates, results, lone
+
+
+def sizes_text(kit, table, command):
+    """The sizes table with the chosen storage cell and the primitives' devices as they are."""
+    present = tech.sizes(kit)
+    lines = [f"# Generated by `{command}` from elmpac/kits/devices_{kit}.toml and the benches; rerun it rather",
+             "# than editing. Sizes in um and fF; the study and its figures are in docs/sizing.md.", "",
+             "[pipeline_cell]", f"mim_ff = {table['mim_ff']:g}", f"mim_width = {table['mim_width']:g}"]
+    for key in ("write_n", "write_p", "read_n", "read_p"):
+        device = table[key]
+        lines.append(f"{key} = {{w = {device['w']:g}, l = {device['l']:g}, fingers = {device['fingers']}}}")
+    lines += ["", "# Devices of the primitive test cells: ring contents, and the row that the dummies close",
+              "[primitives]"]
+    for key, device in present["primitives"].items():
+        lines.append(f"{key} = {{w = {device['w']:g}, l = {device['l']:g}, fingers = {device['fingers']}}}")
+    return "\n".join(lines) + "\n"
+
+
+def table_lines(found, rows=ROWS):
+    """A markdown table of every row's figure per corner and temperature, and its worst and room."""
+    columns = []
+    for spec in rows:
+        for corner in spec.corners:
+            for temp in spec.temps:
+                columns.append((corner, temp))
+    header = sorted(set(columns), key=columns.index)
+    lines = ["| row | " + " | ".join(f"{corner}" + ("" if temp is None else f" {temp:g} C") for corner, temp in header)
+             + " | worst | room |", "| --- |" + " --- |" * (len(header) + 2)]
+    for spec in rows:
+        cells = [f"{found[(spec.name, corner, temp)]:.3g}" if (spec.name, corner, temp) in found else ""
+                 for corner, temp in header]
+        value, corner, temp = worst(found, spec)
+        where = corner + ("" if temp is None else f" {temp:g} C")
+        lines.append(f"| {spec.name} | " + " | ".join(cells) + f" | {value:.3g} at {where} | {margin(found, spec):.0%} |")
+    return lines
+
+
+def main(kit, workers=4, write=True):
+    """Runs the study, prints it as markdown for docs/sizing.md, and writes the sizes table where the kit has a
+    grid and a candidate met every row alone. Returns the exit code."""
+    command = f"python -m elmpac.sizing study {kit}"
+    chosen, tables, estimates, results, lone = study(kit, workers, log=lambda line: print(f"<!-- {line} -->"))
+    rows = list(next(iter(estimates.values())))
+    print(f"## {kit}: candidates, by hand and simulated alone\n")
+    print("Each cell gives the hand estimate and, after the slash, the worst simulated figure of the lone cell.\n")
+    print("| candidate | " + " | ".join(rows) + " | least room alone |")
+    print("| --- |" + " --- |" * (len(rows) + 1))
+    specs = {spec.name: spec for spec in ROWS}
+    for name, found in estimates.items():
+        cells = []
+        for row in rows:
+            cell = f"{found[row][0]:.3g}"
+            if name in lone and row in specs:
+                cell += f" / {worst(lone[name], specs[row])[0]:.3g}"
+            cells.append(cell)
+        room = f"{least(lone[name], area=found['area'][0]):.0%}" if name in lone else "not simulated"
+        print(f"| {name} | " + " | ".join(cells) + f" | {room} |")
+    for name, (alone, channel) in results.items():
+        print(f"\n### {name}, alone\n")
+        print("\n".join(table_lines(alone)))
+        print(f"\n### {name}, on the channel row\n")
+        print("\n".join(table_lines(channel)))
+    if chosen is None:
+        print("\nNo candidate meets every row alone.")
+        return 1
+    print(f"\nChosen: {chosen} (area {area_um2(kit, tables[chosen]):.1f} um2)")
+    if write and kit in GRID:
+        path = tech.KITS / f"sizes_{kit}.toml"
+        path.write_text(sizes_text(kit, tables[chosen], command))
+        print(f"wrote {path.relative_to(PROJECT)}")
+    return 0

@@ -8,7 +8,7 @@
 .venv/bin/python benches/try_schematic.py benches/prim_tgate_ron.sp --kit sg13g2 --corner ss_hot
 ```
 
-The corners are the five of `signoff/pipeline_*.limits.toml` (`tt`, `ss_hot`, `ff_hot`, `sf_hot`, `fs_hot`), and `--temp` replaces the corner's temperature. The script prints each figure as `name = value` and exits non-zero when ngspice reports an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.
+The corners are the five of `signoff/pipeline_KIT.limits.toml` (`tt`, `ss_hot`, `ff_hot`, `sf_hot`, `fs_hot`), read from that file, and `ss_cold` (the `ss_hot` process and supply at 27 C), and `--temp` replaces the corner's temperature. The deck is assembled by `elmpac.study.assemble`, which the sizing study uses too. The script prints each figure as `name = value` and exits non-zero when ngspice reports an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.
 
 The figures below come from schematic runs on the build's netlists, not from extracted ones (`.venv/bin/python benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist build/KIT/netlist/CELL.spice`, with `prim_tgate` for `prim_tgate_ron.sp` and `prim_mim` for `prim_mim_cap.sp`). At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM.
 

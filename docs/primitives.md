@@ -12,11 +12,17 @@ Each has a small test cell with its own schematic, signed off in `signoff/primit
 | substrate guard ring | `ring` | `prim_ring_substrate` | a closed ring of p taps on vss around an nmos |
 | n-well guard ring | `ring` | `prim_ring_nwell` | a closed ring of n taps on vdd in a ring of n-well, around an nmos with its own p tap |
 | dummy devices | `dummy` | `prim_dummies` | a two-finger nmos between two one-finger dummies, each with drain, gate and source joined on the first conductor and tied to the p tap beside it |
-| mirrored tiler | `tiler` | `prim_tiler` | two rows and two columns of the storage cell, odd columns mirrored in x and odd rows in y |
+| mirrored tiler | `tiler` | `prim_tiler` | three rows and three columns of the storage cell, odd columns mirrored in x and odd rows in y, so that every kind of abutment occurs |
 | via stacks | `via` | (in all of them) | cut arrays and pads between any two conductors of the stack |
 
 LVS drops the dummies of `prim_dummies` and `prim_mim` as shorted devices, so their schematics hold only the
-live device. `prim_tiler` checks the storage cell's abutment on both kits. Its buses join along the rows and
+live device. `prim_tiler` checks the storage cell's abutment on both kits. With two by two cells, two cells
+never met at their left edges or at their bottom edges, and three faults of an array showed only at three by
+three: SKY130's Magic rules found the read nmos more than 15 um from any p tap (LU.2), because the n-wells of a
+column of cells join into one strip that no substrate path crosses, and the poly contact markers of cells
+mirrored onto their bottom edges came closer than npc.2 allows; SG13G2's TopMetal1 over the storage stack sat
+0.69 um from the bottom edge, half of TM1.b short. The cell now has a second p tap right of the read switch,
+and every layer keeps half its spacing from an edge or runs on to it. Its buses join along the rows and
 its enables along the columns, and each column's vdd line is labelled `vdd` and joined one level up.
 
 ## Own rows

@@ -17,7 +17,7 @@ its row stands in `signoff/pending`.
 | DR-7 | the pattern test could not see a wrong read address | not built yet: the register file and its pattern bench, with a fault that ties one read address bit. |
 | DR-8 | CACE could not run the sign-off benches | not built yet: CACE templates under `cace/` and the comparison with `signoff sim --schematic`. |
 | DR-9 | the register file's Liberty was never held against the transistors | not built yet: the `regfile_liberty_KIT` configurations, or the `read_ns` stand-in. |
-| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` checks on both kits that the drawn shapes' bounding box equals it, with a broken copy that sticks out by one grid step and must fail. `tests/test_primitive_cells.py` checks that the tiler's pitch equals the cell's bounding box, and `prim_tiler` (two by two mirrored storage cells) passes DRC and LVS in both primitive configurations. `pipeline_cell.area_um2` is held by `signoff`. |
+| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` checks on both kits that the drawn shapes' bounding box equals it, with a broken copy that sticks out by one grid step and must fail. `tests/test_primitive_cells.py` checks that the tiler's pitch equals the cell's bounding box, and `prim_tiler` (three by three mirrored storage cells, so that cells meet edge to edge on both sides in x and in y) passes DRC and LVS in both primitive configurations. `pipeline_cell.area_um2` is held by `signoff`. |
 | DR-11 | CI could not end within 60 minutes on two cores | each issue with a heavy bench reports the CI time under `taskset -c 0,1`; with the four configurations of the primitives and the storage cell, `.ci/run` on a fresh clone of commit "Pipeline cell: one name per inset" took 67 s on eight cores and 78 s under `taskset -c 0,1`. Liberty characterisation never runs in CI. |
 | DR-12 | parallel sign-off runs overloaded cores and memory | `make test` passes the configurations, longest first (`primitives_sg13g2`, `pipeline_sg13g2`, `primitives_sky130`, `pipeline_sky130`), to `elmpac/ci.py`, which runs them one after another, each with `-j $(nproc)`. The CI log shows one configuration at a time. The largest resident set of any one process in that two-core run was 409 MB (`/usr/bin/time -v`). |
 | DR-13 | the pattern row with samples ran only at `tt` | not built yet: the locked `pattern` and `pattern_mismatch` rows, and `bitcell_write_weak` at `ss_hot`. |

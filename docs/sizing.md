@@ -102,7 +102,7 @@ conductance.
 A candidate (`sizing.Candidate`) gives the write and read n and p devices (width over all fingers, length,
 fingers), storage-side dummies as fractions of the write devices, the MIM in fF, whether the bus-side end
 column is shared with the mirrored neighbour, the coupling of `st` to each bus and any wire on `st`.
-`Candidate.first_cut(KIT)` reads the sizes table. The layout puts `st` on the even contact columns of a switch
+`Candidate.from_sizes(KIT)` reads the sizes table. The layout puts `st` on the even contact columns of a switch
 (the outer ones) and `wbus` on the odd ones, so a device of f fingers has f + 1 columns, and only a device with
 an odd number of fingers has a bus-side end column to share. Figures between the table's levels are taken on a
 straight line.
