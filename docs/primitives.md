@@ -17,12 +17,14 @@ Each has a small test cell with its own schematic, signed off in `signoff/primit
 
 LVS drops the dummies of `prim_dummies` and `prim_mim` as shorted devices, so their schematics hold only the
 live device. `prim_tiler` checks the storage cell's abutment on both kits. With two by two cells, two cells
-never met at their left edges or at their bottom edges, and three faults of an array showed only at three by
-three: SKY130's Magic rules found the read nmos more than 15 um from any p tap (LU.2), because the n-wells of a
-column of cells join into one strip that no substrate path crosses, and the poly contact markers of cells
-mirrored onto their bottom edges came closer than npc.2 allows; SG13G2's TopMetal1 over the storage stack sat
-0.69 um from the bottom edge, half of TM1.b short. The cell now has a second p tap right of the read switch,
-and every layer keeps half its spacing from an edge or runs on to it. Its buses join along the rows and
+never met at their left edges or at their bottom edges. At three by three, SKY130's Magic rules found the read
+nmos more than 15 um from any p tap (LU.2), because the n-wells of a column of cells join into one strip that no
+substrate path crosses, and the poly contact markers of cells mirrored onto their bottom edges came closer than
+npc.2 allows. A check of every layer's distance to the cell edges (run by hand, not committed) found two more:
+SG13G2's TopMetal1 over the storage stack 0.69 um from the bottom edge, half of TM1.b short, and SG13G2's
+Metal1 pad over the left p tap 0.04 um from the left edge. The cell now has a second p tap right of the read
+switch, and every layer keeps half its spacing from an edge or runs on to it, which the three by three
+`prim_tiler` passes in DRC on both kits. Its buses join along the rows and
 its enables along the columns, and each column's vdd line is labelled `vdd` and joined one level up.
 
 ## Own rows
