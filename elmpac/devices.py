@@ -448,31 +448,38 @@ def _checks(deck, leakage, edge):
     return read
 
 
+def ngspice(kit, text, prefix):
+    """(folder, stdout, error lines, exit code) of one batch run of a deck in a new temporary folder, which is
+    left for the caller to keep or remove."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{prefix}_"))
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ)
+    if kit == "sg13g2":
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+        environment["PDK"] = "ihp-sg13g2"
+    try:
+        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                 text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"ngspice is not on PATH (deck kept in {folder})") from None
+    log = process.stdout + process.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    return folder, process.stdout, errors, process.returncode
+
+
 def run(kit, corner):
     """One corner's decks, each in its own temporary folder; its figures. A folder is removed once its run
     has printed everything, and kept for a run that failed."""
     decks, read = build(kit, corner)
     figures, folders = {}, []
     for deck in decks:
-        folder = Path(tempfile.mkdtemp(prefix=f"elmpac_devices_{kit}_{corner.name}_"))
+        folder, stdout, errors, code = ngspice(kit, deck.text(), f"elmpac_devices_{kit}_{corner.name}")
         folders.append(folder)
-        (folder / "run.sp").write_text(deck.text())
-        environment = dict(os.environ)
-        if kit == "sg13g2":
-            shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-            environment["PDK"] = "ihp-sg13g2"
-        try:
-            process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                     text=True)
-        except FileNotFoundError:
-            raise SimulationError(f"ngspice is not on PATH (deck kept in {folder})") from None
-        log = process.stdout + process.stderr
-        (folder / "run.log").write_text(log)
-        errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-        if process.returncode or errors:
-            raise SimulationError(f"ngspice failed on {kit} {corner.name}, {deck.part} (exit {process.returncode}) "
+        if code or errors:
+            raise SimulationError(f"ngspice failed on {kit} {corner.name}, {deck.part} (exit {code}) "
                                   f"in {folder}: " + "; ".join(errors[:3]))
-        for line in process.stdout.splitlines():
+        for line in stdout.splitlines():
             found = FIGURE.match(line)
             if found:
                 figures[found.group(1)] = float(found.group(2))

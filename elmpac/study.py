@@ -2,11 +2,8 @@
 at schematic level, alone and on a channel row, and the chosen size written to the kit's sizes table."""
 
 import math
-import os
 import re
 import shutil
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,22 +114,7 @@ def deck(kit, corner, bench, cells, temp=None):
 
 
 def ngspice(kit, text, prefix="elmpac_study"):
-    """(folder, stdout, errors, exit code) of one batch run in a new temporary folder, which is kept."""
-    folder = Path(tempfile.mkdtemp(prefix=f"{prefix}_{kit}_"))
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ)
-    if kit == "sg13g2":
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-        environment["PDK"] = "ihp-sg13g2"
-    try:
-        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                 text=True)
-    except FileNotFoundError:
-        raise StudyError(f"ngspice is not on PATH (deck kept in {folder})") from None
-    log = process.stdout + process.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    return folder, process.stdout, errors, process.returncode
+    return simulation.ngspice(kit, text, f"{prefix}_{kit}")
 
 
 def run(kit, text):
@@ -204,9 +186,11 @@ def pick(results, rows=ROWS, areas=None):
     if both:
         return max(both, key=lambda name: min(alone(name), channel(name)))
     lone = [name for name in results if alone(name) >= 0]
-    if lone:
-        return max(lone, key=alone)
-    return None
+    if not lone:
+        return None
+    # candidates alike alone are told apart by how near they come on the channel row
+    best = max(alone(name) for name in lone)
+    return max((name for name in lone if alone(name) >= best - TIE), key=channel)
 
 
 # candidates
@@ -225,6 +209,7 @@ EXTRACTED = {"sky130": {"coupling_ff": 0.13, "st_wire_ff": 6.0}, "sg13g2": {"cou
 # that one of them puts beyond twice its limit, or that is too large; every other one is simulated alone.
 SCREEN_FACTOR = 2.0
 ON_ROW = 2          # the candidates with the most room alone, simulated on the channel row
+TIE = 0.01          # room alone within which two candidates count as alike
 
 
 def entry(w, l, fingers):

@@ -101,7 +101,7 @@ def completed(stdout, code=0):
                                                    ("", 0, "no figure printed"),
                                                    ("error_mv = 0.1\n", 1, "exit 1")])
 def test_a_failed_run_raises(monkeypatch, stdout, code, message):
-    monkeypatch.setattr(study.subprocess, "run", completed(stdout, code))
+    monkeypatch.setattr(study.simulation.subprocess, "run", completed(stdout, code))
     with pytest.raises(study.StudyError, match=message):
         study.run("sky130", "title\n.end\n")
 
@@ -152,3 +152,18 @@ def test_pick_counts_the_area_as_a_lone_cell_row(order):
     assert study.pick(results, rows) == "large"
     assert study.pick(results, rows, {"small": 240.0, "large": 290.0}) == "small"
     assert study.pick(results, rows, {"small": 301.0, "large": 301.0}) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_tells_candidates_alike_alone_by_the_row(order):
+    rows = (SETTLING, NOISE)
+    first = figures(settling={"tt": 0.1, "ss_hot": 0.2}, noise={"tt": 100.0, "ss_hot": 120.0})
+    second = figures(settling={"tt": 0.1, "ss_hot": 0.2}, noise={"tt": 100.0, "ss_hot": 121.0})
+    nearer = figures(settling={"tt": 0.1, "ss_hot": 0.6}, noise={"tt": 100.0, "ss_hot": 140.0})
+    farther = figures(settling={"tt": 0.1, "ss_hot": 0.9}, noise={"tt": 100.0, "ss_hot": 140.0})
+    results = dict(list({"first": (first, farther), "second": (second, nearer)}.items())[::order])
+    assert study.pick(results, rows) == "second"
+    # past the tie, the room alone decides
+    third = figures(settling={"tt": 0.1, "ss_hot": 0.2}, noise={"tt": 100.0, "ss_hot": 123.0})
+    results = dict(list({"first": (first, farther), "third": (third, nearer)}.items())[::order])
+    assert study.pick(results, rows) == "first"
