@@ -285,7 +285,8 @@ def study(kit, workers=4, log=print):
     for name, found in estimates.items():
         log(f"screened {name}: " + ", ".join(f"{row} {value:.3g}" for row, (value, _) in found.items()))
     lone = {}
-    for name in [name for name in tables if passes_screen(estimates[name])]:
+    # a kit without a grid keeps its present sizes, which are simulated whatever the formulas say
+    for name in [name for name in tables if kit not in GRID or passes_screen(estimates[name])]:
         lone[name] = measure(kit, tables[name], workers=workers)
         log(f"alone {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}" for spec in ROWS))
     areas = {name: estimates[name]["area"][0] for name in lone}

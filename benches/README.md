@@ -10,22 +10,22 @@
 
 The corners are the five of `signoff/pipeline_KIT.limits.toml` (`tt`, `ss_hot`, `ff_hot`, `sf_hot`, `fs_hot`), read from that file, and `ss_cold` (the `ss_hot` process and supply at 27 C), and `--temp` replaces the corner's temperature. The deck is assembled by `elmpac.study.assemble`, which the sizing study uses too. The script prints each figure as `name = value` and exits non-zero when ngspice reports an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.
 
-The figures below come from schematic runs on the build's netlists, not from extracted ones (`.venv/bin/python benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist build/KIT/netlist/CELL.spice`, with `prim_tgate` for `prim_tgate_ron.sp` and `prim_mim` for `prim_mim_cap.sp`). At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM.
+The figures below come from schematic runs on the build's netlists, not from extracted ones (`.venv/bin/python benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist build/KIT/netlist/CELL.spice`, with `prim_tgate` for `prim_tgate_ron.sp` and `prim_mim` for `prim_mim_cap.sp`). At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM. The SKY130 rows are of its first-cut write switch (12/0.15 and 12/0.16 um in four fingers) and 265 fF MIM, the SG13G2 rows of the sizes that `python -m elmpac.sizing study sg13g2` chose (12/0.13 um nmos in three fingers, 16/0.13 um pmos in four, 290 fF).
 
 | kit | corner | ron_ohm | ron_at_v | cap_ff |
 | --- | --- | --- | --- | --- |
 | SKY130 | tt | 1791.5 | 1.02 | 265.03 |
 | SKY130 | ss_hot | 4797.0 | 0.88 | 300.42 |
 | SKY130 | ff_hot | 522.0 | 1.24 | 231.99 |
-| SG13G2 | tt | 972.6 | 0.65 | 264.96 |
-| SG13G2 | ss_hot | 3338.4 | 0.56 | 291.29 |
-| SG13G2 | ff_hot | 385.3 | 0.80 | 238.72 |
+| SG13G2 | tt | 470.3 | 0.66 | 289.95 |
+| SG13G2 | ss_hot | 1572.6 | 0.57 | 318.77 |
+| SG13G2 | ff_hot | 189.4 | 0.81 | 261.22 |
 
-Every `cap_ff` matches the model's own value to better than 0.01 %. On SKY130 the model gives 2 fF/um2 x (W + 0.15)(L + 0.15) = 265.03 fF, and its high and low corners change both the density and the edge allowance, which gives 300.42 fF and 231.99 fF. On SG13G2 the area and edge terms of `cap_cmim` give 264.96 fF at 27 C.
+Every `cap_ff` matches the model's own value to better than 0.01 %. On SKY130 the model gives 2 fF/um2 x (W + 0.15)(L + 0.15) = 265.03 fF, and its high and low corners change both the density and the edge allowance, which gives 300.42 fF and 231.99 fF. On SG13G2 the area and edge terms of `cap_cmim` give 289.95 fF at 27 C for the 13.85 um plate.
 
 The resistance peaks sharply near the middle of the range, where neither device has much overdrive, so the deck sweeps in steps of 10 mV. The drop across the switch is only a few millivolts, so the deck sets reltol to 1e-6 inside `.control`, because with the default tolerances the same sweep read up to 30 % wrong.
 
-The schematic and the extraction agree once the fingers are written as drawn. On SKY130 at `ss_hot` the write switch written as W=12 nf=4 read 4252 ohm, while four fingers of 3 um (W=3 m=4, as the schematic now has it) read 4797 ohm, and `signoff run signoff/primitives_sky130.toml` gave 4791 ohm on the extracted cell. The SKY130 models bin an nf device by its total width. On SG13G2, w=6u ng=2 and two separate 3 um devices both read 3338.4 ohm, against 3338.4 ohm from signoff's extracted run.
+The schematic and the extraction agree once the fingers are written as drawn. On SKY130 at `ss_hot` the write switch written as W=12 nf=4 read 4252 ohm, while four fingers of 3 um (W=3 m=4, as the schematic now has it) read 4797 ohm, and `signoff run signoff/primitives_sky130.toml` gave 4791 ohm on the extracted cell. The SKY130 models bin an nf device by its total width. On SG13G2 the first-cut switch, w=6u ng=2 and two separate 3 um devices, read 3338.4 ohm both ways, against 3338.4 ohm from signoff's extracted run.
 
 # Storage cell benches
 
