@@ -195,13 +195,14 @@ def pick(results, rows=ROWS, areas=None):
 
 # candidates
 
-# (write nmos fingers, write pmos fingers, finger width um) and MIM values tried on each kit; the read switch
-# is one finger of READ_UM per device. The SKY130 write switch has a study of its own, so that kit keeps its
-# present sizes here.
+# (write nmos fingers, write pmos fingers, finger width um), MIM values and read switches (fingers of 2 um per
+# device) tried on each kit. The SKY130 write switch has a study of its own, so that kit keeps its present
+# sizes here.
 GRID = {
     "sg13g2": {"switches": [(2, 2, 3.0), (3, 4, 3.0), (4, 4, 3.0), (4, 5, 3.0), (3, 4, 4.0), (4, 4, 4.0)],
-               "mim_ff": [290.0, 305.0, 320.0], "read_um": 2.0},
+               "mim_ff": [290.0, 305.0, 320.0], "read_fingers": [1, 2]},
 }
+READ_FINGER_UM = 2.0
 # the extracted cell's coupling of st to each bus (the larger of the two) and its wiring on st, in fF, from
 # docs/kits.md (Storage line shields), which the hand formulas take as given
 EXTRACTED = {"sky130": {"coupling_ff": 0.13, "st_wire_ff": 6.0}, "sg13g2": {"coupling_ff": 0.15, "st_wire_ff": 5.4}}
@@ -227,11 +228,13 @@ def candidates(kit):
     found = {}
     for n_fingers, p_fingers, finger in grid["switches"]:
         for femtofarads in grid["mim_ff"]:
-            name = f"{n_fingers * finger:g}/{p_fingers * finger:g} um, {femtofarads:g} fF"
-            found[name] = {"mim_ff": femtofarads, "mim_width": side_for(kit_tech, femtofarads) / 1000,
-                           "write_n": entry(n_fingers * finger, length, n_fingers),
-                           "write_p": entry(p_fingers * finger, length, p_fingers),
-                           "read_n": entry(grid["read_um"], length, 1), "read_p": entry(grid["read_um"], length, 1)}
+            for read in grid["read_fingers"]:
+                read_um = read * READ_FINGER_UM
+                name = f"{n_fingers * finger:g}/{p_fingers * finger:g} um, {femtofarads:g} fF, read {read_um:g} um"
+                found[name] = {"mim_ff": femtofarads, "mim_width": side_for(kit_tech, femtofarads) / 1000,
+                               "write_n": entry(n_fingers * finger, length, n_fingers),
+                               "write_p": entry(p_fingers * finger, length, p_fingers),
+                               "read_n": entry(read_um, length, read), "read_p": entry(read_um, length, read)}
     return found
 
 

@@ -8,12 +8,12 @@ its row stands in `signoff/pending`.
 
 | finding | subject | covered by |
 | --- | --- | --- |
-| DR-1 | settling figure held the switch-off charge | not built yet: the settling bench (cell benches, with the sizing study) compares the 12.5 ns and 100 ns writes, and the RC comparison checks it at `tt`. `pipeline_sky130:spec:settling` is pending. |
-| DR-2 | no size met settling, droop and transfer at all corners | not built yet: the sizing study's corner table. The cell now carries first-cut sizes only (`elmpac/kits/sizes_sky130.toml`), and its electrical rows are pending. |
-| DR-3 | channel bus left out of the settling budget | not built yet: the sizing study's channel-row case and `slice_settling` after extraction. The cell keeps dummies off `wbus`, and `wbus` takes the inner (fewer) diffusion columns of the write switch. |
+| DR-1 | settling figure held the switch-off charge | `benches/settling.sp` holds each step once after a 12.5 ns and once after a 100 ns write with the same rising edge and prints the difference of the two held values, each read 5 ns after its own window. It runs in `signoff run signoff/pipeline_sg13g2.toml` (0.021 mV at `ss_hot`, 0.129 mV at `ss_hot` and 27 C on the sized cell). Not built yet: the RC comparison at `tt` (`elmpac:proof:settling_rc`). SKY130 gets the bench with its write-switch study. |
+| DR-2 | no size met settling, droop and transfer at all corners | for SG13G2, `python -m elmpac.sizing study sg13g2` accepts a size only when every row holds at every corner, and its corner tables are in `docs/sizing.md`. The chosen cell meets every lone-cell row on the extracted cell in `signoff run signoff/pipeline_sg13g2.toml`. For SKY130, `python -m elmpac.sizing study sky130 --report` shows where today's switch misses (settling, settling at 27 C, transfer and read); its own study is the next issue. |
+| DR-3 | channel bus left out of the settling budget | the study simulates each finalist on a channel row (15 idle cells, two edge dummies, 300 Ohm and 40 fF of bus wire) with the sign-off benches (`docs/sizing.md`). The sized SG13G2 cell settles to 0.462 mV at `ss_hot` there and misses at 27 C (0.806 mV). `slice_settling` after extraction waits for the slice. |
 | DR-4 | the locked pending list would fail CI | `signoff/pending` holds only failing locked rows and `elmpac:` rows of unbuilt parts. `signoff run signoff/pipeline_sky130.toml` in CI and `signoff lock` (run in the lock check of every configuration) cover it. |
 | DR-5 | CI could pass a run that died | `elmpac/ci.py` requires exit 0, a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`, and a `report.json` of the same verdict written by that run. `tests/test_ci.py` feeds it a killed run, a `SIGNOFF PARTIAL` run, an empty log, a missing, garbled and stale report, each of which fails. |
-| DR-6 | tiny figures taken for a missing unit prefix | not built yet: the cell benches list `error_mv`, `droop_mv`, `pedestal_mv`, `sigma_mv` and `deviation_mv` in `as_printed`. |
+| DR-6 | tiny figures taken for a missing unit prefix | the `[[bench]]` entries of `signoff/pipeline_sg13g2.toml` list `error_mv`, `droop_mv`, `pedestal_mv` and `deviation_mv` in `as_printed`, and `signoff run` accepts figures down to 1e-5 mV (read at `tt`). `sigma_mv` comes with the slice. |
 | DR-7 | the pattern test could not see a wrong read address | not built yet: the register file and its pattern bench, with a fault that ties one read address bit. |
 | DR-8 | CACE could not run the sign-off benches | not built yet: CACE templates under `cace/` and the comparison with `signoff sim --schematic`. |
 | DR-9 | the register file's Liberty was never held against the transistors | not built yet: the `regfile_liberty_KIT` configurations, or the `read_ns` stand-in. |
@@ -21,7 +21,7 @@ its row stands in `signoff/pending`.
 | DR-11 | CI could not end within 60 minutes on two cores | each issue with a heavy bench reports the CI time under `taskset -c 0,1`; with the four configurations of the primitives and the storage cell, `.ci/run` on a fresh clone of commit "Pipeline cell: one name per inset" took 67 s on eight cores and 78 s under `taskset -c 0,1`. Liberty characterisation never runs in CI. |
 | DR-12 | parallel sign-off runs overloaded cores and memory | `make test` passes the configurations, longest first (`primitives_sg13g2`, `pipeline_sg13g2`, `primitives_sky130`, `pipeline_sky130`), to `elmpac/ci.py`, which runs them one after another, each with `-j $(nproc)`. The CI log shows one configuration at a time. The largest resident set of any one process in that two-core run was 409 MB (`/usr/bin/time -v`). |
 | DR-13 | the pattern row with samples ran only at `tt` | not built yet: the locked `pattern` and `pattern_mismatch` rows, and `bitcell_write_weak` at `ss_hot`. |
-| DR-14 | the noise row leaves little room | not built yet: the sizing study sizes C from noise at `ff_hot`. The first cut draws 265 fF on both kits, which is a 13.2 um plate and a 243 um2 cell on SG13G2 (`signoff run signoff/pipeline_sg13g2.toml`). |
+| DR-14 | the noise row leaves little room | the study grew the SG13G2 MIM to 290 fF, where noise at `ff_hot` binds with 11 % of room (132.0 uV on the extracted cell in `signoff run signoff/pipeline_sg13g2.toml`), and the cell is 264.9 um2. A larger MIM gives more room on noise but less on area (305 fF: 130 uV and 277 um2 at schematic level). |
 
 ## Second review of the plan
 
@@ -47,7 +47,7 @@ rows stand in `signoff/pending` until those land.
 | DR-15 | the SKY130 write switch has a dead zone at the slow corner | not built yet: the SKY130 write-switch study, on the steps that end near mid-supply at 27 and 70 C. The locked `settling_cold` row of `pipeline_sky130` (the `ss_hot` process and supply at 27 C) is in the configuration and pending, and `primitives_sky130:spec:tgate_ron` stays pending with 4791 ohm against 3860 ohm. |
 | DR-16 | charge injection breaks the SKY130 transfer row | not built yet: the same study sizes storage-side dummies with the switch and accepts a size only when `transfer` and `settling_cold` both hold. `pipeline_sky130:spec:transfer` is pending. |
 | DR-17 | the droop bench left out the buses' coupling kick | partly built: the cell shields `st` from both buses on both kits with a vss line on the bus conductor on each side, and `tests/test_pipeline.py` checks the shields on both kits, with broken copies that must fail. The switches contact each column once, at its own line, so the strips of the two terminals no longer face each other. The coupling of `st` to each bus at each step is given in `docs/kits.md` (Storage line shields): 0.10 and 0.13 fF to `wbus` and `rbus` on SKY130, 0.07 and 0.15 fF on SG13G2. The droop bench that moves both buses during the hold (`benches/droop.sp`) is not yet in CI, and the `droop` rows are pending. |
-| DR-18 | the kits' noise models do not agree with kT/C | the locked `noise_ktc` and `slice_noise_ktc` rows are in both pipeline configurations and pending until the noise bench prints `ktc_uv`. Not built yet: the kT/C comparison with the expected ratio of the two devices' noise factors, and the SG13G2 MIM grown to about 300 fF (sizing issue). |
+| DR-18 | the kits' noise models do not agree with kT/C | `benches/noise.sp` prints `noise_uv` and `ktc_uv`, and on the sized SG13G2 cell both hold (132.0 uV and 128.0 uV at `ff_hot`, `signoff run signoff/pipeline_sg13g2.toml`). The device table gives the noise factors (SG13G2 pmos 1.87 to 1.90, SKY130 0.74 to 0.87, `python -m elmpac.sizing figures KIT`). The 2 kOhm source dilutes the pmos's factor; with an ideal source the bench reads DR-18's 159.3 uV (`benches/README.md`). Not built yet: the kT/C comparison with the expected ratio (`elmpac:proof:noise_ktc`). SKY130 noise rows wait for its study. |
 | DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). |
 | DR-20 | the generator drew what the kit forbids | mended. The sizes table is checked on load against the kit (`elmpac.tech.check_sizes`): widths per finger and lengths at or above the kit's minimums and on its grid, fingers a positive whole number, a MIM that the kit can draw, and no unknown or missing entry. A rule or layer that a kit lacks is written `"none"` in its table, and a key left out is an error. Every table error is one line naming the entry, `elmpac.build` exits 2, and a failed build leaves `build/KIT/` as it was. `tests/test_tech.py` and `tests/test_pipeline.py` hold a case one grid step past each minimum, a missing key, zero, negative and fractional fingers, a string where a number belongs, and `nokit`. |
 
@@ -55,9 +55,9 @@ rows stand in `signoff/pending` until those land.
 
 | finding | subject | covered by |
 | --- | --- | --- |
-| DR-21 | the settling steps never ended in SG13G2's weak zone | not built yet: the settling bench with end levels every 50 mV across the range plus VDD/2, from both sides (sizing issue). |
+| DR-21 | the settling steps never ended in SG13G2's weak zone | `benches/settling.sp` ends steps every 50 mV across the range plus VDD/2 from both sides, and adds the six 0.6 V steps where the range is narrower. On the first-cut SG13G2 cell its worst step was 0.78 V to 0.54 V at 27 C, the weak zone. |
 | DR-22 | a locked row cannot be marked out of reach by the project | a process rule: attempts are recorded in the docs and the closing note, the row stays pending, and the SKY130 cell benches enter CI with the study's switch. |
-| DR-23 | the read row was never run cool | the project rows `read` and `slice_read` run at 27 and 70 C at every corner (`at = {temp = [27, 70]}` in `signoff/pipeline_KIT.toml`) and are pending until the read bench lands. |
-| DR-24 | the noise bench ran only at mid-supply | not built yet: the noise bench runs at 0.3 V, VDD/2 and VDD - 0.3 V and prints the worst (sizing issue). |
+| DR-23 | the read row was never run cool | `benches/read.sp` reads levels every 100 mV onto `rbus` precharged to VDD/2 and loaded with 100 fF, and the project rows `read` and `slice_read` run it at 27 and 70 C at every corner. The sized SG13G2 cell's 4 um read switch reads to 0.00006 mV at worst in CI, where the first cut's 1 um switch left 1.74 mV at `ss_hot` and 27 C, and meets the read on the study's channel row too (0.013 mV). |
+| DR-24 | the noise bench ran only at mid-supply | `benches/noise.sp` runs `.noise` and the kT/C probe at 0.3 V, VDD/2 and VDD - 0.3 V and prints the worst. |
 | DR-25 | bias ports on both kits would short on SG13G2 | not built yet: a `vpw` port exists only if the SKY130 study chooses one, with each kit's benches and symbol written from one source with its own port list. |
-| DR-26 | a 2 kOhm source cannot charge the channel bus in time | not built yet: the sizing studies' channel-row tables, and `slice_settling` and `slice_settling_cold` after extraction. |
+| DR-26 | a 2 kOhm source cannot charge the channel bus in time | the study's channel-row tables (`docs/sizing.md`): the sized SG13G2 cell misses `slice_settling_cold` on the row at schematic level (0.806 mV), and the attempts and the analysis are recorded there. The 4 um read switch meets `slice_read` on the row (0.013 mV). `slice_settling` and `slice_settling_cold` after extraction wait for the slice. |

@@ -54,7 +54,7 @@ test current at every level and corner, its leakage from each device alone, and 
 gate edge from a transient. The tests hold the hand estimates to these within a factor of 1.5.
 
 The key figures below were printed by `python -m elmpac.sizing figures sky130` and
-`python -m elmpac.sizing figures sg13g2`. The on-resistance is that of a gate of 1 um nmos and 1 um pmos at
+`python -m elmpac.sizing figures sg13g2` with the first-cut sizes tables (commit 0c796a5). The on-resistance is that of a gate of 1 um nmos and 1 um pmos at
 the first cut's lengths, at its peak over the signal range. The leakage and charge are those of the first
 cut's lengths.
 
@@ -139,7 +139,8 @@ device's area, so there the two agree with fingers drawn apart.
 ## Worked examples
 
 The first-cut cells alone, with no coupling to the buses and no wire on `st`, as printed by
-`python -m elmpac.sizing estimate sky130` and `python -m elmpac.sizing estimate sg13g2`. SKY130 has a write
+`python -m elmpac.sizing estimate sky130` and `python -m elmpac.sizing estimate sg13g2` with the first-cut
+sizes tables (commit 0c796a5). SKY130 has a write
 gate of nfet 12/0.15 and pfet 12/0.16 um as four fingers each, a 1 um read gate and 265 fF. SG13G2 has nmos
 6/0.13 and pmos 8/0.13 um as two fingers each, a 1 um read gate and 265 fF.
 
@@ -178,10 +179,11 @@ Some of these figures differ from those of the review.
   equal charge split and the fixed overlap swing miss part of its curvature, so the transfer row must be judged
   by simulation.
 - The SG13G2 noise reading by hand is 142.7 uV at `sf_hot` and 143.6 uV at `ff_hot`, against 159.3 uV and
-  156.4 uV measured on the extracted first cut (DR-18). With the 2 kOhm source in series the source's factor
-  of 1 dilutes the pmos's 1.89 and the reading stays within 10 % of kT/C of the held node. The review's 11 to 24 % above kT/C
-  needs the switch's noise to dominate (sqrt(1.89) is 1.37 where only the pmos conducts), so the source of
-  the bench that measured it should be checked against the architecture's noise bench.
+  156.4 uV that DR-18 measured on the extracted first cut. With the 2 kOhm source in series the source's factor
+  of 1 dilutes the pmos's 1.89 and the reading stays within 10 % of kT/C of the held node. The review's figures
+  are those of an ideal source: `benches/noise.sp` with its 2 kOhm resistors set to 1 mOhm reads 159.3 uV and
+  156.4 uV on the extracted first cut, and with them in place 142.2 uV and 143.1 uV (`benches/README.md`),
+  which the hand figures match. The noise bench keeps the 2 kOhm source, as the settling bench does.
 - DR-18 gives the SKY130 devices 0.82 (nfet) and 0.77 (pfet) of 4kT gds. The table agrees at VDD/2, but the
   figures run from 0.74 to 0.87 over level and corner.
 - The SKY130 gate measures 57 kOhm um at 0.88 V at `ss_hot` in 3 um fingers, against the hazard note's
@@ -195,3 +197,184 @@ Some of these figures differ from those of the review.
   SKY130 cell 1.17 mV short at 70 C and 12.8 mV at 27 C, where the formula gives 0.53 mV and 5.8 mV for that
   step. On the review's schematic deck (`benches/review/settling_ss.spice`, 0.51 V to 1.11 V) the formula gives
   0.010 mV and 0.105 mV against the measured 0.017 mV and 0.081 mV.
+
+## The study
+
+`python -m elmpac.sizing study KIT` (`elmpac/study.py`) decides the sizes on simulation. It takes a grid of
+candidates (write switch widths in whole fingers and MIM values, with a plate as near square as the grid
+allows), estimates each by hand, and turns away only a candidate that a formula puts beyond twice a limit or
+whose cell is larger than 300 um2, because the formulas are good to a factor of about 1.5 to 2. Every other
+candidate is simulated alone with the sign-off benches (`benches/settling.sp`, `droop.sp`, `noise.sp`,
+`transfer.sp`, `read.sp`) at the five corners, settling also at `ss_hot` and 27 C, droop and read at 27 and
+70 C. The decks are assembled as `signoff` assembles them, around a schematic netlist that carries the
+drawing's junctions (`devices.drawn`). The two candidates with the most room alone (the area counting as a row)
+are simulated again on a channel row: 15 idle cells and two edge dummies on both buses, the buses as a ladder
+of 300 Ohm and 40 fF in all, and the cell under test at the far end from the source, written out flat so that
+the benches still find its `st`. The chosen size is the one that meets every row alone and on the row with
+the most room. Where none meets the row, it is the one that meets every row alone with the most room, the
+priority of the plan's known hazards, and candidates within one point of room of each other alone are told
+apart by the row. The pedestal sigma is left to `signoff`, which runs it with the kit's mismatch on the
+extracted cell. The study writes `elmpac/kits/sizes_KIT.toml`, marked as generated, and prints the tables
+below.
+
+### SG13G2
+
+The grid held six write switches in 3 um and 4 um fingers, 290, 305 and 320 fF, and read switches of one and
+two fingers of 2 um per device. The table gives the hand estimate and, after the slash, the worst figure of the
+lone cell simulated at schematic level (settling, droop and transfer in mV, noise in uV, area in um2), from
+`python -m elmpac.sizing study sg13g2`. The 6/6 um switches were turned away by the formulas, because they
+leave 1.4 to 2.1 mV at `ss_cold`. The run took 15.5 minutes with seven ngspice runs at a time.
+
+| candidate | settling | settling_cold | droop | noise | noise_ktc | transfer | area | least room alone |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 6/6 um, 290 fF, read 2 um | 0.273 | 1.41 | 1.57 | 140 | 130 | 0.346 | 265 | not simulated |
+| 6/6 um, 290 fF, read 4 um | 0.29 | 1.48 | 1.75 | 139 | 130 | 0.342 | 265 | not simulated |
+| 6/6 um, 305 fF, read 2 um | 0.366 | 1.76 | 1.49 | 137 | 127 | 0.33 | 277 | not simulated |
+| 6/6 um, 305 fF, read 4 um | 0.387 | 1.83 | 1.67 | 136 | 127 | 0.327 | 277 | not simulated |
+| 6/6 um, 320 fF, read 2 um | 0.479 | 2.14 | 1.43 | 134 | 124 | 0.315 | 288 | not simulated |
+| 6/6 um, 320 fF, read 4 um | 0.504 | 2.22 | 1.59 | 133 | 124 | 0.312 | 288 | not simulated |
+| 9/12 um, 290 fF, read 2 um | 0.0343 / 0.0596 | 0.223 / 0.389 | 2 / 0.864 | 132 / 135 | 129 / 131 | 0.444 / 0.97 | 265 | 10% |
+| 9/12 um, 290 fF, read 4 um | 0.037 / 0.0635 | 0.236 / 0.408 | 2.18 / 0.979 | 132 / 135 | 128 / 130 | 0.439 / 0.956 | 265 | 10% |
+| 9/12 um, 305 fF, read 2 um | 0.0497 / 0.0859 | 0.297 / 0.514 | 1.91 / 0.824 | 129 / 132 | 126 / 128 | 0.424 / 0.898 | 277 | -3% |
+| 9/12 um, 305 fF, read 4 um | 0.0533 / 0.0911 | 0.313 / 0.537 | 2.08 / 0.934 | 129 / 132 | 125 / 127 | 0.419 / 0.885 | 277 | -7% |
+| 9/12 um, 320 fF, read 2 um | 0.07 / 0.12 | 0.386 / 0.665 | 1.83 / 0.787 | 127 / 129 | 123 / 125 | 0.405 / 0.833 | 288 | -33% |
+| 9/12 um, 320 fF, read 4 um | 0.0748 / 0.127 | 0.406 / 0.693 | 1.99 / 0.892 | 126 / 129 | 123 / 124 | 0.401 / 0.822 | 288 | -39% |
+| 12/12 um, 290 fF, read 2 um | 0.0235 / 0.0394 | 0.141 / 0.257 | 2.1 / 0.89 | 132 / 135 | 128 / 130 | 0.673 / 1.2 | 265 | 10% |
+| 12/12 um, 290 fF, read 4 um | 0.0255 / 0.0421 | 0.15 / 0.271 | 2.27 / 1.01 | 131 / 135 | 128 / 130 | 0.666 / 1.19 | 265 | 10% |
+| 12/12 um, 305 fF, read 2 um | 0.0349 / 0.0583 | 0.19 / 0.346 | 2.01 / 0.847 | 129 / 132 | 126 / 127 | 0.643 / 1.15 | 277 | 8% |
+| 12/12 um, 305 fF, read 4 um | 0.0376 / 0.0621 | 0.201 / 0.363 | 2.17 / 0.959 | 128 / 131 | 125 / 127 | 0.637 / 1.14 | 277 | 8% |
+| 12/12 um, 320 fF, read 2 um | 0.0501 / 0.0835 | 0.25 / 0.454 | 1.92 / 0.809 | 126 / 129 | 123 / 124 | 0.615 / 1.11 | 288 | 4% |
+| 12/12 um, 320 fF, read 4 um | 0.0536 / 0.0884 | 0.264 / 0.474 | 2.08 / 0.916 | 126 / 129 | 122 / 124 | 0.61 / 1.1 | 288 | 4% |
+| 12/15 um, 290 fF, read 2 um | 0.0153 / 0.0252 | 0.0946 / 0.166 | 2.26 / 1.05 | 130 / 134 | 128 / 130 | 0.564 / 1.3 | 265 | 11% |
+| 12/15 um, 290 fF, read 4 um | 0.0166 / 0.027 | 0.101 / 0.175 | 2.43 / 1.16 | 130 / 133 | 127 / 129 | 0.559 / 1.28 | 265 | 11% |
+| 12/15 um, 305 fF, read 2 um | 0.0228 / 0.0375 | 0.131 / 0.226 | 2.16 / 1 | 127 / 131 | 125 / 127 | 0.539 / 1.21 | 277 | 8% |
+| 12/15 um, 305 fF, read 4 um | 0.0246 / 0.04 | 0.139 / 0.238 | 2.32 / 1.11 | 127 / 130 | 125 / 126 | 0.534 / 1.2 | 277 | 8% |
+| 12/15 um, 320 fF, read 2 um | 0.0329 / 0.0542 | 0.176 / 0.3 | 2.07 / 0.955 | 125 / 128 | 123 / 124 | 0.515 / 1.13 | 288 | 4% |
+| 12/15 um, 320 fF, read 4 um | 0.0353 / 0.0575 | 0.186 / 0.314 | 2.22 / 1.06 | 124 / 127 | 122 / 124 | 0.511 / 1.12 | 288 | 4% |
+| 12/16 um, 290 fF, read 2 um | 0.0139 / 0.0183 | 0.0868 / 0.114 | 2.32 / 1.1 | 130 / 133 | 128 / 130 | 0.58 / 1.31 | 265 | 11% |
+| 12/16 um, 290 fF, read 4 um | 0.0151 / 0.0196 | 0.0927 / 0.12 | 2.48 / 1.21 | 129 / 133 | 127 / 129 | 0.574 / 1.29 | 265 | 11% |
+| 12/16 um, 305 fF, read 2 um | 0.0208 / 0.0276 | 0.12 / 0.158 | 2.21 / 1.05 | 127 / 130 | 125 / 127 | 0.555 / 1.21 | 277 | 8% |
+| 12/16 um, 305 fF, read 4 um | 0.0225 / 0.0295 | 0.127 / 0.166 | 2.37 / 1.16 | 126 / 130 | 124 / 126 | 0.549 / 1.2 | 277 | 8% |
+| 12/16 um, 320 fF, read 2 um | 0.0301 / 0.0404 | 0.161 / 0.213 | 2.12 / 1 | 124 / 127 | 122 / 124 | 0.531 / 1.13 | 288 | 4% |
+| 12/16 um, 320 fF, read 4 um | 0.0322 / 0.0429 | 0.17 / 0.223 | 2.27 / 1.11 | 124 / 127 | 122 / 123 | 0.526 / 1.11 | 288 | 4% |
+| 16/16 um, 290 fF, read 2 um | 0.0106 / 0.0143 | 0.0577 / 0.0724 | 2.44 / 1.15 | 129 / 133 | 127 / 129 | 0.881 / 1.55 | 265 | 11% |
+| 16/16 um, 290 fF, read 4 um | 0.0115 / 0.0153 | 0.0617 / 0.077 | 2.6 / 1.26 | 128 / 132 | 127 / 129 | 0.872 / 1.54 | 265 | 12% |
+| 16/16 um, 305 fF, read 2 um | 0.0161 / 0.0218 | 0.0803 / 0.103 | 2.33 / 1.09 | 126 / 130 | 124 / 126 | 0.842 / 1.49 | 277 | 8% |
+| 16/16 um, 305 fF, read 4 um | 0.0174 / 0.0234 | 0.0855 / 0.109 | 2.49 / 1.2 | 126 / 129 | 124 / 126 | 0.833 / 1.48 | 277 | 8% |
+| 16/16 um, 320 fF, read 2 um | 0.0236 / 0.0323 | 0.109 / 0.142 | 2.23 / 1.04 | 124 / 127 | 122 / 123 | 0.806 / 1.43 | 288 | 4% |
+| 16/16 um, 320 fF, read 4 um | 0.0254 / 0.0344 | 0.115 / 0.149 | 2.38 / 1.15 | 123 / 127 | 121 / 123 | 0.799 / 1.42 | 288 | 4% |
+
+Noise at `ff_hot` binds every candidate alone, and the area binds the 305 fF and 320 fF ones, so 290 fF with the
+strongest switches comes first, at 11 % of room. The two finalists, 12/16 um and 16/16 um with 4 um read
+switches, tie alone, and the row chose 12/16 um, whose smaller bus junctions settle it better there. The chosen
+cell has a write switch of 12/0.13 um nmos in three fingers and 16/0.13 um pmos in four, a read switch of
+4/0.13 um per device in two fingers and a 290 fF MIM (`elmpac/kits/sizes_sg13g2.toml`). Alone, at schematic
+level:
+
+| row | tt | ss_hot | ff_hot | sf_hot | fs_hot | ss_hot 27 C | tt 27 C | tt 70 C | ss_hot 70 C | ff_hot 27 C | ff_hot 70 C | sf_hot 27 C | sf_hot 70 C | fs_hot 27 C | fs_hot 70 C | worst | room |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| settling | 0.00076 | 0.0196 | 0.000656 | 0.0011 | 0.000717 |  |  |  |  |  |  |  |  |  |  | 0.0196 at ss_hot | 96% |
+| settling_cold |  |  |  |  |  | 0.12 |  |  |  |  |  |  |  |  |  | 0.12 at ss_hot 27 C | 76% |
+| droop |  |  |  |  |  | 0.0209 | 0.102 | 0.425 | 0.23 | 0.52 | 1.21 | 0.148 | 0.468 | 0.0617 | 0.294 | 1.21 at ff_hot 70 C | 39% |
+| noise | 121 | 127 | 133 | 130 | 132 |  |  |  |  |  |  |  |  |  |  | 133 at ff_hot | 11% |
+| noise_ktc | 115 | 118 | 129 | 123 | 123 |  |  |  |  |  |  |  |  |  |  | 129 at ff_hot | 14% |
+| transfer | 0.718 | 0.373 | 1.29 | 0.383 | 0.464 |  |  |  |  |  |  |  |  |  |  | 1.29 at ff_hot | 36% |
+| read |  |  |  |  |  | 2.16e-05 | 1.39e-05 | 1.31e-05 | 1.41e-05 | 2.26e-05 | 2.05e-05 | 3.91e-05 | 1.37e-05 | 4.45e-06 | 6.38e-06 | 3.91e-05 at sf_hot 27 C | 100% |
+
+On the channel row:
+
+| row | tt | ss_hot | ff_hot | sf_hot | fs_hot | ss_hot 27 C | tt 27 C | tt 70 C | ss_hot 70 C | ff_hot 27 C | ff_hot 70 C | sf_hot 27 C | sf_hot 70 C | fs_hot 27 C | fs_hot 70 C | worst | room |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| settling | 0.185 | 0.462 | 0.104 | 0.206 | 0.229 |  |  |  |  |  |  |  |  |  |  | 0.462 at ss_hot | 8% |
+| settling_cold |  |  |  |  |  | 0.806 |  |  |  |  |  |  |  |  |  | 0.806 at ss_hot 27 C | -61% |
+| droop |  |  |  |  |  | 0.017 | 0.0956 | 0.417 | 0.224 | 0.511 | 1.2 | 0.142 | 0.461 | 0.0771 | 0.287 | 1.2 at ff_hot 70 C | 40% |
+| noise | 133 | 139 | 146 | 143 | 145 |  |  |  |  |  |  |  |  |  |  | 146 at ff_hot | 2% |
+| noise_ktc | 115 | 118 | 129 | 123 | 123 |  |  |  |  |  |  |  |  |  |  | 129 at ff_hot | 14% |
+| transfer | 0.433 | 0.144 | 1.01 | 0.214 | 0.321 |  |  |  |  |  |  |  |  |  |  | 1.01 at ff_hot | 49% |
+| read |  |  |  |  |  | 0.0134 | 4.57e-05 | 6.04e-05 | 7.16e-05 | 2.4e-05 | 3.24e-05 | 6.56e-06 | 8.39e-05 | 0.000207 | 0.000229 | 0.0134 at ss_hot 27 C | 97% |
+
+### The sized SG13G2 cell after extraction
+
+`signoff run signoff/pipeline_sg13g2.toml -v` measures the same benches on the cell as Magic extracts it, with
+its wiring (21.7 fF in all), and the pedestal with 30 mismatch samples at `tt`.
+
+| row | worst | where | limit | room |
+| --- | --- | --- | --- | --- |
+| settling | 0.0211 mV | `ss_hot` | 0.5 mV | 96 % |
+| settling_cold | 0.129 mV | `ss_hot`, 27 C | 0.5 mV | 74 % |
+| droop | 1.62 mV | `ff_hot`, 70 C | 2 mV | 19 % |
+| noise | 132.0 uV | `ff_hot` | 150 uV | 12 % |
+| noise_ktc | 128.0 uV | `ff_hot` | 150 uV | 15 % |
+| pedestal | 0.075 mV sigma | `tt`, 30 samples | 1 mV | 92 % |
+| transfer | 0.81 mV | `ff_hot` | 2 mV | 59 % |
+| read | 0.00006 mV | `ff_hot`, 27 C | 0.5 mV | 100 % |
+| area | 264.9 um2 | | 300 um2 | 12 % |
+
+The binding row is noise at `ff_hot`, where the MIM is at its low corner and the temperature at 70 C. Droop
+comes next, and reads 0.4 mV more than at schematic level, which is the leakage of the extracted junctions and
+the kick that is left: `signoff extract signoff/pipeline_sg13g2.toml pipeline_cell` puts 0.143 fF between `st`
+and `wbus` and 0.126 fF between `st` and `rbus`, which at `ff_hot` (both buses swinging 0.72 V onto some
+265 fF) is a kick of about 0.73 mV. The 4 um read switch costs 0.15 mV of droop against the 2 um one (1.47 mV
+in `signoff run signoff/pipeline_sg13g2.toml` with the 2 um read switch) and buys the read on the channel row.
+
+### The channel row
+
+On the row the sized SG13G2 cell meets every row but `slice_settling_cold` and noise comes within 2 % of its
+limit. `slice_read` is met (0.013 mV), because the 4 um read switch settles the charge shared with the
+row's `rbus`. The attempts on `slice_settling_cold`, each from a run of the study's channel row:
+
+| attempt | settling at `ss_hot`, 27 C on the row | read on the row | command |
+| --- | --- | --- | --- |
+| 16/16 um, 290 fF, 2 um read | 0.820 mV | 0.614 mV | `python -m elmpac.sizing study sg13g2` (first grid) |
+| 12/16 um, 290 fF, 2 um read | 0.779 mV | 0.595 mV | the same |
+| 9/12 um, 290 fF, 2 um read | 1.11 mV | 0.587 mV | `study.measure(..., row=True)` on that entry |
+| 16/16 um, 290 fF, 4 um read | 0.846 mV | 0.015 mV | `python -m elmpac.sizing study sg13g2` |
+| 12/16 um, 290 fF, 4 um read (chosen) | 0.806 mV | 0.013 mV | the same |
+
+Settling on the row is set by the 2 kOhm source charging the bus as much as by the switch. By hand
+(`python -m elmpac.sizing estimate sg13g2 --row --corner ss_cold`) the chosen cell leaves 0.907 mV, against
+0.806 mV simulated. The 15 idle cells and two dummies put their write switches' bus-side junctions on `wbus`,
+some 250 fF with the 40 fF of wire, beside the 300 fF of the written node, so 2 kOhm alone gives a time constant
+near 1.1 ns where 12.5 ns at 0.5 mV allows 1.76 ns in all. A wider switch lowers its own share but adds as much
+junction on the bus (16/16 um is worse than 12/16 um), and a narrower one (9/12 um) is worse again. The lever
+not yet drawn is less junction on `wbus` per idle cell: the bus-side drain shared with the mirrored neighbour,
+which the hand formulas take (`Candidate.shared_drain`) but the layout does not draw yet. So
+`slice_settling_cold` stands in `signoff/pending` with 0.806 mV as its best figure at schematic level, until
+the slice is laid out; the channel row here is no extracted slice.
+
+### SKY130
+
+SKY130 keeps its first-cut switch until its own study (DR-15, DR-16), so `python -m elmpac.sizing study sky130
+--report` simulates the present sizes alone and on the row, writes nothing and exits 1, because the present
+cell does not meet every row alone. The write switch is nfet 12/0.15 um and pfet 12/0.16 um in four fingers, the read
+switch 1 um per device, the MIM 265 fF, with the drawing's junctions. It took 3.5 minutes. Alone:
+
+| row | tt | ss_hot | ff_hot | sf_hot | fs_hot | ss_hot 27 C | tt 27 C | tt 70 C | ss_hot 70 C | ff_hot 27 C | ff_hot 70 C | sf_hot 27 C | sf_hot 70 C | fs_hot 27 C | fs_hot 70 C | worst | room |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| settling | 0.0098 | 1.1 | 0.00522 | 0.0982 | 0.0194 |  |  |  |  |  |  |  |  |  |  | 1.1 at ss_hot | -121% |
+| settling_cold |  |  |  |  |  | 15.7 |  |  |  |  |  |  |  |  |  | 15.7 at ss_hot 27 C | -3040% |
+| droop |  |  |  |  |  | 0.0552 | 0.0814 | 0.0851 | 0.0556 | 0.148 | 0.555 | 0.0638 | 0.0607 | 0.0616 | 0.118 | 0.555 at ff_hot 70 C | 72% |
+| noise | 118 | 119 | 135 | 126 | 126 |  |  |  |  |  |  |  |  |  |  | 135 at ff_hot | 10% |
+| noise_ktc | 122 | 123 | 139 | 131 | 130 |  |  |  |  |  |  |  |  |  |  | 139 at ff_hot | 7% |
+| transfer | 2.82 | 0.685 | 5.81 | 1.8 | 1.05 |  |  |  |  |  |  |  |  |  |  | 5.81 at ff_hot | -190% |
+| read |  |  |  |  |  | 19.3 | 0.0114 | 0.000285 | 2.31 | 1.98e-05 | 1.56e-05 | 15 | 0.806 | 0.376 | 0.0115 | 19.3 at ss_hot 27 C | -3755% |
+
+On the channel row:
+
+| row | tt | ss_hot | ff_hot | sf_hot | fs_hot | ss_hot 27 C | tt 27 C | tt 70 C | ss_hot 70 C | ff_hot 27 C | ff_hot 70 C | sf_hot 27 C | sf_hot 70 C | fs_hot 27 C | fs_hot 70 C | worst | room |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| settling | 0.165 | 2.57 | 0.0143 | 0.506 | 0.24 |  |  |  |  |  |  |  |  |  |  | 2.57 at ss_hot | -413% |
+| settling_cold |  |  |  |  |  | 19.3 |  |  |  |  |  |  |  |  |  | 19.3 at ss_hot 27 C | -3750% |
+| droop |  |  |  |  |  | 0.0546 | 0.0801 | 0.0836 | 0.0553 | 0.145 | 0.613 | 0.063 | 0.0603 | 0.0611 | 0.114 | 0.613 at ff_hot 70 C | 69% |
+| noise | 116 | 117 | 132 | 124 | 124 |  |  |  |  |  |  |  |  |  |  | 132 at ff_hot | 12% |
+| noise_ktc | 122 | 123 | 139 | 131 | 130 |  |  |  |  |  |  |  |  |  |  | 139 at ff_hot | 7% |
+| transfer | 2.62 | 1.08 | 4.84 | 1.78 | 1.54 |  |  |  |  |  |  |  |  |  |  | 4.84 at ff_hot | -142% |
+| read |  |  |  |  |  | 33 | 0.242 | 0.0158 | 6.65 | 3.87e-05 | 3.69e-05 | 26.8 | 3.47 | 1.52 | 0.163 | 33 at ss_hot 27 C | -6494% |
+
+Today's switch misses settling at `ss_hot` already alone (1.10 mV on the step from 1.32 V to 0.85 V), misses
+it at 27 C by a factor of 31 (15.7 mV), and deviates 5.81 mV from the best line at `ff_hot`, which are DR-15
+and DR-16. Its 1 um read switch leaves 19.3 mV at `ss_hot` and 27 C and 15 mV at `sf_hot` and 27 C, so the
+read row binds the read switch on SKY130 too. On the row, settling at `ss_hot` grows to 2.57 mV and at 27 C to
+19.3 mV, and the read to 33 mV. Droop holds with room (0.56 mV alone at `ff_hot` and 70 C, 0.61 mV on the row),
+because the columns' single contacts left the coupling of `st` at 0.10 and 0.13 fF (`docs/kits.md`). Noise and
+kT/C hold with 10 % and 7 % of room at `ff_hot`.
