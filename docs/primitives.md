@@ -36,12 +36,14 @@ The primitive configurations add two rows of our own, derived from the storage c
 | `tgate_ron` | `benches/prim_tgate_ron.sp`, worst on-resistance from 0.3 V to VDD - 0.3 V in 10 mV steps | 3860 ohm (SKY130), 4040 ohm (SG13G2) | settling: a 0.6 V step within 0.5 mV in 12.5 ns is 7.09 time constants, so (2 kOhm + Ron) x C must stay under 1.763 ns with C at the high-cap corner (300.4 fF on SKY130, 291.3 fF on SG13G2) |
 | `mim_cap` | `benches/prim_mim_cap.sp`, top plate to vss at 1 MHz | at least 211 fF | noise: kT/C at 70 C within (150 uV)^2 needs 210.6 fF |
 
-In `signoff run signoff/primitives_sg13g2.toml` both rows were met at every corner, with 3338 ohm at `ss_hot`
-and 239.8 fF at `ff_hot` as the worst figures. In `signoff run signoff/primitives_sky130.toml` `mim_cap` was met
+In `signoff run signoff/primitives_sg13g2.toml` both rows are met at every corner, with 1573 ohm at `ss_hot`
+and 262.4 fF at `ff_hot` as the worst figures for the sized cell (3338 ohm and 239.8 fF for the first cut). In `signoff run signoff/primitives_sky130.toml` `mim_cap` was met
 (234.3 fF at `ff_hot`), and `tgate_ron` missed at `ss_hot` with 4791 ohm. The first-cut SKY130 write switch is
-therefore too weak by this single time constant estimate, and the row stands in `signoff/pending` until the sizing
-study resizes it. The estimate is pessimistic, because the resistance peaks only near mid-supply, and the lone
-cell's settling bench at ss gave 0.081 mV on the schematic (`benches/review/settling_ss.spice`).
+therefore too weak by this single time constant estimate, and the row stands in `signoff/pending` until the SKY130
+write-switch study resizes it. The settling bench agrees: the lone first-cut SKY130 cell leaves 1.10 mV at
+`ss_hot` and 15.7 mV at 27 C on the step from 1.32 V to 0.85 V (`python -m elmpac.sizing study sky130 --report`,
+`docs/sizing.md`). The review deck's 0.081 mV (`benches/review/settling_ss.spice`) came from steps centred on
+mid-supply, which miss the weak zone.
 
 ## Ring closure
 
