@@ -1,11 +1,11 @@
-"""The sizing study: candidates screened by the hand formulas, the best few simulated with the sign-off benches
-at schematic level, alone and on a channel row, and the chosen size written to the kit's sizes table."""
+"""The sizing study: candidates screened by the hand formulas, simulated alone with the sign-off benches at
+schematic level, the best two again on a channel row, and the chosen size written to the kit's sizes table."""
 
 import math
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import devices as simulation
@@ -27,7 +27,8 @@ ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 @dataclass(frozen=True)
 class Row:
-    """A row of the specification as the study runs it: bench, figure, limit and where."""
+    """A row of the specification as the study runs it: bench, figure, where, and the limit of the kit's
+    specification (signoff/pipeline_KIT.limits.toml and the project's rows in signoff/pipeline_KIT.toml)."""
     name: str
     bench: str
     figure: str
@@ -37,16 +38,36 @@ class Row:
 
 
 CORNERS = ("tt", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
-AREA_UM2 = 300.0
 ROWS = (
-    Row("settling", "settling", "error_mv", 0.5, CORNERS),
-    Row("settling_cold", "settling", "error_mv", 0.5, ("ss_hot",), (27.0,)),
-    Row("droop", "droop", "droop_mv", 2.0, CORNERS, (27.0, 70.0)),
-    Row("noise", "noise", "noise_uv", 150.0, CORNERS),
-    Row("noise_ktc", "noise", "ktc_uv", 150.0, CORNERS),
-    Row("transfer", "transfer", "deviation_mv", 2.0, CORNERS),
-    Row("read", "read", "error_mv", 0.5, CORNERS, (27.0, 70.0)),
+    Row("settling", "settling", "error_mv", None, CORNERS),
+    Row("settling_cold", "settling", "error_mv", None, ("ss_hot",), (27.0,)),
+    Row("droop", "droop", "droop_mv", None, CORNERS, (27.0, 70.0)),
+    Row("noise", "noise", "noise_uv", None, CORNERS),
+    Row("noise_ktc", "noise", "ktc_uv", None, CORNERS),
+    Row("transfer", "transfer", "deviation_mv", None, CORNERS),
+    Row("read", "read", "error_mv", None, CORNERS, (27.0, 70.0)),
 )
+
+
+def limits(kit):
+    """{row: max} of the storage cell's rows of the kit's specification, area included."""
+    found = {}
+    for name in (f"pipeline_{kit}.limits.toml", f"pipeline_{kit}.toml"):
+        path = PROJECT / "signoff" / name
+        if not path.is_file():
+            raise StudyError(f"{name} is missing, so the study has no limits for kit {kit!r}")
+        for spec in tech.read(path).get("spec", []):
+            if "max" in spec:
+                found[spec["name"]] = float(spec["max"])
+    missing = [name for name in [row.name for row in ROWS] + ["area"] if name not in found]
+    if missing:
+        raise StudyError(f"signoff/pipeline_{kit}: no limit for {', '.join(missing)}")
+    return found
+
+
+def rows(kit):
+    found = limits(kit)
+    return tuple(replace(row, limit=found[row.name]) for row in ROWS)
 
 
 class StudyError(tech.KitError):
@@ -127,20 +148,20 @@ def run(kit, text):
     return figures
 
 
-def measure(kit, table, row=False, rows=ROWS, workers=4):
+def measure(kit, table, row=False, specs=ROWS, workers=4):
     """{(row name, corner, temp): figure} of a sizes entry, alone or on a channel row."""
     kit_tech = tech.load(kit)
     cells = row_lines(kit_tech, table) if row else cell_lines(kit_tech, table)
     corners = simulation.corners(kit)
     runs = {}
-    for spec in rows:
+    for spec in specs:
         for corner in spec.corners:
             for temp in spec.temps:
                 runs.setdefault((spec.bench, corner, temp), deck(kit, corners[corner], spec.bench, cells, temp))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(runs, pool.map(lambda text: run(kit, text), runs.values())))
     found = {}
-    for spec in rows:
+    for spec in specs:
         for corner in spec.corners:
             for temp in spec.temps:
                 figures = results[(spec.bench, corner, temp)]
@@ -165,22 +186,22 @@ def margin(found, spec):
     return 1 - worst(found, spec)[0] / spec.limit
 
 
-def least(found, rows=ROWS, area=None):
-    """The least room over the rows, and over the area row where the cell's area is given."""
-    rooms = [margin(found, spec) for spec in rows]
-    return min(rooms + ([1 - area / AREA_UM2] if area is not None else []))
+def least(found, specs, area=None, area_limit=None):
+    """The least room over the rows, and over the area row where the cell's area and its limit are given."""
+    rooms = [margin(found, spec) for spec in specs]
+    return min(rooms + ([1 - area / area_limit] if area is not None else []))
 
 
-def pick(results, rows=ROWS, areas=None):
+def pick(results, specs, areas=None, area_limit=None):
     """The candidate to keep, from {name: (lone figures, row figures)}: one that meets every row alone and on
     the channel row with the most room, else the one that meets every row alone with the most room (the
     priority of the plan's known hazards). The area, where {name: um2} is given, counts as a lone-cell row.
     None where no candidate meets every row alone."""
     def alone(name):
-        return least(results[name][0], rows, (areas or {}).get(name))
+        return least(results[name][0], specs, (areas or {}).get(name), area_limit)
 
     def channel(name):
-        return least(results[name][1], rows)
+        return least(results[name][1], specs)
 
     both = [name for name in results if alone(name) >= 0 and channel(name) >= 0]
     if both:
@@ -254,8 +275,9 @@ def area_um2(kit, table):
     return box.width * box.height / 1e6
 
 
-def screen(kit, table, devices):
-    """The hand estimates of the rows that the formulas can judge: {row: (worst figure, limit)}."""
+def screen(kit, table, devices, found):
+    """The hand estimates of the rows that the formulas can judge: {row: (worst figure, limit)}, with the
+    limits found in the specification."""
     candidate = as_candidate(kit, table)
     corners = [name for name in CORNERS]
     settling = max(sizing.worst_settling(devices, candidate, corner)[0] for corner in corners) * 1e3
@@ -264,8 +286,9 @@ def screen(kit, table, devices):
     noise = max(sizing.noise(devices, candidate, corner)[0] for corner in corners) * 1e6
     ktc = max(sizing.noise(devices, candidate, corner)[1] for corner in corners) * 1e6
     spread = max(sizing.pedestal_spread(devices, candidate, corner) for corner in corners) * 1e3
-    return {"settling": (settling, 0.5), "settling_cold": (cold, 0.5), "droop": (droop, 2.0), "noise": (noise, 150.0),
-            "noise_ktc": (ktc, 150.0), "transfer": (spread, 2.0), "area": (area_um2(kit, table), AREA_UM2)}
+    figures = {"settling": settling, "settling_cold": cold, "droop": droop, "noise": noise, "noise_ktc": ktc,
+               "transfer": spread, "area": area_um2(kit, table)}
+    return {row: (value, found[row]) for row, value in figures.items()}
 
 
 def least_room(estimates):
@@ -280,26 +303,26 @@ def passes_screen(estimates):
 
 
 def study(kit, workers=4, log=print):
-    """(chosen name, {name: table}, {name: estimates}, {name: (lone, row)}). The chosen name is None where no
-    candidate meets every row alone."""
-    devices = sizing.Devices.load(kit)
+    """(chosen name, {name: table}, {name: estimates}, {name: (lone, row)}, {name: lone}, rows). The chosen
+    name is None where no candidate meets every row alone."""
+    devices, found, specs = sizing.Devices.load(kit), limits(kit), rows(kit)
     tables = candidates(kit)
-    estimates = {name: screen(kit, table, devices) for name, table in tables.items()}
-    for name, found in estimates.items():
-        log(f"screened {name}: " + ", ".join(f"{row} {value:.3g}" for row, (value, _) in found.items()))
+    estimates = {name: screen(kit, table, devices, found) for name, table in tables.items()}
+    for name, figures in estimates.items():
+        log(f"screened {name}: " + ", ".join(f"{row} {value:.3g}" for row, (value, _) in figures.items()))
     lone = {}
     # a kit without a grid keeps its present sizes, which are simulated whatever the formulas say
     for name in [name for name in tables if kit not in GRID or passes_screen(estimates[name])]:
-        lone[name] = measure(kit, tables[name], workers=workers)
-        log(f"alone {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}" for spec in ROWS))
+        lone[name] = measure(kit, tables[name], specs=specs, workers=workers)
+        log(f"alone {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}" for spec in specs))
     areas = {name: estimates[name]["area"][0] for name in lone}
-    chosen_alone = sorted(lone, key=lambda name: least(lone[name], area=areas[name]), reverse=True)
+    chosen_alone = sorted(lone, key=lambda name: least(lone[name], specs, areas[name], found["area"]), reverse=True)
     results = {}
     for name in chosen_alone[:ON_ROW]:
-        channel = measure(kit, tables[name], row=True, workers=workers)
+        channel = measure(kit, tables[name], row=True, specs=specs, workers=workers)
         results[name] = (lone[name], channel)
-        log(f"on the row {name}: " + ", ".join(f"{spec.name} {worst(channel, spec)[0]:.3g}" for spec in ROWS))
-    return pick(results, areas=areas), tables, estimates, results, lone
+        log(f"on the row {name}: " + ", ".join(f"{spec.name} {worst(channel, spec)[0]:.3g}" for spec in specs))
+    return pick(results, specs, areas, found["area"]), tables, estimates, results, lone, specs
 
 
 def sizes_text(kit, table, command):
@@ -318,17 +341,17 @@ def sizes_text(kit, table, command):
     return "\n".join(lines) + "\n"
 
 
-def table_lines(found, rows=ROWS):
+def table_lines(found, specs):
     """A markdown table of every row's figure per corner and temperature, and its worst and room."""
     columns = []
-    for spec in rows:
+    for spec in specs:
         for corner in spec.corners:
             for temp in spec.temps:
                 columns.append((corner, temp))
     header = sorted(set(columns), key=columns.index)
     lines = ["| row | " + " | ".join(f"{corner}" + ("" if temp is None else f" {temp:g} C") for corner, temp in header)
              + " | worst | room |", "| --- |" + " --- |" * (len(header) + 2)]
-    for spec in rows:
+    for spec in specs:
         cells = [f"{found[(spec.name, corner, temp)]:.3g}" if (spec.name, corner, temp) in found else ""
                  for corner, temp in header]
         value, corner, temp = worst(found, spec)
@@ -341,27 +364,27 @@ def main(kit, workers=4, write=True):
     """Runs the study, prints it as markdown for docs/sizing.md, and writes the sizes table where the kit has a
     grid and a candidate met every row alone. Returns the exit code."""
     command = f"python -m elmpac.sizing study {kit}"
-    chosen, tables, estimates, results, lone = study(kit, workers, log=lambda line: print(f"<!-- {line} -->"))
+    chosen, tables, estimates, results, lone, specs = study(kit, workers, log=lambda line: print(f"<!-- {line} -->"))
     rows = list(next(iter(estimates.values())))
     print(f"## {kit}: candidates, by hand and simulated alone\n")
     print("Each cell gives the hand estimate and, after the slash, the worst simulated figure of the lone cell.\n")
     print("| candidate | " + " | ".join(rows) + " | least room alone |")
     print("| --- |" + " --- |" * (len(rows) + 1))
-    specs = {spec.name: spec for spec in ROWS}
+    by_name = {spec.name: spec for spec in specs}
     for name, found in estimates.items():
         cells = []
         for row in rows:
             cell = f"{found[row][0]:.3g}"
-            if name in lone and row in specs:
-                cell += f" / {worst(lone[name], specs[row])[0]:.3g}"
+            if name in lone and row in by_name:
+                cell += f" / {worst(lone[name], by_name[row])[0]:.3g}"
             cells.append(cell)
-        room = f"{least(lone[name], area=found['area'][0]):.0%}" if name in lone else "not simulated"
+        room = f"{least(lone[name], specs, *found['area']):.0%}" if name in lone else "not simulated"
         print(f"| {name} | " + " | ".join(cells) + f" | {room} |")
     for name, (alone, channel) in results.items():
         print(f"\n### {name}, alone\n")
-        print("\n".join(table_lines(alone)))
+        print("\n".join(table_lines(alone, specs)))
         print(f"\n### {name}, on the channel row\n")
-        print("\n".join(table_lines(channel)))
+        print("\n".join(table_lines(channel, specs)))
     if chosen is None:
         print("\nNo candidate meets every row alone.")
         return 1

@@ -109,7 +109,7 @@ def test_a_failed_run_raises(monkeypatch, stdout, code, message):
 def test_a_run_without_its_figure_raises(monkeypatch):
     monkeypatch.setattr(study, "run", lambda kit, text: {"other_mv": 0.1})
     with pytest.raises(study.StudyError, match="printed no error_mv"):
-        study.measure("sky130", table("sky130"), rows=(SETTLING,))
+        study.measure("sky130", table("sky130"), specs=(SETTLING,))
 
 
 def test_every_candidate_of_the_grid_can_be_drawn():
@@ -150,8 +150,8 @@ def test_pick_counts_the_area_as_a_lone_cell_row(order):
     large = figures(settling={"tt": 0.1, "ss_hot": 0.2}, noise={"tt": 100.0, "ss_hot": 120.0})
     results = dict(list({"small": (small, small), "large": (large, large)}.items())[::order])
     assert study.pick(results, rows) == "large"
-    assert study.pick(results, rows, {"small": 240.0, "large": 290.0}) == "small"
-    assert study.pick(results, rows, {"small": 301.0, "large": 301.0}) is None
+    assert study.pick(results, rows, {"small": 240.0, "large": 290.0}, 300.0) == "small"
+    assert study.pick(results, rows, {"small": 301.0, "large": 301.0}, 300.0) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -167,3 +167,23 @@ def test_pick_tells_candidates_alike_alone_by_the_row(order):
     third = figures(settling={"tt": 0.1, "ss_hot": 0.2}, noise={"tt": 100.0, "ss_hot": 123.0})
     results = dict(list({"first": (first, farther), "third": (third, nearer)}.items())[::order])
     assert study.pick(results, rows) == "first"
+
+
+def test_limits_come_from_the_specification(kit):
+    found = study.limits(kit.name)
+    assert (found["settling"], found["settling_cold"], found["droop"], found["noise"], found["noise_ktc"],
+            found["transfer"], found["read"], found["area"]) == (0.5, 0.5, 2.0, 150.0, 150.0, 2.0, 0.5, 300.0)
+    assert all(row.limit == found[row.name] for row in study.rows(kit.name))
+
+
+def test_a_row_without_a_limit_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    for name in ("pipeline_sky130.limits.toml", "pipeline_sky130.toml"):
+        text = (study.PROJECT / "signoff" / name).read_text()
+        (tmp_path / "signoff" / name).write_text(text.replace('name = "read"', 'name = "reading"'))
+    monkeypatch.setattr(study, "PROJECT", tmp_path)
+    with pytest.raises(study.StudyError, match="no limit for read"):
+        study.limits("sky130")
+    (tmp_path / "signoff" / "pipeline_sky130.toml").unlink()
+    with pytest.raises(study.StudyError, match="pipeline_sky130.toml is missing"):
+        study.limits("sky130")
