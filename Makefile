@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 # longest first; signoff spreads its own runs over the cores, so configurations run one at a time
-CONFIGS := signoff/primitives_sg13g2.toml signoff/pipeline_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
+CONFIGS := signoff/pipeline_sg13g2.toml signoff/primitives_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all help layouts cell test pytest check-rings signoff clean
