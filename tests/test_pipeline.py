@@ -189,3 +189,11 @@ def test_default_build_folder_is_the_projects(tmp_path, monkeypatch):
     project = Path(__file__).resolve().parent.parent
     assert (project / "pyproject.toml").is_file()
     assert made == [project / "build" / "sky130"]
+
+
+def test_switches_wider_than_the_plate_are_refused(sg13g2):
+    table = {section: dict(entries) for section, entries in sizes("sg13g2").items()}
+    table["pipeline_cell"]["read_n"] = {"w": 12.0, "l": 0.13, "fingers": 6}
+    table["pipeline_cell"]["read_p"] = {"w": 12.0, "l": 0.13, "fingers": 6}
+    with pytest.raises(ValueError, match="past the .* um that the MIM gives the cell"):
+        pipeline.draw(sg13g2, table)

@@ -48,6 +48,10 @@ def draw(tech, sizes):
 
     switches = draw_switches(tech, shapes, table)
     st_line, island, top_column = route_storage(tech, shapes, switches)
+    reach = max(shapes.bbox().right, island.right + tech.rule("sheet_space", tech.mim["bottom"]))
+    if reach > width:
+        raise ValueError(f"the switches and the storage stack reach {reach / 1000:g} um, past the "
+                         f"{width / 1000:g} um that the MIM gives the cell; widen mim_width or narrow a switch")
     capacitor = draw_plate(tech, shapes, table, island, top_column, margin)
     height = tech.snap_up(capacitor.plate.top + margin)
     ptap, vdd = draw_taps(tech, shapes, switches, height)
@@ -158,8 +162,8 @@ def draw_taps(tech, shapes, switches, height):
     gate_y = switches.write.pins["gate_n"].box.center[1]
     via.stack(tech, shapes, right.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
     pads = via.stack(tech, shapes, ptap.center[0], gate_y, first, tech.mim["bottom"], top_pad=False)
-    # a neighbour mirrored onto the left edge brings its own pad as near, so a pad that comes within half the
-    # first conductor's spacing of the edge runs on to it and joins the neighbour's
+    # a neighbour mirrored onto the left edge brings its own pad as near, so a pad that comes within half its
+    # conductor's spacing of the edge runs on to it and joins the neighbour's
     for metal, pad in pads.items():
         if metal != tech.mim["bottom"] and 0 < pad.left < half(tech, tech.rule("space", metal)):
             shapes.add(metal, Box(0, pad.bottom, pad.right, pad.top))
