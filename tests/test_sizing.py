@@ -445,21 +445,14 @@ def test_drawn_junctions_of_the_first_cut():
     assert line.endswith("ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u")
 
 
-def test_a_run_that_prints_too_little_fails(monkeypatch):
+@pytest.mark.parametrize("stdout, message", [("gr_n0_0 = 1e-3\n", "ngspice printed no "),
+                                             ("Error: unknown subckt\n", "ngspice failed on sg13g2 tt, small signal")])
+def test_a_run_that_prints_too_little_or_an_error_fails(monkeypatch, stdout, message):
     def ngspice(command, cwd, **_):
-        return subprocess.CompletedProcess(command, 0, "gr_n0_0 = 1e-3\n", "")
+        return subprocess.CompletedProcess(command, 0, stdout, "")
 
     monkeypatch.setattr(devices.subprocess, "run", ngspice)
-    with pytest.raises(devices.SimulationError, match="ngspice printed no "):
-        devices.run("sg13g2", devices.corners("sg13g2")["tt"])
-
-
-def test_a_run_with_an_error_fails(monkeypatch):
-    def ngspice(command, cwd, **_):
-        return subprocess.CompletedProcess(command, 0, "Error: unknown subckt\n", "")
-
-    monkeypatch.setattr(devices.subprocess, "run", ngspice)
-    with pytest.raises(devices.SimulationError, match="ngspice failed on sg13g2 tt, small signal"):
+    with pytest.raises(devices.SimulationError, match=message):
         devices.run("sg13g2", devices.corners("sg13g2")["tt"])
 
 
