@@ -199,13 +199,11 @@ class Deck:
                drain_column=None, source_column=None):
         """An instance as the kit table writes it; a column given as None leaves that junction out, and
         no columns at all leave the areas to the model (as the schematic does)."""
-        parameters = self.tech.devices["mos_parameters"].format(w=width * fingers, finger=width, l=length,
-                                                                fingers=fingers)
-        line = f"X{name} {drain} {gate} {source} {body} {self.tech.devices[kind]} {parameters}"
+        from .schematic import _mos
+        line = _mos(self.tech, name, kind, drain, gate, source, body,
+                    {"w": width * fingers, "l": length, "fingers": fingers})
         if drain_column is not None or source_column is not None:
-            template = self.tech.devices.get("mos_junction_parameters")
-            if template is None:
-                raise tech.KitError(f"{self.tech.source}: devices.mos_junction_parameters is missing")
+            template = self.tech.devices["mos_junction_parameters"]
             drain_area, drain_perimeter = junction(width, drain_column) if drain_column else (NO_JUNCTION,) * 2
             source_area, source_perimeter = (junction(width, source_column) if source_column
                                              else (NO_JUNCTION,) * 2)
@@ -396,9 +394,7 @@ def drawn(kit_tech, name, kind, drain, gate, source, body, entry):
         sides[f"{side}_perimeter"] = sum(junction(finger, column)[1] for column in found)
     if per_finger(kit_tech):
         sides = {key: value / fingers for key, value in sides.items()}
-    template = kit_tech.devices.get("mos_junction_parameters")
-    if template is None:
-        raise tech.KitError(f"{kit_tech.source}: devices.mos_junction_parameters is missing")
+    template = kit_tech.devices["mos_junction_parameters"]
     return _mos(kit_tech, name, kind, drain, gate, source, body, entry) + " " + template.format(**sides)
 
 

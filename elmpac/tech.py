@@ -28,7 +28,7 @@ REQUIRED = {
     "mim": ("bottom", "top", "top_cut", "density", "edge_growth", "width", "space", "bottom_enclosure",
             "cut_enclosure", "cut_space", "bottom_plate_space"),
     "devices": ("nmos", "pmos", "mim", "mos_terminals", "mim_terminals", "min_length", "min_width",
-                "mos_parameters", "mim_parameters"),
+                "mos_parameters", "mos_junction_parameters", "mim_parameters"),
 }
 MAY_BE_ABSENT = {"layers.nimplant", "layers.poly_contact_marker", "rules.poly_contact_pimplant_space",
                  "rules.poly_contact_marker_enclosure", "rules.poly_contact_marker_space", "mim.cut_space",

@@ -35,6 +35,7 @@ def test_sizes_table_is_no_kit():
     ("mim", "density", "mim.density"),
     ("layers", "licon", "layers.licon"),
     ("devices", "mim", "devices.mim"),
+    ("devices", "mos_junction_parameters", "devices.mos_junction_parameters"),
     ("kit", "grid", "kit.grid"),
 ])
 def test_missing_entry_is_named(section, key, named):
