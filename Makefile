@@ -6,13 +6,14 @@ KITS := sky130 sg13g2
 CONFIGS := signoff/pipeline_sg13g2.toml signoff/primitives_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all help layouts cell test pytest check-rings signoff clean
+.PHONY: all help layouts cell benches test pytest check-rings signoff clean
 
 all: layouts
 
 help:
 	@echo "make                          set up .venv and build every layout and netlist of both kits into build/"
 	@echo "make cell KIT=sky130 CELL=c   build one cell of one kit (its GDS, rings list and netlist)"
+	@echo "make benches                  write each kit's storage-cell benches (benches/KIT/) from benches/*.sp"
 	@echo "make test                     the unit tests, the ring check and every sign-off run, one at a time"
 	@echo "make pytest                   the unit tests only"
 	@echo "make check-rings              the ring check on every listed guard ring"
@@ -32,6 +33,9 @@ layouts: $(VENV)/.installed
 cell: $(VENV)/.installed
 	@test -n "$(KIT)" -a -n "$(CELL)" || { echo "make cell needs KIT=... and CELL=..."; exit 2; }
 	$(PY) -m elmpac.build $(KIT) --cell $(CELL)
+
+benches: $(VENV)/.installed
+	$(PY) -m elmpac.benches $(KITS)
 
 test: all pytest check-rings signoff
 

@@ -11,19 +11,18 @@ def _mos(tech, name, model_key, drain, gate, source, body, entry):
 
 
 def pipeline_cell(kit):
-    """The storage cell: two transmission gates and the MIM, storage node st."""
+    """The storage cell: two transmission gates, their dummies where the table has them, and the MIM, storage
+    node st."""
     tech, table = load(kit), load_sizes(kit)["pipeline_cell"]
-    from .blocks.pipeline import PORTS
+    from .blocks.pipeline import devices, ports
     from .primitives.mim import length_for
     width_nm = tech.snap(table["mim_width"])
     length_nm = length_for(tech, table["mim_ff"], width_nm)
     lines = [
         f"* pipeline_cell, {kit}: written by elmpac.schematic from sizes_{kit}.toml",
-        f".subckt pipeline_cell {' '.join(PORTS)}",
-        _mos(tech, "MWN", "nmos", "wbus", "wen", "st", "vss", table["write_n"]),
-        _mos(tech, "MWP", "pmos", "wbus", "wen_b", "st", "vdd", table["write_p"]),
-        _mos(tech, "MRN", "nmos", "rbus", "ren", "st", "vss", table["read_n"]),
-        _mos(tech, "MRP", "pmos", "rbus", "ren_b", "st", "vdd", table["read_p"]),
+        f".subckt pipeline_cell {' '.join(ports(table))}",
+        *(_mos(tech, name, kind, drain, gate, source, body, table[key])
+          for name, kind, drain, gate, source, body, key in devices(table)),
         f"XC st vss {tech.devices['mim']} "
         + tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000),
         ".ends pipeline_cell",
@@ -78,18 +77,19 @@ def prim_dummies(kit):
 
 def prim_tiler(kit):
     """The storage cell in rows (channels) and columns, TILE of them."""
-    from .blocks.pipeline import PORTS
+    from .blocks.pipeline import PWELL_PORT, ports as cell_ports
     from .blocks.primitive_cells import TILE
     rows, columns = TILE
+    cell = cell_ports(load_sizes(kit)["pipeline_cell"])
     ports = [f"{name}{row}" for name in ("wbus", "rbus") for row in range(rows)]
     ports += [f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b") for column in range(columns)]
-    ports += ["vdd", "vss"]
+    ports += ["vdd", "vss"] + ([PWELL_PORT] if PWELL_PORT in cell else [])
     body = []
     for row in range(rows):
         for column in range(columns):
-            nets = {"wbus": f"wbus{row}", "rbus": f"rbus{row}", "vdd": "vdd", "vss": "vss",
+            nets = {"wbus": f"wbus{row}", "rbus": f"rbus{row}", "vdd": "vdd", "vss": "vss", PWELL_PORT: PWELL_PORT,
                     **{name: f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b")}}
-            body.append(f"X{row}{column} {' '.join(nets[port] for port in PORTS)} pipeline_cell")
+            body.append(f"X{row}{column} {' '.join(nets[port] for port in cell)} pipeline_cell")
     return pipeline_cell(kit) + _subckt(kit, "prim_tiler", ports, body)
 
 

@@ -9,12 +9,11 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import devices as simulation
-from . import sizing, tech
+from . import benches, sizing, tech
 from .blocks import pipeline
 from .primitives.mim import length_for
 
 PROJECT = Path(__file__).resolve().parents[1]
-BENCHES = PROJECT / "benches"
 COLUMNS = 16
 EDGE_DUMMIES = 2
 # the channel bus along 16 cells on the bus conductor: the resistance is a round figure above what the
@@ -80,15 +79,11 @@ def cell_lines(kit_tech, table, name="pipeline_cell"):
     """The storage cell of a sizes entry as a subcircuit, with the junctions of the drawing."""
     width_nm = kit_tech.snap(table["mim_width"])
     length_nm = length_for(kit_tech, table["mim_ff"], width_nm)
-    devices = [("MWN", "nmos", "wbus", "wen", "st", "vss", "write_n"),
-               ("MWP", "pmos", "wbus", "wen_b", "st", "vdd", "write_p"),
-               ("MRN", "nmos", "rbus", "ren", "st", "vss", "read_n"),
-               ("MRP", "pmos", "rbus", "ren_b", "st", "vdd", "read_p")]
     body = [simulation.drawn(kit_tech, device, kind, drain, gate, source, body, table[key])
-            for device, kind, drain, gate, source, body, key in devices]
+            for device, kind, drain, gate, source, body, key in pipeline.devices(table)]
     body.append(f"XC st vss {kit_tech.devices['mim']} "
                 + kit_tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000))
-    return [f".subckt {name} {' '.join(pipeline.PORTS)}", *body, f".ends {name}"]
+    return [f".subckt {name} {' '.join(pipeline.ports(table))}", *body, f".ends {name}"]
 
 
 def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=WIRE_OHM, wire_ff=WIRE_FF):
@@ -96,6 +91,7 @@ def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=W
     dummies on both buses, the bus wire as a ladder, and the cell under test at the far end from the ports.
     The cell under test is written out flat, so that the benches still find its storage node as st."""
     unit = cell_lines(kit_tech, table, "pipeline_unit")
+    ports = pipeline.ports(table)
     under_test = unit[1:-1]
     places = ["dummy"] * (dummies // 2) + ["idle"] * (columns - 1) + ["test"] + ["dummy"] * (dummies - dummies // 2)
     segment_ohm, node_ff = wire_ohm / len(places), wire_ff / len(places)
@@ -114,8 +110,13 @@ def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=W
                 words = [f"{word}{index}" if word in ("wbus", "rbus") else word for word in words]
                 body.append(" ".join(words))
         else:
-            body.append(f"X{place}{index} wbus{index} rbus{index} vss vdd vss vdd vdd vss pipeline_unit")
-    return unit + [f".subckt pipeline_cell {' '.join(pipeline.PORTS)}", *body, ".ends pipeline_cell"]
+            nets = {"wbus": f"wbus{index}", "rbus": f"rbus{index}", "wen": "vss", "wen_b": "enable_off",
+                    "ren": "vss", "ren_b": "enable_off"}
+            body.append(f"X{place}{index} {' '.join(nets.get(port, port) for port in ports)} pipeline_unit")
+    # the other columns' drivers hold their enables off from the full supply, which may lie above the n-well
+    # bias on the vdd port
+    body.append("Venable_off enable_off 0 {vdd}")
+    return unit + [f".subckt pipeline_cell {' '.join(ports)}", *body, ".ends pipeline_cell"]
 
 
 # runs
@@ -130,8 +131,10 @@ def assemble(kit, corner, text, cells, temp=None):
     return "\n".join([title, *header, *body]) + "\n"
 
 
-def deck(kit, corner, bench, cells, temp=None):
-    return assemble(kit, corner, (BENCHES / f"{bench}.sp").read_text(), cells, temp)
+def deck(kit, corner, bench, cells, temp=None, table=None):
+    """The bench for the kit's storage cell of sizes entry TABLE (default: the kit's sizes table)."""
+    table = tech.sizes(kit)["pipeline_cell"] if table is None else table
+    return assemble(kit, corner, benches.text(kit, bench, table), cells, temp)
 
 
 def ngspice(kit, text, prefix="elmpac_study"):
@@ -157,7 +160,7 @@ def measure(kit, table, row=False, specs=ROWS, workers=4):
     for spec in specs:
         for corner in spec.corners:
             for temp in spec.temps:
-                runs.setdefault((spec.bench, corner, temp), deck(kit, corners[corner], spec.bench, cells, temp))
+                runs.setdefault((spec.bench, corner, temp), deck(kit, corners[corner], spec.bench, cells, temp, table))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(runs, pool.map(lambda text: run(kit, text), runs.values())))
     found = {}

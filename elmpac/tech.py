@@ -32,7 +32,7 @@ REQUIRED = {
 }
 MAY_BE_ABSENT = {"layers.nimplant", "layers.poly_contact_marker", "rules.poly_contact_pimplant_space",
                  "rules.poly_contact_marker_enclosure", "rules.poly_contact_marker_space", "mim.cut_space",
-                 "mim.bottom_plate_space"}
+                 "mim.bottom_plate_space", "layers.deep_nwell"}
 CUT_KEYS = ("size", "space", "above_enclosure", "above_end")
 CONTACT_KEYS = ("diffusion_enclosure", "diffusion_end", "tap_end", "poly_enclosure", "poly_end")
 VIA_KEYS = ("below_enclosure", "below_end")
@@ -41,9 +41,15 @@ MIM_VALUES = ("bottom", "top", "top_cut", "density", "edge_growth")
 
 # Devices and values of each sizes table section; device entries are {w, l, fingers} in um
 SIZES = {
-    "pipeline_cell": {"devices": ("write_n", "write_p", "read_n", "read_p"), "values": ("mim_ff", "mim_width")},
+    "pipeline_cell": {"devices": ("write_n", "write_p", "read_n", "read_p"), "values": ("mim_ff", "mim_width"),
+                      "optional": ("dummy_n", "dummy_p", "isolated_pwell", "nwell_below_vdd", "pwell_above_vss")},
     "primitives": {"devices": ("device", "row"), "values": ()},
 }
+# optional entries of a sizes section that are devices {w, l, fingers}
+OPTIONAL_DEVICES = ("dummy_n", "dummy_p")
+# The signal range runs from 0.3 V to VDD - 0.3 V, so a well biased further in than this would forward bias a
+# junction of the switch at the edge of the range.
+SIGNAL_EDGE = 0.3
 
 
 class KitError(ValueError):
@@ -265,21 +271,39 @@ def check_sizes(tech, table, source="sizes"):
         entries = table.get(section)
         if not isinstance(entries, dict):
             raise KitError(f"{source}: section [{section}] is missing")
-        known = wanted["devices"] + wanted["values"]
+        known = wanted["devices"] + wanted["values"] + wanted.get("optional", ())
         for key in entries:
             if key not in known:
                 raise KitError(f"{source}: {section}.{key} is not a sizes entry; the entries are {', '.join(known)}")
-        for key in known:
+        for key in wanted["devices"] + wanted["values"]:
             if key not in entries:
                 raise KitError(f"{source}: {section}.{key} is missing")
-        for key in wanted["devices"]:
+        for key in wanted["devices"] + tuple(key for key in OPTIONAL_DEVICES if key in entries):
             _check_device(tech, entries[key], f"{source}: {section}.{key}")
     for section in table:
         if section not in SIZES:
             raise KitError(f"{source}: section [{section}] is not a sizes section; the sections are "
                            f"{', '.join(SIZES)}")
     _check_mim(tech, table["pipeline_cell"], f"{source}: pipeline_cell")
+    _check_wells(tech, table["pipeline_cell"], f"{source}: pipeline_cell")
     return table
+
+
+def _check_wells(tech, entries, where):
+    """The storage cell's wells: an isolated p-well needs the kit's deep n-well, and neither well bias may
+    forward bias a junction over the signal range."""
+    isolated = entries.get("isolated_pwell", False)
+    if not isinstance(isolated, bool):
+        raise KitError(f"{where}.isolated_pwell must be true or false, got {isolated!r}")
+    if isolated and "deep_nwell" not in tech.layers:
+        raise KitError(f"{where}.isolated_pwell: kit {tech.name} has no deep n-well to isolate a p-well in")
+    if "pwell_above_vss" in entries and not isolated:
+        raise KitError(f"{where}.pwell_above_vss needs isolated_pwell = true: the common p-well is vss")
+    for key in ("nwell_below_vdd", "pwell_above_vss"):
+        value = entries.get(key, 0.0)
+        if not _number(value) or not 0 <= value <= SIGNAL_EDGE:
+            raise KitError(f"{where}.{key} must be a bias from 0 to {SIGNAL_EDGE:g} V, got {value!r}, so that no "
+                           f"junction is forward biased over the signal range")
 
 
 def _length(tech, value, where, least):

@@ -29,8 +29,9 @@ def test_row_holds_every_cell_on_both_buses(kit):
     assert len(tested) == 5 and all(" st " in f"{line} " for line in tested)
     far = study.COLUMNS - 1 + study.EDGE_DUMMIES // 2
     assert any(f" wbus{far} " in line for line in tested) and any(f" rbus{far} " in line for line in tested)
-    # idle cells and dummies hold their enables off
-    assert all(line.split()[3:7] == ["vss", "vdd", "vss", "vdd"] for line in units)
+    # idle cells and dummies hold their enables off, the p enables from the full supply
+    assert all(line.split()[3:7] == ["vss", "enable_off", "vss", "enable_off"] for line in units)
+    assert "Venable_off enable_off 0 {vdd}" in body
     resistors = [line for line in body if line.startswith("Rwbus")]
     capacitors = [line for line in body if line.startswith("Cwbus")]
     assert sum(float(line.split()[3]) for line in resistors) == pytest.approx(study.WIRE_OHM, rel=1e-5)
@@ -49,7 +50,8 @@ def test_deck_has_models_supply_and_cells_after_the_title(monkeypatch):
     corner = study.simulation.corners("sky130")["ss_hot"]
     text = study.deck("sky130", corner, "settling", ["* cells"], temp=27.0)
     lines = text.splitlines()
-    assert lines[0] == (study.BENCHES / "settling.sp").read_text().splitlines()[0]
+    assert lines[0] == (study.benches.SOURCE / "settling.sp").read_text().splitlines()[0]
+    assert any(line.endswith(" vnw 0 pipeline_cell") for line in lines)
     assert lines[1].startswith(".lib PDK/sky130A/") and lines[1].endswith(" ss")
     assert ".param vdd=1.62" in lines and ".temp 27" in lines and "* cells" in lines
 

@@ -262,6 +262,48 @@ def test_unknown_size_is_named(sky130, path):
         check(sky130, data)
 
 
+def test_optional_dummies_are_checked_as_devices(sky130):
+    data = sizes_table("sky130")
+    data["pipeline_cell"]["dummy_n"] = {"w": 6.0, "l": 0.15, "fingers": 2}
+    check(sky130, data)
+    data["pipeline_cell"]["dummy_n"]["fingers"] = 0
+    with pytest.raises(tech.KitError, match=r"dummy_n\.fingers must be a positive whole number"):
+        check(sky130, data)
+
+
+@pytest.mark.parametrize("key", ["nwell_below_vdd", "pwell_above_vss"])
+def test_well_bias_just_past_the_signal_edge_fails(sky130, key):
+    data = sizes_table("sky130")
+    data["pipeline_cell"].update({"isolated_pwell": True, key: 0.3})
+    check(sky130, data)
+    data["pipeline_cell"][key] = 0.301
+    with pytest.raises(tech.KitError, match=rf"{key} must be a bias from 0 to 0.3 V"):
+        check(sky130, data)
+    data["pipeline_cell"][key] = "0.25"
+    with pytest.raises(tech.KitError, match=rf"{key} must be a bias"):
+        check(sky130, data)
+
+
+def test_isolated_pwell_needs_a_deep_nwell(sg13g2, sky130):
+    for kit in (sky130, sg13g2):
+        data = sizes_table(kit.name)
+        data["pipeline_cell"]["isolated_pwell"] = True
+        if kit is sky130:
+            check(kit, data)
+        else:
+            with pytest.raises(tech.KitError, match=r"isolated_pwell: kit sg13g2 has no deep n-well"):
+                check(kit, data)
+
+
+@pytest.mark.parametrize("entries, words", [({"isolated_pwell": 1}, "must be true or false"),
+                                            ({"pwell_above_vss": 0.3}, "needs isolated_pwell = true")])
+def test_garbled_wells_are_named(sky130, entries, words):
+    data = sizes_table("sky130")
+    data["pipeline_cell"].update(entries)
+    with pytest.raises(tech.KitError, match=words):
+        check(sky130, data)
+
+
 def test_mim_width_one_grid_step_under_the_least_fails(kit):
     data = sizes_table(kit.name)
     least = kit.rule("width", "mim") / 1000

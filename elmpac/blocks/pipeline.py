@@ -17,6 +17,32 @@ from ..primitives import mim, mos, tgate, via
 from ..primitives.ring import half, tap, tap_width
 
 PORTS = ["wbus", "rbus", "wen", "wen_b", "ren", "ren_b", "vdd", "vss"]
+# the isolated p-well of the write nmos, on a kit with a deep n-well (DR-25)
+PWELL_PORT = "vpw"
+
+
+def ports(table):
+    """The cell's ports for its sizes entry: PORTS, and vpw last where the write nmos sits in an isolated p-well."""
+    return PORTS + ([PWELL_PORT] if table.get("isolated_pwell", False) else [])
+
+
+def devices(table):
+    """The cell's devices as (name, kind, drain, gate, source, body, sizes key), from its sizes entry. The layout,
+    the schematic and the sizing study all take them from here.
+
+    The write switch joins wbus (drain) to st; its storage-side dummies have both ends on st and the opposite
+    enable on the gate, so that they take up the charge that the switch lets go as it opens. The write nmos and
+    its dummy sit in the isolated p-well where there is one; the read nmos stays on the substrate."""
+    pwell = PWELL_PORT if table.get("isolated_pwell", False) else "vss"
+    found = [("MWN", "nmos", "wbus", "wen", "st", pwell, "write_n"),
+             ("MWP", "pmos", "wbus", "wen_b", "st", "vdd", "write_p")]
+    if "dummy_n" in table:
+        found.append(("MDN", "nmos", "st", "wen_b", "st", pwell, "dummy_n"))
+    if "dummy_p" in table:
+        found.append(("MDP", "pmos", "st", "wen", "st", "vdd", "dummy_p"))
+    found += [("MRN", "nmos", "rbus", "ren", "st", "vss", "read_n"),
+              ("MRP", "pmos", "rbus", "ren_b", "st", "vdd", "read_p")]
+    return found
 
 
 @dataclass
