@@ -29,7 +29,9 @@ The schematic and the extraction agree once the fingers are written as drawn. On
 
 # Storage cell benches
 
-Six decks measure the extracted `pipeline_cell` alone, one for each row of the cell's specification (`settling.sp`, `droop.sp`, `noise.sp`, `pedestal.sp`, `transfer.sp` and `read.sp`). They take every level from `{vdd}` and carry no models or cells, so the same deck serves both kits. Each places the cell as `xNAME wbus rbus wen wen_b ren ren_b vdd 0 pipeline_cell` and probes the storage node as `v(xNAME.st)`. The source is an ideal source behind 2 kOhm, which stands for the channel's shaper.
+Six decks measure the extracted `pipeline_cell` alone, one for each row of the cell's specification (`settling.sp`, `droop.sp`, `noise.sp`, `pedestal.sp`, `transfer.sp` and `read.sp`). They take every level from `{vdd}` and carry no models or cells. Each places the cell as `xNAME wbus rbus wen wen_b ren ren_b vdd 0 pipeline_cell` and probes the storage node as `v(xNAME.st)`.
+
+The cell's ports and well biases differ by kit, so signoff runs the copies in `benches/sky130/` and `benches/sg13g2/`, which `make benches` (`python -m elmpac.benches`) writes from these decks and the kit's sizes table. Each copy puts the n-wells (the `vdd` port) on a rail `vnw` at VDD less `nwell_below_vdd`, and where the table has `isolated_pwell` it adds the `vpw` port after `vss` on a rail at `pwell_above_vss`. Both rails follow the corner's supply. A test fails when a copy differs from what the generator writes, so edit the decks here and rerun it. The source is an ideal source behind 2 kOhm, which stands for the channel's shaper.
 
 The enables are ideal sources with 1.25 ns linear edges, which is 1 ns from 10 to 90 %, and `wen_b` is the complement of `wen`. `wen` is high at t = 0, so the operating point puts st at the first level written, and it falls at 5.625 ns. The write window then runs from 15.625 ns to 28.125 ns between the 50 % points, and the held value is read 5 ns later, at 33.125 ns. `ren` stays low and `ren_b` high except in the read bench. The maximum time step is 0.1 ns everywhere, also in the 3.2 us hold of the droop bench, because ngspice allows only one maximum step per run (the hold costs about 4 s). The decks set reltol to 1e-6 and vntol to 1e-9, and every held error is a difference of small quantities in mV, such as `1e3 * (v(xdut.st) - v(mid))`. An abstol of 1e-15 made the operating point of the 13-cell transfer deck fail and cost 4 minutes, so abstol keeps its default.
 
