@@ -1,8 +1,9 @@
 """Device figures of a kit's nmos and pmos per um of width, simulated with ngspice at every corner.
 
-A corner runs a few short decks (small signal, leakage, a gate sweep, noise, and at tt a gate edge), each
-holding one copy of a device for every figure and level on sources of its own, so that one analysis serves
-every level at once.
+A corner runs a few short decks (small signal, leakage, a gate sweep, noise, thresholds, and at tt a gate
+edge), each holding one copy of a device for every figure and level on sources of its own, so that one analysis
+serves every level at once. The thresholds deck holds a copy for every source-to-body voltage and sweeps the
+gates of all of them together.
 """
 
 import ast
@@ -37,6 +38,18 @@ KELVIN = 273.15
 # A junction left out of a copy is given this area (um2) and perimeter (um): SG13G2's model computes its own
 # areas when it is given none, so zero would not leave the junction out.
 NO_JUNCTION = 1e-9
+
+# The threshold is the gate-source voltage at which a device conducts this much per square (W/L) with
+# THRESHOLD_DRAIN across it. It is close to what each device of a write gate conducts at the slow corner's peak
+# (some 3.5 uS/um), so the body effect is measured where the dead zone needs it.
+THRESHOLD_SIEMENS = 0.5e-6
+THRESHOLD_DRAIN = 1e-3
+THRESHOLD_STEP = 0.005
+BODY_STEP = 0.1
+# the largest miss in V of the body-effect fit that the table accepts
+FIT_LIMIT = 0.01
+# the check table's wells: as far in as the sizes table allows
+WELL_BIAS = tech.SIGNAL_EDGE
 
 
 class SimulationError(RuntimeError):
@@ -80,6 +93,48 @@ def levels(vdd):
     low, high = min(0.3, vdd - 0.9), max(vdd - 0.3, 0.9)
     grid = {round(0.05 * k, 6) for k in range(math.ceil(low / 0.05 - 1e-9), math.floor(high / 0.05 + 1e-9) + 1)}
     return sorted(grid | {round(value, 6) for value in (low, high, 0.3, vdd / 2, vdd - 0.3)})
+
+
+def body_levels(vdd):
+    """Source-to-body voltages of the threshold figures: every 0.1 V from 0 to the top of the table's levels,
+    and that top, which covers every level with its body on the rail or a well biased inwards."""
+    top = levels(vdd)[-1]
+    grid = [round(BODY_STEP * k, 6) for k in range(math.floor(top / BODY_STEP + 1e-9) + 1)]
+    return grid + ([round(top, 6)] if grid[-1] < top - 1e-9 else [])
+
+
+def fit_body(source_body, thresholds):
+    """(vt0, gamma, phi, largest miss) of Vt = vt0 + gamma (sqrt(phi + Vsb) - sqrt(phi)) by least squares.
+
+    phi is scanned in 5 mV steps and vt0 and gamma solved for each. The short SKY130 devices give phi of only
+    0.03 to 0.25 V, far below a long-channel 2 phiF, so phi is a fitted figure here and no surface potential.
+    """
+    if len(source_body) != len(thresholds) or len(source_body) < 3:
+        raise SimulationError("a body-effect fit needs three or more thresholds, one per source-to-body voltage")
+    count = len(source_body)
+    best = None
+    for step in range(1, 401):
+        phi = 0.005 * step
+        roots = [math.sqrt(phi + vsb) - math.sqrt(phi) for vsb in source_body]
+        mean_root, mean_vt = sum(roots) / count, sum(thresholds) / count
+        spread = sum((root - mean_root) ** 2 for root in roots)
+        gamma = sum((root - mean_root) * (vt - mean_vt) for root, vt in zip(roots, thresholds)) / spread
+        vt0 = mean_vt - gamma * mean_root
+        misses = [vt0 + gamma * root - vt for root, vt in zip(roots, thresholds)]
+        squares = sum(miss * miss for miss in misses)
+        if best is None or squares < best[0]:
+            best = (squares, vt0, gamma, phi, max(map(abs, misses)))
+    return best[1:]
+
+
+def body_figures(source_body, thresholds, where):
+    """The thresholds and their fit as table entries; a fit that misses a threshold by more than FIT_LIMIT
+    fails."""
+    vt0, gamma, phi, miss = fit_body(source_body, thresholds)
+    if miss > FIT_LIMIT:
+        raise SimulationError(f"{where}: the body-effect fit misses a threshold by {miss * 1e3:.2f} mV, more than "
+                              f"{FIT_LIMIT * 1e3:g} mV")
+    return {"threshold_v": list(thresholds), "vt0_v": vt0, "body_gamma": gamma, "body_phi_v": phi}
 
 
 def lengths(kit):
@@ -189,6 +244,9 @@ class Deck:
         self.vdd = corner.vdd
         self.levels = levels(corner.vdd)
         self.lines, self.op, self.ac, self.sweep, self.noise, self.tran = [], [], [], [], [], []
+        # {source: (start, stop, [(name, drain source, current)])}: a dc sweep that prints the gate voltage at
+        # which each drain current is reached
+        self.dc = {}
         self.lines.append(f"vdd vdd 0 {self.vdd:g}")
 
     def rails(self, kind):
@@ -217,6 +275,10 @@ class Deck:
     def text(self):
         corner = self.corner
         control = ["set num_threads=1", *([self.options] if self.options else [])]
+        for source, (start, stop, measures) in self.dc.items():
+            step = THRESHOLD_STEP if stop > start else -THRESHOLD_STEP
+            control.append(f"dc v{source} {start:g} {stop:g} {step:g}")
+            control += [f"meas dc {name} when i(v{drain})={current:.6g}" for name, drain, current in measures]
         if self.op:
             control += ["op", *self._prints(self.op)]
         if self.ac:
@@ -251,6 +313,7 @@ def build(kit, corner):
     # leakage of a few pA must not be swamped by gmin or lost under abstol; the deck is small, so it converges
     leakage = Deck(kit, corner, "leakage", "option gmin=1e-15 abstol=1e-15 reltol=1e-6 vntol=1e-12")
     charge, noise = Deck(kit, corner, "gate sweep"), Deck(kit, corner, "noise")
+    thresholds = Deck(kit, corner, "thresholds")
     kit_tech = deck.tech
     omega = 2 * math.pi * FREQUENCY
     steps = round(corner.vdd / GATE_STEP)
@@ -258,10 +321,14 @@ def build(kit, corner):
     sweep = [([], []) for _ in gate_levels]
     plan = []
 
+    body_sweep = body_levels(corner.vdd)
     for kind in KINDS:
         on, off, body = deck.rails(kind)
         sweep_source = f"q{kind[0]}"
         charge.source(sweep_source, sweep_source, 0 if kind == "nmos" else corner.vdd, ac=True)
+        # the threshold copies' gates, swept in a dc run of their own
+        thresholds.source(f"h{kind[0]}", f"h{kind[0]}", 0 if kind == "nmos" else corner.vdd)
+        thresholds.dc[f"h{kind[0]}"] = (0.0, corner.vdd, []) if kind == "nmos" else (corner.vdd, 0.0, [])
         for index, length in enumerate(lengths(kit)):
             key = f"{kind[0]}{index}"
             end, inner = columns(kit_tech, length)
@@ -298,6 +365,11 @@ def build(kit, corner):
                 noise.source(f"n{tag}s", f"n{tag}s", level, ac=True)
                 noise.device(f"n{tag}", kind, f"n{tag}d", on, f"n{tag}s", body, length, **drawn)
                 noise.noise.append((f"n{tag}d", f"n{tag}s", f"n_{tag}"))
+            # threshold at every source-to-body voltage: drain and source on the rail, the body moved away
+            for body_index, source_body in enumerate(body_sweep):
+                tag = f"h{key}_{body_index}"
+                threshold_copy(thresholds, tag, kind, source_body, FINGER_UM / length,
+                               lambda *nodes: thresholds.device(tag, kind, *nodes, length, **drawn))
             # leakage of the node side (the source) with the bus at the opposite level, both ways, and again
             # without the node's junction, which leaves the channel's share
             for way, (node, bus) in (("a", (0.3, corner.vdd - 0.3)), ("b", (corner.vdd - 0.3, 0.3))):
@@ -316,7 +388,12 @@ def build(kit, corner):
 
     mim_check = _mim(deck)
     edge = Deck(kit, corner, "gate edge") if corner.name == "tt" else None
-    checks = _checks(deck, leakage, edge)
+    checks = _checks(deck, leakage, thresholds, edge)
+
+    def threshold(get, tag, kind):
+        """The threshold of a copy, a magnitude: the pmos gate sweeps down from VDD."""
+        gate = get(f"t_{tag}")
+        return gate if kind == "nmos" else corner.vdd - gate
 
     def read(figures):
         def get(name):
@@ -354,10 +431,26 @@ def build(kit, corner):
                 rows["noise_factor"].append(current / (4 * BOLTZMANN * temperature * conductance))
             rows["leakage_pa_per_um"] = max(get(f"l_{key}a"), get(f"l_{key}b")) / FINGER_UM * 1e12
             rows["leakage_channel_pa_per_um"] = max(get(f"k_{key}a"), get(f"k_{key}b")) / FINGER_UM * 1e12
+            measured = [threshold(get, f"h{key}_{index}", kind) for index, _ in enumerate(body_sweep)]
+            rows.update(body_figures(body_sweep, measured, f"{kit} {corner.name}, {kind} at L = {length:g} um"))
             table.setdefault(kind, {})[f"{length:g}"] = rows
-        return table, mim_check(get), checks(get)
+        return table, mim_check(get), checks(get, threshold)
 
-    return [deck, leakage, charge, noise] + ([edge] if edge else []), read
+    return [deck, leakage, charge, noise, thresholds] + ([edge] if edge else []), read
+
+
+def threshold_copy(deck, tag, kind, source_body, squares, place):
+    """A threshold copy of squares W/L: source on the kind's rail and drain THRESHOLD_DRAIN inside it, gate on
+    the kind's threshold sweep, body source_body away from the rail; place(drain, gate, source, body) writes
+    the device. The sweep prints t_TAG, the gate voltage at which the drain current reaches the threshold's."""
+    rail, sign = (0.0, 1) if kind == "nmos" else (deck.vdd, -1)
+    deck.source(f"{tag}d", f"{tag}d", rail + sign * THRESHOLD_DRAIN)
+    deck.source(f"{tag}s", f"{tag}s", rail)
+    deck.source(f"{tag}b", f"{tag}b", rail - sign * source_body)
+    place(f"{tag}d", f"h{kind[0]}", f"{tag}s", f"{tag}b")
+    # ngspice counts the current that a source delivers as negative, and the nmos drain's source delivers it
+    current = THRESHOLD_SIEMENS * squares * THRESHOLD_DRAIN
+    deck.dc[f"h{kind[0]}"][2].append((f"t_{tag}", f"{tag}d", -sign * current))
 
 
 def _mim(deck):
@@ -398,18 +491,39 @@ def drawn(kit_tech, name, kind, drain, gate, source, body, entry):
     return _mos(kit_tech, name, kind, drain, gate, source, body, entry) + " " + template.format(**sides)
 
 
-def _checks(deck, leakage, edge):
-    """The write switch of the sizes table as drawn, measured another way: on-resistance from a test current, leakage
-    of each device, and at tt the charge of a 1 ns gate edge from a transient."""
+def wells(kit_tech):
+    """(n-well below VDD, p-well above VSS) of the check table's biased switch: the p-well only on a kit with
+    a deep n-well to isolate it in."""
+    return WELL_BIAS, (WELL_BIAS if "deep_nwell" in kit_tech.layers else 0.0)
+
+
+def forced_gate(deck, tag, level, write_n, write_p, nwell, pwell):
+    """A transmission gate as drawn, its bus side at level and a test current forced out of its storage side;
+    prints r_TAG in Ohm."""
+    deck.source(f"{tag}a", f"{tag}a", level)
+    deck.lines.append(f"i{tag} 0 {tag}b {TEST_CURRENT:g}")
+    deck.lines.append(drawn(deck.tech, f"{tag}n", "nmos", f"{tag}a", "vdd", f"{tag}b", pwell, write_n))
+    deck.lines.append(drawn(deck.tech, f"{tag}p", "pmos", f"{tag}a", "0", f"{tag}b", nwell, write_p))
+    deck.op.append((f"r_{tag}", f"(v({tag}b) - v({tag}a)) / {TEST_CURRENT:g}"))
+
+
+def _checks(deck, leakage, thresholds, edge):
+    """The write switch of the sizes table as drawn, measured another way: on-resistance from a test current, also
+    with its wells biased, leakage of each device, each device's threshold drop for a well biased inwards at
+    VDD/2, and at tt the charge of a 1 ns gate edge from a transient."""
     kit_tech, corner = deck.tech, deck.corner
     table = tech.sizes(deck.kit)["pipeline_cell"]
+    nwell, pwell = wells(kit_tech)
+    deck.lines += [f"vcnw cnw 0 {corner.vdd - nwell:g}", f"vcpw cpw 0 {pwell:g}"]
     for level_index, level in enumerate(deck.levels):
-        tag = f"t{level_index}"
-        deck.source(f"{tag}a", f"{tag}a", level)
-        deck.lines.append(f"i{tag} 0 {tag}b {TEST_CURRENT:g}")
-        deck.lines.append(drawn(kit_tech, f"{tag}n", "nmos", f"{tag}a", "vdd", f"{tag}b", "0", table["write_n"]))
-        deck.lines.append(drawn(kit_tech, f"{tag}p", "pmos", f"{tag}a", "0", f"{tag}b", "vdd", table["write_p"]))
-        deck.op.append((f"r_{tag}", f"(v({tag}b) - v({tag}a)) / {TEST_CURRENT:g}"))
+        forced_gate(deck, f"t{level_index}", level, table["write_n"], table["write_p"], "vdd", "0")
+        forced_gate(deck, f"u{level_index}", level, table["write_n"], table["write_p"], "cnw", "cpw")
+    half = corner.vdd / 2
+    for kind, entry in (("nmos", "write_n"), ("pmos", "write_p")):
+        for copy, source_body in (("r", half), ("b", half - WELL_BIAS)):
+            tag = f"hw{kind[0]}{copy}"
+            threshold_copy(thresholds, tag, kind, source_body, float(table[entry]["w"]) / float(table[entry]["l"]),
+                           lambda *nodes: thresholds.lines.append(drawn(kit_tech, tag, kind, *nodes, table[entry])))
     for kind, entry in (("nmos", "write_n"), ("pmos", "write_p")):
         _, off, body = deck.rails(kind)
         for way, (node, bus) in (("a", (0.3, corner.vdd - 0.3)), ("b", (corner.vdd - 0.3, 0.3))):
@@ -432,8 +546,12 @@ def _checks(deck, leakage, edge):
                 edge.tran += [f"let charge = integ(i(v{tag}d) + i(v{tag}s))",
                               f"let q_{tag} = abs(charge[length(charge) - 1])", f"print q_{tag}"]
 
-    def read(get):
-        result = {"ron_ohm": [get(f"r_t{index}") for index, _ in enumerate(deck.levels)]}
+    def read(get, threshold):
+        result = {"ron_ohm": [get(f"r_t{index}") for index, _ in enumerate(deck.levels)],
+                  "ron_biased_ohm": [get(f"r_u{index}") for index, _ in enumerate(deck.levels)]}
+        for kind in KINDS:
+            result[f"threshold_drop_v_{kind}"] = (threshold(get, f"hw{kind[0]}r", kind)
+                                                  - threshold(get, f"hw{kind[0]}b", kind))
         for kind in KINDS:
             result[f"leakage_pa_{kind}"] = max(get(f"l_w{kind[0]}a"), get(f"l_w{kind[0]}b")) * 1e12
             if transient:
@@ -464,16 +582,15 @@ def ngspice(kit, text, prefix):
     return folder, process.stdout, errors, process.returncode
 
 
-def run(kit, corner):
-    """One corner's decks, each in its own temporary folder; its figures. A folder is removed once its run
-    has printed everything, and kept for a run that failed."""
-    decks, read = build(kit, corner)
+def run_decks(kit, decks, read, prefix):
+    """read(figures) of the figures that the decks print, each deck run in its own temporary folder. A folder is
+    removed once its run has printed everything, and kept for a run that failed."""
     figures, folders = {}, []
     for deck in decks:
-        folder, stdout, errors, code = ngspice(kit, deck.text(), f"elmpac_devices_{kit}_{corner.name}")
+        folder, stdout, errors, code = ngspice(kit, deck.text(), prefix)
         folders.append(folder)
         if code or errors:
-            raise SimulationError(f"ngspice failed on {kit} {corner.name}, {deck.part} (exit {code}) "
+            raise SimulationError(f"ngspice failed on {kit} {deck.corner.name}, {deck.part} (exit {code}) "
                                   f"in {folder}: " + "; ".join(errors[:3]))
         for line in stdout.splitlines():
             found = FIGURE.match(line)
@@ -488,6 +605,39 @@ def run(kit, corner):
     return result
 
 
+def run(kit, corner):
+    """One corner's figures."""
+    decks, read = build(kit, corner)
+    return run_decks(kit, decks, read, f"elmpac_devices_{kit}_{corner.name}")
+
+
+def gate_resistance(kit, corner, gates, step=0.01):
+    """(levels, {name: ohms at each level}) of transmission gates as drawn, each forced with a test current at
+    every level step apart over the signal range. gates maps a name to (write_n, write_p, nwell_below_vdd,
+    pwell_above_vss), the devices as sizes entries {w, l, fingers}."""
+    deck = Deck(kit, corner, "gate resistance", "option reltol=1e-6 vntol=1e-12")
+    count = math.floor((corner.vdd - 0.6) / step + 1e-9)
+    levels = [round(0.3 + step * index, 6) for index in range(count + 1)]
+    for gate_index, (write_n, write_p, nwell, pwell) in enumerate(gates.values()):
+        deck.lines += [f"vnw{gate_index} nw{gate_index} 0 {corner.vdd - nwell:g}",
+                       f"vpw{gate_index} pw{gate_index} 0 {pwell:g}"]
+        for level_index, level in enumerate(levels):
+            forced_gate(deck, f"g{gate_index}_{level_index}", level, write_n, write_p, f"nw{gate_index}",
+                        f"pw{gate_index}")
+
+    def read(figures):
+        found = {}
+        for gate_index, name in enumerate(gates):
+            tags = [f"r_g{gate_index}_{level_index}" for level_index, _ in enumerate(levels)]
+            missing = [tag for tag in tags if tag not in figures]
+            if missing:
+                raise SimulationError(f"{kit} {corner.name}: ngspice printed no {missing[0]}")
+            found[name] = [figures[tag] for tag in tags]
+        return levels, found
+
+    return run_decks(kit, [deck], read, f"elmpac_gates_{kit}_{corner.name}")
+
+
 def simulate(kit):
     """Every corner, two ngspice runs at a time; (devices table, check table)."""
     kit_tech = tech.load(kit)
@@ -495,15 +645,16 @@ def simulate(kit):
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(table_corners, pool.map(lambda corner: run(kit, corner), table_corners.values())))
 
-    devices = {"kit": kit, "finger_um": FINGER_UM, "frequency_hz": FREQUENCY, "columns": {}, "corners": {},
-               "matching": {}}
+    devices = {"kit": kit, "finger_um": FINGER_UM, "frequency_hz": FREQUENCY,
+               "threshold_siemens_per_square": THRESHOLD_SIEMENS, "columns": {}, "corners": {}, "matching": {}}
     for length in lengths(kit):
         end, inner = columns(kit_tech, length)
         devices["columns"][f"{length:g}"] = {"end_um": end, "inner_um": inner}
     for name, corner in table_corners.items():
         devices["corners"][name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                                     "res": corner.res or "nominal", "cap": corner.cap or "nominal",
-                                    "mim_scale": results[name][1], "levels": levels(corner.vdd)}
+                                    "mim_scale": results[name][1], "levels": levels(corner.vdd),
+                                    "source_body_levels": body_levels(corner.vdd)}
     for kind in KINDS:
         devices[kind] = {}
         for length in lengths(kit):
@@ -511,7 +662,10 @@ def simulate(kit):
             devices["matching"].setdefault(kind, {})[f"{length:g}"] = {
                 "avt_mv_um": effective, "coefficient_mv_um": coefficient, "factor": factor, "source": source}
             devices[kind][f"{length:g}"] = {name: results[name][0][kind][f"{length:g}"] for name in table_corners}
-    checks = {"kit": kit, "write_n": dict(tech.sizes(kit)["pipeline_cell"]["write_n"]),
+    nwell, pwell = wells(kit_tech)
+    checks = {"kit": kit, "nwell_below_vdd": nwell, "pwell_above_vss": pwell, "threshold_bias_v": WELL_BIAS,
+              "threshold_siemens_per_square": THRESHOLD_SIEMENS,
+              "write_n": dict(tech.sizes(kit)["pipeline_cell"]["write_n"]),
               "write_p": dict(tech.sizes(kit)["pipeline_cell"]["write_p"]),
               "corners": {name: {"levels": levels(corner.vdd), **results[name][2]}
                           for name, corner in table_corners.items()}}

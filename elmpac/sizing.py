@@ -5,6 +5,7 @@ designer can redo each one by hand from the table.
 """
 
 import argparse
+import functools
 import math
 import sys
 import time
@@ -100,19 +101,18 @@ class Devices:
             return value
         return _number(value, where)
 
-    def at(self, kind, length, corner, name, level):
-        """A figure at a level, linear between the table's levels."""
+    def at(self, kind, length, corner, name, level, reach=0.0):
+        """A figure at a level, linear between the table's levels, and on the line through the last two levels
+        up to reach V beyond the table."""
         levels = self.corner(corner)["levels"]
         values = self.figure(kind, length, corner, name)
-        if not levels[0] - 1e-9 <= level <= levels[-1] + 1e-9:
+        if not levels[0] - reach - 1e-9 <= level <= levels[-1] + reach + 1e-9:
             raise SizingError(f"{self.source}: {corner} has no figures at {level:g} V (levels {levels[0]:g} to "
                               f"{levels[-1]:g} V)")
-        for index in range(1, len(levels)):
-            if level <= levels[index] + 1e-9:
-                low, high = levels[index - 1], levels[index]
-                share = (level - low) / (high - low)
-                return values[index - 1] + share * (values[index] - values[index - 1])
-        return values[-1]
+        index = next((index for index in range(1, len(levels)) if level <= levels[index] + 1e-9), len(levels) - 1)
+        low, high = levels[index - 1], levels[index]
+        share = (level - low) / (high - low)
+        return values[index - 1] + share * (values[index] - values[index - 1])
 
     def matching(self, kind, length):
         entry = self.table["matching"].get(kind, {})
@@ -159,13 +159,16 @@ class Candidate:
     shared_drain: bool = False
     coupling_ff: float = 0.0        # st to each bus
     st_wire_ff: float = 0.0
+    nwell_below_vdd: float = 0.0    # every pmos
+    pwell_above_vss: float = 0.0    # the write nmos, in an isolated p-well
 
     @classmethod
     def from_sizes(cls, kit, **changes):
         table = tech.sizes(kit)["pipeline_cell"]
         switches = {name: Device(float(table[name]["w"]), float(table[name]["l"]), int(table[name]["fingers"]))
                     for name in ("write_n", "write_p", "read_n", "read_p")}
-        return replace(cls(mim_ff=float(table["mim_ff"]), **switches), **changes)
+        wells = {key: float(table.get(key, 0.0)) for key in ("nwell_below_vdd", "pwell_above_vss")}
+        return replace(cls(mim_ff=float(table["mim_ff"]), **switches, **wells), **changes)
 
 
 KIND = {"write_n": "nmos", "write_p": "pmos", "read_n": "nmos", "read_p": "pmos"}
@@ -178,36 +181,130 @@ def signal_levels(vdd):
     return levels + ([round(vdd - MARGIN_V, 6)] if levels[-1] < vdd - MARGIN_V - 1e-9 else [])
 
 
+# body effect
+
+def body_law(devices, kind, length, corner):
+    """The threshold of a device (its magnitude for the pmos) as a function of its source-to-body voltage, from
+    the table's fitted vt0, gamma and phi: Vt = vt0 + gamma (sqrt(phi + Vsb) - sqrt(phi))."""
+    vt0, gamma, phi = (devices.figure(kind, length, corner, name) for name in ("vt0_v", "body_gamma", "body_phi_v"))
+    if gamma < 0 or phi <= 0:
+        raise SizingError(f"{devices.source}: {kind}.{length:g}.{corner} needs a body_gamma of 0 or more and a "
+                          f"body_phi_v above 0, got {gamma:g} and {phi:g}")
+
+    def law(source_body):
+        if not _is_number(source_body) or phi + source_body <= 0:
+            raise SizingError(f"{devices.source}: a source-to-body voltage of {source_body!r} V is past the "
+                              f"{kind}'s -phi = {-phi:g} V, where the body-effect formula ends")
+        return vt0 + gamma * (math.sqrt(phi + source_body) - math.sqrt(phi))
+
+    law.slope = lambda source_body: gamma / (2 * math.sqrt(phi + source_body))
+    return law
+
+
+def threshold(devices, kind, length, corner, source_body):
+    """Volts of a device's threshold at a source-to-body voltage."""
+    return body_law(devices, kind, length, corner)(source_body)
+
+
+def well_bias(bias, name="well bias"):
+    """A well's bias inwards from its rail, in V, within what the sizes table allows."""
+    if not _is_number(bias) or not 0 <= bias <= tech.SIGNAL_EDGE + 1e-12:
+        raise SizingError(f"{name} must be from 0 to {tech.SIGNAL_EDGE:g} V, got {bias!r}")
+    return float(bias)
+
+
+def rail_distance(devices, kind, corner, level):
+    """The source-to-body voltage of a device at a level with its body on its rail (VSS or VDD)."""
+    return level if kind == "nmos" else devices.corner(corner)["vdd"] - level
+
+
+def threshold_drop(devices, kind, length, corner, level, bias):
+    """Volts by which a well biased inwards by bias lowers the threshold of a device at a level."""
+    law = body_law(devices, kind, length, corner)
+    distance = rail_distance(devices, kind, corner, level)
+    return law(distance) - law(distance - well_bias(bias))
+
+
+def equivalent_level(devices, kind, length, corner, level, bias):
+    """The level at which the device with its body on the rail has the overdrive that it has at level in a well
+    biased inwards by bias.
+
+    With x the source-to-body voltage on the rail, the gate overdrive is VDD - x - Vt(x) on the rail and
+    VDD - x - Vt(x - bias) in the well, so the level sought has x' + Vt(x') = x + Vt(x - bias). It lies
+    between x - bias and x, where x' + Vt(x') rises steadily, so Newton's steps kept in that interval find it.
+    """
+    bias = well_bias(bias)
+    law = body_law(devices, kind, length, corner)
+    distance = rail_distance(devices, kind, corner, level)
+    target = distance + law(distance - bias)
+    low, high = distance - bias, distance
+    found = low
+    for _ in range(50):
+        step = (found + law(found) - target) / (1 + law.slope(found))
+        found = min(max(found - step, low), high)
+        if abs(step) < 1e-10:
+            break
+    else:
+        raise SizingError(f"no level of equal overdrive found for the {kind} at {level:g} V in a well {bias:g} V in")
+    return found if kind == "nmos" else devices.corner(corner)["vdd"] - found
+
+
 # on-resistance
 
-def conductance(devices, device, kind, corner, level):
-    """Siemens of one device fully on at a level, with no drain-source voltage."""
-    return device.w * devices.at(kind, device.l, corner, "gds_us_per_um", level) * 1e-6
+def conductance(devices, device, kind, corner, level, bias=0.0):
+    """Siemens of one device fully on at a level, with no drain-source voltage, its well biased inwards from the
+    rail by bias V.
+
+    A biased device conducts as the device on the rail does at the level of equal gate overdrive, so the well
+    bias only moves the level at which the table is read; that level may lie up to bias V beyond the table,
+    where the device is in strong inversion and its conductance close to a straight line.
+    """
+    if not well_bias(bias):
+        return device.w * devices.at(kind, device.l, corner, "gds_us_per_um", level) * 1e-6
+    moved = equivalent_level(devices, kind, device.l, corner, level, bias)
+    return device.w * devices.at(kind, device.l, corner, "gds_us_per_um", moved, reach=bias) * 1e-6
+
+
+def bias_of(candidate, name):
+    """The well bias of a switch device: the n-wells hold every pmos, the isolated p-well only the write nmos."""
+    if KIND[name] == "pmos":
+        return well_bias(candidate.nwell_below_vdd, "nwell_below_vdd")
+    return well_bias(candidate.pwell_above_vss, "pwell_above_vss") if name == "write_n" else 0.0
 
 
 def switch_resistance(devices, candidate, corner, level, switch="write"):
-    """The n and p devices of a switch in parallel."""
-    n, p = getattr(candidate, f"{switch}_n"), getattr(candidate, f"{switch}_p")
-    return 1 / (conductance(devices, n, "nmos", corner, level) + conductance(devices, p, "pmos", corner, level))
+    """The n and p devices of a switch in parallel, each in its well."""
+    return 1 / sum(conductance(devices, getattr(candidate, name), KIND[name], corner, level, bias_of(candidate, name))
+                   for name in (f"{switch}_n", f"{switch}_p"))
 
 
-def on_resistance(devices, candidate, corner, switch="write"):
-    """(the worst ohms over the signal range, the level where it peaks).
-
-    The peak falls between the table's 50 mV levels, so a parabola through the least conductance and its two
-    neighbours places it.
-    """
-    levels = signal_levels(devices.corner(corner)["vdd"])
-    conductances = [1 / switch_resistance(devices, candidate, corner, level, switch) for level in levels]
+def peak(levels, conductances):
+    """(least conductance, its level), placed by a parabola through the least sample and its two neighbours,
+    because the peak of the resistance falls between samples. The first of equal least samples is taken."""
+    if len(levels) != len(conductances) or len(levels) < 2:
+        raise SizingError(f"a peak needs two or more levels with a conductance each, got {len(levels)} and "
+                          f"{len(conductances)}")
+    for value in conductances:
+        _number(value, "a conductance")
     least = conductances.index(min(conductances))
     if least in (0, len(levels) - 1):
-        return 1 / conductances[least], levels[least]
+        return conductances[least], levels[least]
     (x0, x1, x2), (y0, y1, y2) = levels[least - 1:least + 2], conductances[least - 1:least + 2]
     # the parabola y0 + a (x - x0) + b (x - x0)(x - x1) and its vertex
     a = (y1 - y0) / (x1 - x0)
     b = ((y2 - y1) / (x2 - x1) - a) / (x2 - x0)
+    if b <= 0:
+        return y1, x1
     level = (x0 + x1) / 2 - a / (2 * b)
-    return 1 / (y0 + a * (level - x0) + b * (level - x0) * (level - x1)), level
+    return y0 + a * (level - x0) + b * (level - x0) * (level - x1), level
+
+
+def on_resistance(devices, candidate, corner, switch="write"):
+    """(the worst ohms over the signal range, the level where it peaks)."""
+    levels = signal_levels(devices.corner(corner)["vdd"])
+    least, level = peak(levels, [1 / switch_resistance(devices, candidate, corner, level, switch)
+                                 for level in levels])
+    return 1 / least, level
 
 
 # capacitances, in fF
@@ -320,6 +417,8 @@ def settling_error(devices, candidate, corner, start, end, row=False, wire_ff=BU
     bus = bus_ff(devices, candidate, corner, end, row, wire_ff)
     node = node_ff(devices, candidate, corner, end, writing=True)
 
+    # both windows sample the switch at the same levels
+    @functools.lru_cache(maxsize=None)
     def resistance(level):
         return switch_resistance(devices, candidate, corner, level)
 
@@ -434,7 +533,7 @@ def kt_over_c(temp, farads):
 def noise_factor(devices, candidate, corner, level):
     """The sampled node's noise over kT/C: the 2 kOhm source (factor 1) in series with the switch, whose
     factor is each device's weighted by its share of the conductance."""
-    parts = [(conductance(devices, getattr(candidate, name), KIND[name], corner, level),
+    parts = [(conductance(devices, getattr(candidate, name), KIND[name], corner, level, bias_of(candidate, name)),
               devices.at(KIND[name], getattr(candidate, name).l, corner, "noise_factor", level))
              for name in ("write_n", "write_p")]
     switch = sum(g for g, _ in parts)
@@ -493,19 +592,25 @@ def released_charge(devices, device, kind, corner, level):
 
 def against_simulation(devices, candidate, check):
     """(figure, hand estimate, simulated) for the write switch of a check table (device_check_KIT.toml, which
-    the devices command writes): on-resistance at ss_hot at its peak level, leakage at ff_hot and the charge of
-    a 1 ns gate edge at tt and VDD/2."""
+    the devices command writes): on-resistance at ss_hot at its peak level, leakage at ff_hot, the charge of
+    a 1 ns gate edge at tt and VDD/2, and at ss_cold the on-resistance with the check table's well biases at
+    its peak level and each device's threshold drop at VDD/2 for a well biased inwards."""
     def entry(corner, name):
         found = check.get("corners", {}).get(corner, {}).get(name)
         if found is None:
             raise SizingError(f"the check table has no {corner}.{name}")
         return found
 
+    def top(name):
+        if name not in check:
+            raise SizingError(f"the check table has no {name}")
+        return _number(check[name], f"the check table's {name}")
+
     rows = []
     levels, ron = entry("ss_hot", "levels"), entry("ss_hot", "ron_ohm")
-    peak = max(range(len(ron)), key=ron.__getitem__)
-    rows.append((f"write switch Ohm at ss_hot, {levels[peak]:g} V",
-                 switch_resistance(devices, candidate, "ss_hot", levels[peak]), ron[peak]))
+    highest = max(range(len(ron)), key=ron.__getitem__)
+    rows.append((f"write switch Ohm at ss_hot, {levels[highest]:g} V",
+                 switch_resistance(devices, candidate, "ss_hot", levels[highest]), ron[highest]))
     for name in ("write_n", "write_p"):
         device, kind = getattr(candidate, name), KIND[name]
         rows.append((f"{name} leakage pA at ff_hot", device_leakage(devices, device, kind, "ff_hot") * 1e12,
@@ -516,7 +621,169 @@ def against_simulation(devices, candidate, check):
             raise SizingError(f"the check table has no tt level at {half:g} V")
         rows.append((f"{name} charge fC at tt, {half:g} V", released_charge(devices, device, kind, "tt", half) * 1e15,
                      entry("tt", f"charge_fc_{kind}")[levels.index(half)]))
+
+    biased = replace(candidate, nwell_below_vdd=top("nwell_below_vdd"), pwell_above_vss=top("pwell_above_vss"))
+    levels, ron = entry(DEAD_ZONE_CORNER, "levels"), entry(DEAD_ZONE_CORNER, "ron_biased_ohm")
+    worst_level = levels[max(range(len(ron)), key=ron.__getitem__)]
+    rows.append((f"write switch Ohm at {DEAD_ZONE_CORNER}, {worst_level:g} V, n-well {biased.nwell_below_vdd:g} V "
+                 f"below VDD, p-well {biased.pwell_above_vss:g} V above VSS",
+                 switch_resistance(devices, biased, DEAD_ZONE_CORNER, worst_level), max(ron)))
+    half = devices.corner(DEAD_ZONE_CORNER)["vdd"] / 2
+    bias = top("threshold_bias_v")
+    for name in ("write_n", "write_p"):
+        device, kind = getattr(candidate, name), KIND[name]
+        rows.append((f"{name} threshold drop mV at {DEAD_ZONE_CORNER}, {half:g} V, well {bias:g} V in",
+                     threshold_drop(devices, kind, device.l, DEAD_ZONE_CORNER, half, bias) * 1e3,
+                     entry(DEAD_ZONE_CORNER, f"threshold_drop_v_{kind}") * 1e3))
     return rows
+
+
+def check_lines(devices, candidate, path):
+    """Lines of a table of the hand estimates beside a check table's figures."""
+    if not path.is_file():
+        raise SizingError(f"no check table {path.name}; `python -m elmpac.sizing devices {devices.kit}` writes it")
+    try:
+        check = tech.read(path)
+    except tech.KitError as error:
+        raise SizingError(str(error)) from None
+    lines = ["| figure | hand | simulated | hand over simulated |", "|" + " --- |" * 4]
+    for name, estimate, simulated in against_simulation(devices, candidate, check):
+        lines.append(f"| {name} | {estimate:.4g} | {simulated:.4g} | {estimate / simulated:.3f} |")
+    return lines
+
+
+# the dead zone
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    write_n: Device
+    write_p: Device
+    nwell_below_vdd: float = 0.0
+    pwell_above_vss: float = 0.0
+    seen_ohm: float = None      # the peak at ss 27 C that earlier schematic runs gave
+
+
+# Write gates near the slow corner's peak in a fixed cell, so that the figures stay put when the sizes table
+# changes. The SKY130 gates are the first cut and the levers tried on it at schematic level (DR-15), with the
+# peaks seen then. The table's figures are those of 3 um fingers, which the SKY130 models bin apart from 6 um
+# ones, so the doubled pfet in 6 um fingers shows what the hand figure leaves out.
+DEAD_ZONE = {
+    "sky130": {
+        "cell": {"read_n": Device(1.0, 0.15, 1), "read_p": Device(1.0, 0.15, 1), "mim_ff": 265.0},
+        "gates": [Gate("first cut, 12/0.15 and 12/0.16 um", Device(12.0, 0.15, 4), Device(12.0, 0.16, 4),
+                       seen_ohm=12700.0),
+                  Gate("pfet doubled to 24/0.16 um", Device(12.0, 0.15, 4), Device(24.0, 0.16, 8), seen_ohm=9900.0),
+                  Gate("pfet doubled, in four 6 um fingers", Device(12.0, 0.15, 4), Device(24.0, 0.16, 4)),
+                  Gate("pfet at L = 0.15 um", Device(12.0, 0.15, 4), Device(12.0, 0.15, 4), seen_ohm=10900.0),
+                  Gate("n-well 0.3 V below VDD, p-well 0.3 V above VSS", Device(12.0, 0.15, 4),
+                       Device(12.0, 0.16, 4), 0.3, 0.3, seen_ohm=6400.0)],
+    },
+    "sg13g2": {
+        "cell": {"read_n": Device(4.0, 0.13, 2), "read_p": Device(4.0, 0.13, 2), "mim_ff": 290.0},
+        "gates": [Gate("sized, 12/0.13 and 16/0.13 um", Device(12.0, 0.13, 3), Device(16.0, 0.13, 4)),
+                  Gate("n-well 0.3 V below VDD", Device(12.0, 0.13, 3), Device(16.0, 0.13, 4), 0.3)],
+    },
+}
+DEAD_ZONE_CORNER = "ss_cold"
+
+
+def dead_zone_gates(kit):
+    if kit not in DEAD_ZONE:
+        tech.load(kit)
+        raise SizingError(f"no dead-zone gates for kit {kit!r}; there are gates for {', '.join(DEAD_ZONE)}")
+    return DEAD_ZONE[kit]["gates"]
+
+
+def dead_zone_cell(kit, gate):
+    """The fixed cell of a kit with the gate as its write switch."""
+    dead_zone_gates(kit)
+    return Candidate(write_n=gate.write_n, write_p=gate.write_p, nwell_below_vdd=gate.nwell_below_vdd,
+                     pwell_above_vss=gate.pwell_above_vss, **DEAD_ZONE[kit]["cell"])
+
+
+def as_entry(device):
+    return {"w": device.w, "l": device.l, "fingers": device.fingers}
+
+
+def simulated_gates(kit, corner=DEAD_ZONE_CORNER, gates=None):
+    """{gate name: (peak ohms, level)} of the dead-zone gates forced with a test current every 10 mV, one
+    ngspice run."""
+    gates = gates or dead_zone_gates(kit)
+    levels, found = simulation.gate_resistance(kit, simulation.corners(kit)[corner], {
+        gate.name: (as_entry(gate.write_n), as_entry(gate.write_p), gate.nwell_below_vdd, gate.pwell_above_vss)
+        for gate in gates})
+    result = {}
+    for name, ohms in found.items():
+        least, level = peak(levels, [1 / value for value in ohms])
+        result[name] = (1 / least, level)
+    return result
+
+
+def worst_step(errors):
+    """((start, end), error) of the largest of {(start, end): error}; the first such step on a tie."""
+    if not errors:
+        raise SizingError("no settling steps to pick the worst of")
+    for step, value in errors.items():
+        _number(value, f"settling error of the step {step}")
+    return max(errors.items(), key=lambda item: item[1])
+
+
+def dead_zone(devices, kit, simulated=None, corner=DEAD_ZONE_CORNER):
+    """Lines of the dead-zone tables of a kit: each gate's peak by hand (and simulated, where given), and the
+    settling error of every step of the settling bench with each gate in the fixed cell, alone."""
+    gates = dead_zone_gates(kit)
+    entry = devices.corner(corner)
+    cell = DEAD_ZONE[kit]["cell"]
+    lines = [f"{kit} at {corner} ({entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C); the cell alone with a "
+             f"{cell['read_n'].w:g} um read gate and {cell['mim_ff']:g} fF, no coupling or wire on st", "",
+             "| gate | hand peak (Ohm at V) | simulated peak (Ohm at V) | hand over simulated | seen before (Ohm) |",
+             "|" + " --- |" * 5]
+    steps = settling_steps(entry["vdd"])
+    errors = {}
+    half = entry["vdd"] / 2
+    devices_used = sorted({(kind, getattr(gate, name).l) for gate in gates
+                           for name, kind in (("write_n", "nmos"), ("write_p", "pmos"))})
+    body = ["", f"Body effect at {corner}: Vt = vt0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), and what it gives with the "
+            f"source at VDD/2 = {half:g} V:", "",
+            "| device | vt0 (V) | gamma (V^0.5) | phi (V) | Vt with the body on its rail (V) | "
+            "drop for a well 0.3 V in (mV) |", "|" + " --- |" * 6]
+    for kind, length in devices_used:
+        law = body_law(devices, kind, length, corner)
+        figures = [devices.figure(kind, length, corner, name) for name in ("vt0_v", "body_gamma", "body_phi_v")]
+        body.append(f"| {kind} L = {length:g} um | {figures[0]:.3f} | {figures[1]:.3f} | {figures[2]:.3f} | "
+                    f"{law(half):.3f} | {threshold_drop(devices, kind, length, corner, half, 0.3) * 1e3:.1f} |")
+    for gate in gates:
+        candidate = dead_zone_cell(kit, gate)
+        ohms, level = on_resistance(devices, candidate, corner)
+        if simulated and gate.name in simulated:
+            sim_ohms, sim_level = simulated[gate.name]
+            sim_text, ratio = f"{sim_ohms:.0f} at {sim_level:.3f}", f"{ohms / sim_ohms:.3f}"
+        else:
+            sim_text, ratio = "not simulated", ""
+        seen = f"{gate.seen_ohm:.0f}" if gate.seen_ohm else ""
+        lines.append(f"| {gate.name} | {ohms:.0f} at {level:.3f} | {sim_text} | {ratio} | {seen} |")
+        errors[gate.name] = {step: settling_error(devices, candidate, corner, *step) for step in steps}
+
+    lines += body
+    lines += ["", "Settling error of each step (mV), from below and from above the end level:", "",
+              "| end level (V) | " + " | ".join(f"gate {index + 1} from below | from above"
+                                                for index, _ in enumerate(gates)) + " |",
+              "|" + " --- |" * (1 + 2 * len(gates))]
+    for end in sorted({end for _, end in steps}):
+        cells = []
+        for gate in gates:
+            for below in (True, False):
+                found = [error for (start, stop), error in errors[gate.name].items()
+                         if stop == end and (start < end) == below]
+                cells.append(" / ".join(f"{error * 1e3:.3g}" for error in found))
+        lines.append(f"| {end:g} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for index, gate in enumerate(gates):
+        (start, end), error = worst_step(errors[gate.name])
+        lines.append(f"gate {index + 1} ({gate.name}): the step from {start:g} V to {end:g} V binds, "
+                     f"{error * 1e3:.3g} mV")
+    return lines
 
 
 # reports
@@ -589,6 +856,12 @@ def main(argv=None):
     estimate.add_argument("--corner", action="append", help="a corner of the devices table (every one by default)")
     estimate.add_argument("--row", action="store_true", help="the cell on a channel row rather than alone")
     estimate.add_argument("--coupling-ff", type=float, default=0.0, help="st to each bus, fF")
+    commands.add_parser("checks", help="print the hand estimates of the check table's write switch beside its "
+                        "simulated figures").add_argument("kit")
+    zone = commands.add_parser("deadzone", help="print the slow corner's peak on-resistance and the settling of "
+                               "every step for the kit's dead-zone gates")
+    zone.add_argument("kit")
+    zone.add_argument("--simulate", action="store_true", help="also simulate each gate's peak with ngspice")
     study_command = commands.add_parser("study", help="screen candidates, simulate the best alone and on a channel "
                                         "row, and write the chosen sizes")
     study_command.add_argument("kit")
@@ -606,9 +879,16 @@ def main(argv=None):
             print(f"{args.kit}: {time.monotonic() - start:.0f} s")
             return 0
         devices = Devices.load(args.kit)
+        if args.command == "deadzone":
+            dead_zone_gates(args.kit)
+            simulated = simulated_gates(args.kit) if args.simulate else None
+            print("\n".join(dead_zone(devices, args.kit, simulated)))
+            return 0
         candidate = Candidate.from_sizes(args.kit, coupling_ff=getattr(args, "coupling_ff", 0.0))
         if args.command == "figures":
             print("\n".join(device_figures(devices, candidate)))
+        elif args.command == "checks":
+            print("\n".join(check_lines(devices, candidate, simulation.FIXTURES / f"device_check_{args.kit}.toml")))
         else:
             print("\n".join(estimates(devices, candidate, args.corner or devices.corners(), args.row)))
     except (tech.KitError, simulation.SimulationError) as error:
