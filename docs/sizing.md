@@ -198,6 +198,121 @@ Some of these figures differ from those of the review.
   step. On the review's schematic deck (`benches/review/settling_ss.spice`, 0.51 V to 1.11 V) the formula gives
   0.010 mV and 0.105 mV against the measured 0.017 mV and 0.081 mV.
 
+## The SKY130 dead zone
+
+At ss process, 1.62 V and 27 C the first-cut SKY130 write gate (nfet 12/0.15 um and pfet 12/0.16 um, four 3 um
+fingers each) has its resistance peak near 0.88 V (DR-15). There both devices are close to off. With the source
+at VDD/2 the nfet's threshold with its body on VSS is 0.737 V and the pfet's with its body on VDD is 0.877 V, so
+the two add up to 1.614 V against a 1.62 V supply, and the gate drives of the pair sum to 6 mV. As the level
+rises the nfet loses gate drive and its threshold grows with its source-to-body voltage, and the pfet does the
+same as the level falls, so near the middle neither conducts well. Biasing a well inwards (the n-wells below VDD,
+the write nfet's isolated p-well above VSS) lowers its device's body effect, and this is the lever that the
+formulas below follow.
+
+### Threshold against source-to-body voltage
+
+`python -m elmpac.sizing devices KIT` runs a thresholds deck at every corner, which holds a copy of every device
+for each source-to-body voltage, every 0.1 V from 0 to the top of the table's levels (1.32 V at 1.62 V). Each
+copy has its source on its rail, its drain 1 mV inside it and its body moved away from the rail, and one dc sweep
+of the gates in 5 mV steps finds the gate-source voltage at which the drain current reaches 0.5 uS per square
+(W/L) times 1 mV. That is 10 nA for a 3/0.15 um finger, and close to the 3.3 uS/um that the devices of the first
+cut conduct on average at its peak, so the body effect is measured where the dead zone needs it. The table keeps
+the thresholds (`threshold_v`, at the corner's `source_body_levels`) and a least-squares fit of them:
+
+    Vt(Vsb) = vt0 + gamma (sqrt(phi + Vsb) - sqrt(phi))
+
+with `vt0_v`, `body_gamma` and `body_phi_v` per device, length and corner. The pfet's Vsb and Vt are magnitudes.
+The fitted phi is no surface potential: it is 0.03 to 0.25 V on SKY130 and 0.56 to 0.97 V on SG13G2. The fit
+misses a measured threshold by at most 2.8 mV at `ss_cold` and by 9.3 mV anywhere (the SKY130 pfet at L = 0.15 um
+at `ff_hot`, at Vsb = 1.68 V), and the command fails when a fit misses by more than 10 mV. With this deck the
+command took 328 s for SKY130, with other simulations sharing the machine, and 9 s for SG13G2. The SKY130 devices
+at `ss_cold`, from `python -m elmpac.sizing deadzone sky130`:
+
+| device | vt0 (V) | gamma (V^0.5) | phi (V) | Vt at Vsb = 0.81 V (V) | drop for a well 0.3 V in, at 0.81 V (mV) |
+| --- | --- | --- | --- | --- | --- |
+| nfet, L = 0.15 um | 0.605 | 0.239 | 0.215 | 0.737 | 38.5 |
+| pfet, L = 0.15 um | 0.705 | 0.238 | 0.110 | 0.855 | 40.9 |
+| pfet, L = 0.16 um | 0.722 | 0.265 | 0.160 | 0.877 | 44.0 |
+
+A well biased inwards by b moves the body towards the source, so a device whose source-to-body voltage is x with
+its body on the rail sees x - b. It is taken to conduct as the device on its rail does at the level of equal gate
+overdrive, the x' with x' + Vt(x') = x + Vt(x - b), so `sizing.conductance(..., bias)` reads the table's
+`gds_us_per_um` at x' instead of x. x' lies up to b beyond the table's levels, where the device is in strong
+inversion and its conductance is extended on a straight line. A `Candidate` carries `nwell_below_vdd` (every
+pmos, the read pfet too) and `pwell_above_vss` (the write nfet only, as the cell draws it), both 0 by default and
+read from the sizes table by `Candidate.from_sizes`, and the on-resistance, the settling steps and the noise
+weighting take them through `switch_resistance`. The junctions, the leakage, the channel charge and the noise
+factors are still those with the body on its rail.
+
+The check table of the devices command measures the same thing another way, on the write switch of the sizes
+table as the schematic writes it: each device's threshold drop at VDD/2 for a well 0.3 V in, and the switch's
+resistance with a 1 uA test current with both wells 0.3 V in (the n-well only on SG13G2, which has no deep
+n-well). `python -m elmpac.sizing checks KIT` prints the hand figures beside them, and the tests hold each pair
+within a factor of 1.5.
+
+| figure at `ss_cold` | SKY130 hand | simulated | SG13G2 hand | simulated |
+| --- | --- | --- | --- | --- |
+| nfet threshold drop at VDD/2, well 0.3 V in | 38.5 mV | 39.5 mV | 31.3 mV | 30.9 mV |
+| pfet threshold drop at VDD/2, well 0.3 V in | 44.0 mV | 45.4 mV | 41.7 mV | 41.6 mV |
+| write switch with its wells biased, at the simulated peak | 5684 Ohm at 0.9 V | 5985 Ohm | 1768 Ohm at 0.55 V | 1720 Ohm |
+
+### Peaks of the candidate gates
+
+`python -m elmpac.sizing deadzone sky130 --simulate` gives the peak of each gate by hand and from one ngspice run
+(`devices.gate_resistance`), in which every gate is written as the schematic writes it (fingers as `m`, the
+drawing's junctions) with its wells on rails of their own and a 1 uA test current forced through it at every 10
+mV from 0.3 V to 1.32 V. Both peaks are placed by a parabola through the least conductance and its neighbours.
+The last column holds the figures that earlier schematic runs gave for the same gates (the issue "The SKY130
+write switch: the slow corner's dead zone against charge injection").
+
+| gate at `ss_cold` | by hand | simulated | hand over simulated | seen before |
+| --- | --- | --- | --- | --- |
+| first cut, 12/0.15 and 12/0.16 um | 12531 Ohm at 0.890 V | 12599 Ohm at 0.881 V | 0.995 | 12.7 kOhm |
+| pfet doubled to 24/0.16 um, eight 3 um fingers | 8513 Ohm at 0.871 V | 8223 Ohm at 0.866 V | 1.035 | 9.9 kOhm |
+| pfet doubled, four 6 um fingers | 8513 Ohm at 0.871 V | 9275 Ohm at 0.870 V | 0.918 | |
+| pfet at L = 0.15 um | 9978 Ohm at 0.881 V | 10082 Ohm at 0.874 V | 0.990 | 10.9 kOhm |
+| n-well 0.3 V below VDD, p-well 0.3 V above VSS | 5687 Ohm at 0.898 V | 6068 Ohm at 0.891 V | 0.937 | 6.4 kOhm |
+
+The hand peaks lie within 4 % of the simulated ones for the gates on their rails, and 6 % low with both wells
+biased, where the rule of equal overdrive is only approximate (it leaves out how the subthreshold slope and the
+mobility change with the body voltage). The doubled pfet in 6 um fingers reads 8 % above the hand figure, which
+holds the table's 3 um fingers, because the SKY130 models bin a device by its finger width. Our simulated peaks
+lie 1 to 8 % below the earlier figures. The doubled pfet is the exception: the earlier 9.9 kOhm is 20 % above our
+8223 Ohm in 3 um fingers and 7 % above 9275 Ohm in 6 um fingers, which suggests that the earlier run drew 6 um
+fingers. How the other earlier runs were set up is not known. Both wells biased by 0.3 V halve the peak, a
+doubled pfet takes a third off and the shorter pfet a fifth.
+
+### Settling of each step
+
+The same command gives the hand settling error of every step of the settling bench (end levels every 50 mV and
+VDD/2, each from below and from above, no step longer than 0.6 V, 2 kOhm source, 12.5 ns against 100 ns) with
+each gate in the first-cut cell alone (1 um read gate, 265 fF, no coupling or wire on `st`). The rows below are
+the end levels near the peak. Every other step stays below 0.04 mV, and the command prints them all. The doubled
+pfet in 6 um fingers reads within 4 % of the one in 3 um fingers and is left out.
+
+| end level (V) | first cut, from below | from above | pfet doubled, from below | from above | pfet at L = 0.15 um, from below | from above | both wells biased, from below | from above |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.75 | 0.0037 | 0.283 | 0.0048 | 0.108 | 0.0036 | 0.159 | 0.0005 | 0.0084 |
+| 0.8 | 0.108 | 3.66 | 0.115 | 1.29 | 0.102 | 2.06 | 0.0080 | 0.101 |
+| 0.81 | 0.222 | 4.91 | 0.223 | 1.71 | 0.205 | 2.78 | 0.0146 | 0.168 |
+| 0.85 | 1.69 | **8.20** | 1.30 | **2.72** | 1.42 | **4.78** | 0.198 | 0.837 |
+| 0.9 | 5.83 | 4.56 | 2.66 | 1.11 | 4.02 | 2.54 | **0.903** | 0.862 |
+| 0.95 | 6.89 | 1.19 | 1.20 | 0.151 | 3.20 | 0.551 | 0.705 | 0.212 |
+| 1.0 | 2.65 | 0.175 | 0.216 | 0.0148 | 0.947 | 0.076 | 0.201 | 0.032 |
+| 1.05 | 0.600 | 0.024 | 0.038 | 0.0021 | 0.207 | 0.011 | 0.049 | 0.0056 |
+| 1.1 | 0.137 | 0.0044 | 0.0097 | 0.0005 | 0.051 | 0.0024 | 0.015 | 0.0014 |
+
+Errors are in mV, and the binding step of each gate is in bold. On its rails every gate binds on the step from
+1.32 V down to 0.85 V, and with both wells biased the step from 0.3 V up to 0.9 V binds. A step binds when its
+final approach runs through the peak, which is the case for a falling step that ends some 40 mV below the peak
+and for a rising one that ends at it or some 50 mV above it. A step that ends on the near side of the peak
+settles far better, for example the first cut's rising step to 0.8 V (0.108 mV against 6.89 mV to 0.95 V). By
+hand, only the biased gate comes within a factor of 2 of the 0.5 mV `settling_cold` row (0.903 mV), and the
+formula reads low here: for the first cut's 0.3 V to 0.9 V step it gives 5.83 mV where DR-15 measured 12.8 mV on
+the extracted cell. Well biases alone therefore do not close `settling_cold` with a 12 um gate, and the widths,
+dummies and MIM are left to the SKY130 study. The settling figures above are hand estimates, and none of these
+steps was simulated here.
+
 ## The study
 
 `python -m elmpac.sizing study KIT` (`elmpac/study.py`) decides the sizes on simulation. It takes a grid of
