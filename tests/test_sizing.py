@@ -688,6 +688,12 @@ def test_body_levels():
     assert devices.body_levels(1.08) == [round(0.1 * index, 6) for index in range(10)]
 
 
+def keep_runs_in(monkeypatch, folder):
+    """Runs that fail keep their folders, so the faked ones go to the test's own folder."""
+    make = devices.tempfile.mkdtemp
+    monkeypatch.setattr(devices.tempfile, "mkdtemp", lambda prefix: make(prefix=prefix, dir=folder))
+
+
 def test_threshold_copies_of_a_deck():
     decks, _ = devices.build("sky130", devices.corners("sky130")["ss_cold"])
     text = decks[4].text()
@@ -705,7 +711,7 @@ def test_threshold_copies_of_a_deck():
     assert "vcpw cpw 0 0\n" in devices.build("sg13g2", devices.corners("sg13g2")["tt"])[0][0].text()
 
 
-def test_thresholds_of_a_corner_from_printed_figures(monkeypatch):
+def test_thresholds_of_a_corner_from_printed_figures(monkeypatch, tmp_path):
     # every copy prints the same gate voltage: the nmos threshold is that voltage, the pmos VDD less it
     def ngspice(command, cwd, **_):
         text = (Path(cwd) / "run.sp").read_text()
@@ -715,6 +721,7 @@ def test_thresholds_of_a_corner_from_printed_figures(monkeypatch):
         return subprocess.CompletedProcess(command, 0, "\n".join(printed) + "\n", "")
 
     monkeypatch.setattr(devices.subprocess, "run", ngspice)
+    keep_runs_in(monkeypatch, tmp_path)
     table, _, checks = devices.run("sg13g2", devices.corners("sg13g2")["ss_cold"])
     assert table["nmos"]["0.13"]["threshold_v"] == [0.4] * 10
     assert table["pmos"]["0.13"]["threshold_v"] == [pytest.approx(0.68)] * 10
@@ -810,18 +817,19 @@ def test_dead_zone_of_no_kit_fails(capsys):
     assert "no kit called 'nokit'" in capsys.readouterr().err
 
 
-def test_simulated_gates_read_every_level(monkeypatch):
+def test_simulated_gates_read_every_level(monkeypatch, tmp_path):
     def ngspice(command, cwd, **_):
         text = (Path(cwd) / "run.sp").read_text()
         names = re.findall(r"^let (r_g\d+_\d+) =", text, re.M)
         return subprocess.CompletedProcess(command, 0, "".join(f"{name} = 1000\n" for name in names[:-1]), "")
 
     monkeypatch.setattr(devices.subprocess, "run", ngspice)
+    keep_runs_in(monkeypatch, tmp_path)
     with pytest.raises(devices.SimulationError, match=r"ngspice printed no r_g1_\d+"):
         sizing.simulated_gates("sg13g2")
 
 
-def test_a_threshold_that_ngspice_did_not_measure_fails(monkeypatch):
+def test_a_threshold_that_ngspice_did_not_measure_fails(monkeypatch, tmp_path):
     # a gate sweep that never reaches the current prints no figure for that copy
     def ngspice(command, cwd, **_):
         text = (Path(cwd) / "run.sp").read_text()
@@ -830,6 +838,7 @@ def test_a_threshold_that_ngspice_did_not_measure_fails(monkeypatch):
         return subprocess.CompletedProcess(command, 0, "\n".join(printed) + "\n", "")
 
     monkeypatch.setattr(devices.subprocess, "run", ngspice)
+    keep_runs_in(monkeypatch, tmp_path)
     with pytest.raises(devices.SimulationError, match="ngspice printed no t_hwpb"):
         devices.run("sg13g2", devices.corners("sg13g2")["ss_cold"])
 
