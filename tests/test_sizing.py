@@ -620,7 +620,7 @@ def test_threshold_drop_of_a_biased_well_against_the_simulated_device(kit, kind)
 
 
 def test_threshold_drop_agrees_closely_where_it_matters():
-    # beyond the factor of 1.5 that the rules ask: the fit holds the drawn device's drop to 10 %
+    # tighter than a factor of 1.5: the fit holds the drawn device's drop to 10 %
     for kit in ("sky130", "sg13g2"):
         table, check = sizing.Devices.load(kit), check_table(kit)
         first = sizing.Candidate.from_sizes(kit)
@@ -794,7 +794,7 @@ def test_dead_zone_of_sky130_by_hand_near_the_review():
         assert 0.8 < level < 0.95
         peaks[gate.name] = ohms
     first, doubled, wide_fingers, short, wells = peaks.values()
-    # the levers in the review's order of strength
+    # the levers in the order of strength that the earlier runs saw
     assert wells < doubled < short < first
     # the hand figure of a finger is that of the table's 3 um, whatever the fingers' width
     assert wide_fingers == pytest.approx(doubled, rel=1e-9)
