@@ -13,6 +13,12 @@ from elmpac import devices, sizing, tech
 FIXTURES = Path(__file__).parent / "fixtures"
 
 
+@pytest.fixture(autouse=True)
+def runs_in_test_folder(monkeypatch, tmp_path):
+    """Every failed or faked run of these tests keeps its folder in the test's own folder."""
+    keep_runs_in(monkeypatch, tmp_path)
+
+
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
 def kit_devices(request):
     return sizing.Devices.load(request.param)
@@ -691,7 +697,7 @@ def test_body_levels():
 def keep_runs_in(monkeypatch, folder):
     """Runs that fail keep their folders, so the faked ones go to the test's own folder."""
     make = devices.tempfile.mkdtemp
-    monkeypatch.setattr(devices.tempfile, "mkdtemp", lambda prefix: make(prefix=prefix, dir=folder))
+    monkeypatch.setattr(devices.tempfile, "mkdtemp", lambda prefix, **_: make(prefix=prefix, dir=folder))
 
 
 def test_threshold_copies_of_a_deck():

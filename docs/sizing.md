@@ -13,10 +13,11 @@ where to look.
 SKY130, 0.13 um on SG13G2). It runs at the five locked corners of `signoff/pipeline_KIT.limits.toml`, with
 their process, supply, temperature and res and cap corners, and at `ss_cold`, which is the `ss_hot` process
 and supply at 27 C. It writes `elmpac/kits/devices_KIT.toml` and the check table
-`tests/fixtures/device_check_KIT.toml`, both marked as generated in their first line. Every corner runs four
-short decks (five at `tt`) one after another, each in a fresh folder from `tempfile`, with one ngspice thread,
-and two corners run at a time. On this machine the command takes 2 to 2.6 minutes for SKY130 (125 to 158 s
-over four runs) and 6 s for SG13G2, because the SKY130 models load slowly.
+`tests/fixtures/device_check_KIT.toml`, both marked as generated in their first line. Every corner runs five
+short decks (six at `tt`) one after another, each in a fresh folder from `tempfile`, with one ngspice thread,
+and two corners run at a time; the fifth holds the threshold copies of the body-effect fit. The command took
+328 s for SKY130 on a machine shared with other runs (125 to 158 s before the fifth deck was added), because
+the SKY130 models load slowly.
 
 Each device is one finger of 3 um, written through the kit table's `mos_parameters` exactly as the layout's
 fingers are (`W=3 L=0.15 m=1` on SKY130, `w=3u l=0.13u ng=1` on SG13G2). Its drain and source are each one end
