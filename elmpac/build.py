@@ -11,7 +11,7 @@ import klayout.db as db
 
 from . import schematic
 from .blocks import pipeline, primitive_cells
-from .tech import KitError, load, sizes
+from .tech import KitError, check_sizes, load, read, sizes
 
 PROJECT = Path(__file__).resolve().parent.parent
 
@@ -34,8 +34,9 @@ def um(box):
     return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
 
 
-def write_cell(tech, table, name, folder):
-    """A cell's GDS, its rings list where it has rings, and its schematic netlist, into folder."""
+def write_cell(tech, table, name, folder, given=False):
+    """A cell's GDS, its rings list where it has rings, and its schematic netlist, into folder. given says that
+    the table is not the kit's own, which the netlist's header then says."""
     layout = new_layout()
     cell = CELLS[name](tech, table, layout)
     (folder / "gds").mkdir(parents=True, exist_ok=True)
@@ -46,13 +47,16 @@ def write_cell(tech, table, name, folder):
                   "inner": um(ring.inner), "outer": um(ring.outer)} for ring in cell.rings]
         (folder / "gds" / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
     (folder / "netlist").mkdir(parents=True, exist_ok=True)
-    (folder / "netlist" / f"{name}.spice").write_text(schematic.SCHEMATICS[name](tech.name))
+    (folder / "netlist" / f"{name}.spice").write_text(schematic.SCHEMATICS[name](tech.name, table if given else None))
 
 
-def build(kit, out, cells=None):
-    """Every cell, or the named ones, into out. The files are written to a folder beside out first and
-    moved into place only when all of them are made, so a failed build leaves out as it was."""
-    tech, table = load(kit), sizes(kit)
+def build(kit, out, cells=None, table=None):
+    """Every cell, or the named ones, into out, from the kit's sizes table or the one given (checked against the
+    kit first). The files are written to a folder beside out first and moved into place only when all of them
+    are made, so a failed build leaves out as it was."""
+    tech = load(kit)
+    given = table is not None
+    table = check_sizes(tech, table, f"sizes table given for {kit}") if given else sizes(kit)
     names = list(CELLS) if cells is None else cells
     for name in names:
         if name not in CELLS:
@@ -63,7 +67,7 @@ def build(kit, out, cells=None):
     stage.chmod(0o755)
     try:
         for name in names:
-            write_cell(tech, table, name, stage)
+            write_cell(tech, table, name, stage, given)
         if cells is None:
             if out.exists():
                 shutil.rmtree(out)
@@ -84,9 +88,13 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("--out", default=None, help="the build folder; build/KIT in the project by default")
     parser.add_argument("--cell", action="append", help="build only this cell (may be given more than once)")
+    parser.add_argument("--sizes", default=None, help="a sizes table to build from in place of the kit's own")
     args = parser.parse_args(argv)
     try:
-        build(args.kit, args.out or PROJECT / "build" / args.kit, args.cell)
+        if args.sizes and not Path(args.sizes).is_file():
+            raise KitError(f"no sizes table {args.sizes}")
+        table = read(args.sizes) if args.sizes else None
+        build(args.kit, args.out or PROJECT / "build" / args.kit, args.cell, table)
     except (KitError, ValueError) as error:
         print(f"elmpac.build: {error}", file=sys.stderr)
         return 2

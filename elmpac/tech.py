@@ -24,6 +24,7 @@ REQUIRED = {
         "poly_contact_diffusion_space", "poly_contact_pimplant_space", "poly_contact_marker_enclosure",
         "poly_contact_marker_space",
         "implant_enclosure", "implant_gate_enclosure", "implant_tap_enclosure", "implant_width", "implant_space",
+        *("deep_nwell_width", "deep_nwell_space", "nwell_deep_nwell_enclosure", "deep_nwell_hole_enclosure"),
     ),
     "mim": ("bottom", "top", "top_cut", "density", "edge_growth", "width", "space", "bottom_enclosure",
             "cut_enclosure", "cut_space", "bottom_plate_space"),
@@ -32,7 +33,8 @@ REQUIRED = {
 }
 MAY_BE_ABSENT = {"layers.nimplant", "layers.poly_contact_marker", "rules.poly_contact_pimplant_space",
                  "rules.poly_contact_marker_enclosure", "rules.poly_contact_marker_space", "mim.cut_space",
-                 "mim.bottom_plate_space", "layers.deep_nwell"}
+                 "mim.bottom_plate_space", "layers.deep_nwell", "rules.deep_nwell_width", "rules.deep_nwell_space",
+                 "rules.nwell_deep_nwell_enclosure", "rules.deep_nwell_hole_enclosure"}
 CUT_KEYS = ("size", "space", "above_enclosure", "above_end")
 CONTACT_KEYS = ("diffusion_enclosure", "diffusion_end", "tap_end", "poly_enclosure", "poly_end")
 VIA_KEYS = ("below_enclosure", "below_end")
@@ -45,6 +47,8 @@ SIZES = {
                       "optional": ("dummy_n", "dummy_p", "isolated_pwell", "nwell_below_vdd", "pwell_above_vss")},
     "primitives": {"devices": ("device", "row"), "values": ()},
 }
+# rules that an isolated p-well is drawn by
+DEEP_NWELL_RULES = ("deep_nwell_width", "deep_nwell_space", "nwell_deep_nwell_enclosure", "deep_nwell_hole_enclosure")
 # optional entries of a sizes section that are devices {w, l, fingers}
 OPTIONAL_DEVICES = ("dummy_n", "dummy_p")
 # The signal range runs from 0.3 V to VDD - 0.3 V, so a well biased further in than this would forward bias a
@@ -297,6 +301,10 @@ def _check_wells(tech, entries, where):
         raise KitError(f"{where}.isolated_pwell must be true or false, got {isolated!r}")
     if isolated and "deep_nwell" not in tech.layers:
         raise KitError(f"{where}.isolated_pwell: kit {tech.name} has no deep n-well to isolate a p-well in")
+    missing = [name for name in DEEP_NWELL_RULES if tech.rules.get(name) is None]
+    if isolated and missing:
+        raise KitError(f"{where}.isolated_pwell: kit {tech.name} gives no {', '.join(missing)}, which the "
+                       "isolated p-well is drawn by")
     if "pwell_above_vss" in entries and not isolated:
         raise KitError(f"{where}.pwell_above_vss needs isolated_pwell = true: the common p-well is vss")
     for key in ("nwell_below_vdd", "pwell_above_vss"):

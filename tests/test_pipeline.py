@@ -5,16 +5,41 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elmpac import build, schematic
+from elmpac import build, schematic, tech
 from elmpac.blocks import pipeline
 from elmpac.geometry import Box, Shapes
 from elmpac.primitives import mim
 from elmpac.tech import sizes
 
+CASES = Path(__file__).parent / "cases"
+# SKY130 tables of tests/cases: the first cut on one band, and the two-band cells with and without dummies and an
+# isolated p-well
+SKY130_CASES = ["first_cut", "guide", "narrow", "dummies", "isolated"]
+
+
+def case(name):
+    return tech.check_sizes(tech.load("sky130"), tech.read(CASES / f"sizes_sky130_{name}.toml"), name)
+
+
+def tables():
+    """(kit, sizes table) of every table that the drawing tests run on: each kit's own and the SKY130 cases."""
+    return [("sky130", sizes("sky130")), ("sg13g2", sizes("sg13g2"))] + [("sky130", case(name))
+                                                                         for name in SKY130_CASES]
+
+
+TABLE_IDS = ["sky130", "sg13g2"] + SKY130_CASES
+
+
+@pytest.fixture(scope="module", params=range(len(TABLE_IDS)), ids=TABLE_IDS)
+def drawn(request):
+    kit, table = tables()[request.param]
+    found = tech.load(kit)
+    return found, table, pipeline.draw(found, table)
+
 
 @pytest.fixture(scope="module")
 def cell(sky130):
-    return pipeline.draw(sky130, sizes("sky130"))
+    return pipeline.draw(sky130, case("first_cut"))
 
 
 def drawn_box(shapes):
@@ -22,9 +47,9 @@ def drawn_box(shapes):
     return Shapes(boxes={layer: boxes for layer, boxes in shapes.boxes.items() if layer != "boundary"}).bbox()
 
 
-def test_drawing_fills_the_boundary_exactly(kit):
+def test_drawing_fills_the_boundary_exactly(drawn):
     # cells abut at their boundary, so nothing may stick out of it and it may hold no empty margin
-    cell = pipeline.draw(kit, sizes(kit.name))
+    kit, _, cell = drawn
     assert cell.shapes.boxes["boundary"] == [cell.box]
     assert drawn_box(cell.shapes) == cell.box
 
@@ -34,8 +59,9 @@ def test_drawing_fills_the_boundary_exactly(kit):
     assert drawn_box(broken) != cell.box
 
 
-def test_ports_labelled_on_their_pins(cell):
-    assert sorted(cell.pins) == sorted([*pipeline.PORTS, "st"])
+def test_ports_labelled_on_their_pins(drawn):
+    _, table, cell = drawn
+    assert sorted(cell.pins) == sorted([*pipeline.ports(table["pipeline_cell"]), "st"])
     labels = {label.text: label for label in cell.shapes.labels}
     assert sorted(labels) == sorted(cell.pins)
     for name, pin in cell.pins.items():
@@ -46,22 +72,28 @@ def test_ports_labelled_on_their_pins(cell):
                    for box in cell.shapes.boxes[pin.conductor]), name
 
 
-def test_buses_and_enables_cross_the_cell(cell, sky130):
-    bus, cross = sky130.bus_conductor, sky130.crossing_conductor
+def test_buses_and_enables_cross_the_cell(drawn):
+    kit, _, cell = drawn
+    bus, cross = kit.bus_conductor, kit.crossing_conductor
+    found = set()
     for label in cell.shapes.labels:
         if label.text in ("wbus", "rbus"):
             assert any(box.left == 0 and box.right == cell.box.right and box.bottom <= label.y <= box.top
                        for box in cell.shapes.boxes[bus])
-        if label.text in ("wen", "wen_b", "ren", "ren_b", "vdd"):
+            found.add(label.text)
+        if label.text in ("wen", "wen_b", "ren", "ren_b", "vdd", pipeline.PWELL_PORT):
             assert any(box.bottom == 0 and box.top == cell.box.top and box.left <= label.x <= box.right
                        for box in cell.shapes.boxes[cross])
+            found.add(label.text)
+    assert found >= {"wbus", "rbus", "wen", "wen_b", "ren", "ren_b", "vdd"}
 
 
-def test_storage_line_stays_inside(cell, sky130):
+def test_storage_line_stays_inside(drawn):
+    kit, _, cell = drawn
     label = next(label for label in cell.shapes.labels if label.text == "st")
-    line = next(box for box in cell.shapes.boxes[sky130.bus_conductor]
+    line = next(box for box in cell.shapes.boxes[kit.bus_conductor]
                 if box.bottom <= label.y <= box.top and box.left <= label.x <= box.right)
-    half = sky130.rule("space", sky130.bus_conductor) // 2
+    half = kit.rule("space", kit.bus_conductor) // 2
     assert line.left >= half and line.right <= cell.box.right - half
 
 
@@ -91,36 +123,38 @@ def copy_of(shapes):
     return Shapes(boxes={layer: list(boxes) for layer, boxes in shapes.boxes.items()})
 
 
-def test_storage_line_shielded_from_both_buses(kit):
-    cell = pipeline.draw(kit, sizes(kit.name))
+def test_storage_line_shielded_from_both_buses(drawn):
+    kit, _, cell = drawn
     bus_conductor, grid = kit.bus_conductor, kit.grid
     cut, _ = kit.above(kit.first_conductor)
     st = cell.pins["st"].box
     for name in ("wbus", "rbus"):
-        bus, shield = cell.pins[name].box, cell.shields[name].box
+        bus = cell.pins[name].box
+        for shield in (pin.box for pin in cell.shields[name]):
+            # each listed shield lies between st and the bus and reaches both edges, so that it joins the shields
+            # of the mirrored neighbours
+            low, high = sorted((st, bus), key=lambda box: box.bottom)
+            assert low.top < shield.bottom and shield.top < high.bottom, name
+            assert (shield.left, shield.right) == (0, cell.box.right), name
         found = shield_between(kit, cell.shapes, st, bus)
         assert found is not None, name
-        # it reaches both edges, so that it joins the shields of the mirrored neighbours
-        assert found.bbox() == db.Box(0, shield.bottom, cell.box.right, shield.top), name
 
-        # copies with the shield removed, cut short of the storage line's end, left untied, or joined to st
-        removed = copy_of(cell.shapes)
-        removed.boxes[bus_conductor].remove(shield)
-        short = copy_of(cell.shapes)
-        short.boxes[bus_conductor][short.boxes[bus_conductor].index(shield)] = Box(
-            0, shield.bottom, st.right - grid, shield.top)
-        untied = copy_of(cell.shapes)
-        untied.boxes[cut] = [box for box in untied.boxes[cut]
-                             if not (shield.bottom <= box.center[1] <= shield.top)]
-        joined = copy_of(cell.shapes)
-        low, high = sorted((st, shield), key=lambda box: box.bottom)
-        joined.add(bus_conductor, Box(st.left, low.top - grid, st.left + 10 * grid, high.bottom + grid))
+        # copies with every shield removed, cut short of the storage line's end, left untied, or joined to st
+        removed, short, untied, joined = (copy_of(cell.shapes) for _ in range(4))
+        for shield in (pin.box for pin in cell.shields[name]):
+            removed.boxes[bus_conductor].remove(shield)
+            short.boxes[bus_conductor][short.boxes[bus_conductor].index(shield)] = Box(
+                0, shield.bottom, st.right - grid, shield.top)
+            untied.boxes[cut] = [box for box in untied.boxes[cut]
+                                 if not (shield.bottom <= box.center[1] <= shield.top)]
+            low, high = sorted((st, shield), key=lambda box: box.bottom)
+            joined.add(bus_conductor, Box(st.left, low.top - grid, st.left + 10 * grid, high.bottom + grid))
         for broken in (removed, short, untied, joined):
             assert shield_between(kit, broken, st, bus) is None, name
 
 
 def test_mim_matches_schematic(cell, sky130):
-    text = schematic.pipeline_cell("sky130")
+    text = schematic.pipeline_cell("sky130", case("first_cut"))
     found = re.search(r"^XC st vss (\S+) W=(\S+) L=(\S+)", text, re.M)
     assert found and found.group(1) == sky130.devices["mim"]
     assert float(found.group(2)) == pytest.approx(cell.mim.width_um)
@@ -129,11 +163,18 @@ def test_mim_matches_schematic(cell, sky130):
 
 
 def test_schematic_ports_and_devices(sky130):
-    text = schematic.pipeline_cell("sky130")
+    text = schematic.pipeline_cell("sky130", case("first_cut"))
     assert re.search(r"^\.subckt pipeline_cell wbus rbus wen wen_b ren ren_b vdd vss$", text, re.M)
     devices = re.findall(r"^X\S+ (.*)$", text, re.M)
     assert len(devices) == 5
     assert "XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=4" in text
+
+    text = schematic.pipeline_cell("sky130", case("guide"))
+    assert re.search(r"^\.subckt pipeline_cell wbus rbus wen wen_b ren ren_b vdd vss vpw$", text, re.M)
+    assert "XMWN wbus wen st vpw sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=6" in text
+    assert "XMDN st wen_b st vpw sky130_fd_pr__nfet_01v8 W=3.15 L=0.15 m=4" in text
+    assert "XMDP st wen st vdd sky130_fd_pr__pfet_01v8 W=3.3 L=0.16 m=7" in text
+    assert "XMRN rbus ren st vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=1" in text
 
 
 def test_build_writes_layout_and_netlist(tmp_path):
@@ -145,6 +186,24 @@ def test_build_writes_layout_and_netlist(tmp_path):
     assert (out / "netlist" / "pipeline_cell.spice").read_text().startswith("* pipeline_cell")
     assert sorted(path.stem for path in (out / "netlist").glob("*.spice")) == sorted(build.CELLS)
     assert [path.name for path in tmp_path.iterdir()] == ["sky130"]
+
+
+def test_build_from_a_given_table(tmp_path, capsys):
+    out = tmp_path / "sky130"
+    path = CASES / "sizes_sky130_guide.toml"
+    assert build.main(["sky130", "--out", str(out), "--sizes", str(path), "--cell", "pipeline_cell"]) == 0
+    text = (out / "netlist" / "pipeline_cell.spice").read_text()
+    assert text.startswith("* pipeline_cell, sky130: written by elmpac.schematic from a sizes table given to it")
+    assert re.search(r"^\.subckt pipeline_cell .* vpw$", text, re.M)
+
+    # a table that the kit cannot draw, and no table at all, leave nothing behind
+    broken = tmp_path / "broken.toml"
+    broken.write_text(path.read_text().replace("l = 0.15, fingers = 6", "l = 0.148, fingers = 6"))
+    missing = tmp_path / "missing.toml"
+    for bad, words in ((broken, "write_n.l = 0.148 um is off the kit's"), (missing, "no sizes table")):
+        assert build.main(["sky130", "--out", str(tmp_path / "bad"), "--sizes", str(bad)]) == 2
+        assert words in capsys.readouterr().err
+        assert not (tmp_path / "bad").exists()
 
 
 def test_build_of_unknown_kit_fails(tmp_path):
@@ -183,7 +242,7 @@ def test_one_cell_build_rewrites_that_cell_only(tmp_path):
 
 def test_default_build_folder_is_the_projects(tmp_path, monkeypatch):
     made = []
-    monkeypatch.setattr(build, "build", lambda kit, out, cells=None: made.append(Path(out)))
+    monkeypatch.setattr(build, "build", lambda kit, out, cells=None, table=None: made.append(Path(out)))
     monkeypatch.chdir(tmp_path)
     assert build.main(["sky130"]) == 0
     project = Path(__file__).resolve().parent.parent
@@ -191,9 +250,16 @@ def test_default_build_folder_is_the_projects(tmp_path, monkeypatch):
     assert made == [project / "build" / "sky130"]
 
 
-def test_switches_wider_than_the_plate_are_refused(sg13g2):
+def test_switches_wider_than_the_plate_go_on_two_bands(sg13g2):
+    # a read switch that leaves no room beside the write switch under the plate is drawn on its own band, and the
+    # cell grows rather than refusing it
     table = {section: dict(entries) for section, entries in sizes("sg13g2").items()}
+    one_band = pipeline.draw(sg13g2, table)
     table["pipeline_cell"]["read_n"] = {"w": 12.0, "l": 0.13, "fingers": 6}
     table["pipeline_cell"]["read_p"] = {"w": 12.0, "l": 0.13, "fingers": 6}
-    with pytest.raises(ValueError, match="past the .* um that the MIM gives the cell"):
-        pipeline.draw(sg13g2, table)
+    with pytest.raises(pipeline.NoRoom):
+        pipeline.draw_one_band(sg13g2, table["pipeline_cell"])
+    cell = pipeline.draw(sg13g2, table)
+    assert len(cell.shields["wbus"]) == 2 and len(one_band.shields["wbus"]) == 1
+    assert drawn_box(cell.shapes) == cell.box
+    assert cell.box.height > one_band.box.height

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -129,3 +130,42 @@ def test_mim_dummy_ring(kit):
     # the top conductor of the dummies keeps clear of the live plate
     live = db.Region(db.Box(plate.left, plate.bottom, plate.right, plate.top))
     assert shapes.region(kit.mim["top"]).interacting(live).count() == 0
+
+
+def gapped(gap, space):
+    """A top cell holding two boxes gap apart on layer 1/0, and the region that close_gaps adds for space."""
+    found = layout()
+    top = found.create_cell("top")
+    index = found.layer(1, 0)
+    top.shapes(index).insert(db.Box(0, 0, 1000, 3000))
+    top.shapes(index).insert(db.Box(1000 + gap, 0, 2000 + gap, 3000))
+    return tiler.close_gaps(top, index, space), db.Region(top.begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("gap, joined", [(800, True), (6295, True), (6300, False), (9000, False)])
+def test_close_gaps_joins_only_gaps_under_the_spacing(gap, joined):
+    added, merged = gapped(gap, 6300)
+    assert (merged.count() == 1) == joined
+    if joined:
+        assert (added ^ db.Region(db.Box(1000, 0, 1000 + gap, 3000))).is_empty()
+    else:
+        assert added.is_empty()
+
+
+def test_tiler_of_an_isolated_cell_joins_its_deep_nwells(sky130):
+    # facing deep n-wells of the cells mirrored onto a shared edge end up in one piece, those apart stay apart,
+    # and every vpw line is labelled on a top-row cell
+    sizes = tech.check_sizes(sky130, tech.read(Path(__file__).parent / "cases" / "sizes_sky130_guide.toml"))
+    holder = layout()
+    made = primitive_cells.prim_tiler(sky130, sizes, holder)
+    deep = db.Region(made.cell.begin_shapes_rec(holder.layer(*sky130.layer("deep_nwell")))).merged()
+    assert deep.space_check(sky130.rule("deep_nwell_space")).is_empty()
+    # columns 1 and 2 face at their left edges and rows 1 and 2 at their bottom edges, so column 0 holds two pieces
+    # (row 0, rows 1 and 2) and columns 1 and 2 two more
+    assert deep.count() == 4
+    unit = pipeline.draw(sky130, sizes).box
+    corner = db.Point(2 * unit.width, 2 * unit.height)
+    assert deep.interacting(db.Region(db.Box(corner, corner).enlarged(1))).count() == 1
+    texts = [shape.text_string for shape in made.cell.each_shape(holder.layer(*sky130.label(sky130.crossing_conductor)))
+             if shape.is_text()]
+    assert texts.count(pipeline.PWELL_PORT) == primitive_cells.TILE[1]

@@ -1,9 +1,11 @@
 import math
 
+import klayout.db as db
+
 import pytest
 
 from elmpac.geometry import Box, Shapes
-from elmpac.primitives import mim, mos, tgate, via
+from elmpac.primitives import mim, mos, ring, tgate, via
 
 
 def test_mim_area_matches_capacitance(sky130):
@@ -129,3 +131,33 @@ def test_tgate_columns_are_contacted_at_their_own_line(kit):
             assert all(strip.bottom <= inner_line <= strip.top for strip in inner)
             if switch is wide:
                 assert all(strip.top < other.bottom or other.top < strip.bottom for strip in outer for other in inner)
+
+
+def test_isolated_pwell_frame(sky130):
+    shapes = Shapes()
+    hole = Box(0, 0, 2000, 4000)
+    deep, outer = ring.isolated_pwell(sky130, shapes, hole)
+    inside, outside = sky130.rule("deep_nwell_hole_enclosure"), sky130.rule("nwell_deep_nwell_enclosure")
+    assert deep == hole.grow(inside) and outer == hole.grow(inside + outside)
+    well = shapes.region("nwell")
+    # one frame of n-well whose hole is exactly the isolated p-well
+    assert well.count() == 1 and well.holes().count() == 1
+    assert well.holes().bbox() == db.Box(hole.left, hole.bottom, hole.right, hole.top)
+    assert shapes.boxes["deep_nwell"] == [deep]
+
+
+def test_isolated_pwell_just_under_the_deep_nwell_width_fails(sky130):
+    least = sky130.rule("deep_nwell_width") - 2 * sky130.rule("deep_nwell_hole_enclosure")
+    ring.isolated_pwell(sky130, Shapes(), Box(0, 0, least, 4000))
+    with pytest.raises(ValueError, match="under the kit's least width"):
+        ring.isolated_pwell(sky130, Shapes(), Box(0, 0, least - sky130.grid, 4000))
+
+
+def test_gate_bar_kept_under_bar_top(kit):
+    length = kit.snap(kit.devices["min_length"])
+    free = mos.draw(kit, Shapes(), "n", 1000, length, 2, 0, 0)
+    limit = free.poly.top - 500
+    held = mos.draw(kit, Shapes(), "n", 1000, length, 2, 0, 0, bar_top=limit)
+    # the bar's poly is its contacts grown by the poly end, so the contacts' top is the poly's top less that
+    assert held.poly.top - kit.rule("poly_end", kit.device_contact) <= limit
+    assert free.poly.top - kit.rule("poly_end", kit.device_contact) > limit

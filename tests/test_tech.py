@@ -295,6 +295,33 @@ def test_isolated_pwell_needs_a_deep_nwell(sg13g2, sky130):
                 check(kit, data)
 
 
+@pytest.mark.parametrize("rule", tech.DEEP_NWELL_RULES)
+def test_isolated_pwell_needs_the_deep_nwell_rules(sky130, rule):
+    # a kit with the deep n-well's layer but without one of the rules it is drawn by
+    kit_table = table()
+    kit_table["rules"][rule] = "none"
+    lacking = tech.Tech(kit_table, "sky130.toml")
+    data = sizes_table("sky130")
+    check(lacking, data)
+    data["pipeline_cell"]["isolated_pwell"] = True
+    with pytest.raises(tech.KitError, match=rf"isolated_pwell: kit sky130 gives no {rule}, which"):
+        check(lacking, data)
+
+
+@pytest.mark.parametrize("rule", tech.DEEP_NWELL_RULES)
+def test_deep_nwell_rules_are_required_entries(rule):
+    data = table()
+    del data["rules"][rule]
+    with pytest.raises(tech.KitError, match=rf"rules\.{rule} is missing"):
+        tech.Tech(data)
+
+
+def test_deep_nwell_rules_of_sky130(sky130):
+    assert [sky130.rules[name].name for name in tech.DEEP_NWELL_RULES] == ["dnwell.2", "dnwell.3", "nwell.5",
+                                                                          "nwell.6"]
+    assert [sky130.rule(name) for name in tech.DEEP_NWELL_RULES] == [3000, 6300, 400, 1030]
+
+
 @pytest.mark.parametrize("entries, words", [({"isolated_pwell": 1}, "must be true or false"),
                                             ({"pwell_above_vss": 0.3}, "needs isolated_pwell = true")])
 def test_garbled_wells_are_named(sky130, entries, words):

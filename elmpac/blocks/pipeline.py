@@ -1,19 +1,21 @@
 """The storage cell of the analogue pipeline.
 
-The write switch sits at the left beside a substrate tap, the read switch is mirrored so that both pmos
-share one n-well with its tap, and the MIM plate covers the cell above the switches. The channel buses
-(wbus, rbus) run along the row on the bus conductor and the four enables run across it on the crossing
-conductor, so that the mirrored tiler joins them by abutment. The bottom plate is a sheet over the whole cell,
-on vss.
+A small cell has one band of devices: the write switch at the left beside a substrate tap, the read switch
+mirrored so that both pmos share one n-well with its tap, and the MIM plate above the switches. A cell with
+storage-side dummies, an isolated p-well or switches too wide for one band has two bands (see draw_bands), with
+the plate over the upper one. Either way the channel buses (wbus, rbus) run along the row on the bus conductor and
+the enables, vdd and vpw run across it on the crossing conductor, so that the mirrored tiler joins them by
+abutment, and the bottom plate is a sheet over the whole cell, on vss.
 
-The buses keep moving while the cell holds, so a vss line on the bus conductor runs between the storage line and
-each bus, over the whole width of the cell, and takes the wiring's share of the coupling to st.
+The buses keep moving while the cell holds, so vss lines on the bus conductor run between the storage line and
+each bus, over the whole width of the cell, and take the wiring's share of the coupling to st.
 """
 
 from dataclasses import dataclass
 
 from ..geometry import Box, Pin, Shapes, centered
 from ..primitives import mim, mos, tgate, via
+from ..primitives import ring as ring_module
 from ..primitives.ring import half, tap, tap_width
 
 PORTS = ["wbus", "rbus", "wen", "wen_b", "ren", "ren_b", "vdd", "vss"]
@@ -52,7 +54,7 @@ class Cell:
     mim: mim.Mim
     sizes: dict
     pins: dict          # every port, and the storage net st
-    shields: dict       # the vss lines between st and each bus, by bus
+    shields: dict       # the vss lines between st and each bus, a list by bus
 
 
 @dataclass
@@ -65,19 +67,35 @@ class Switches:
     band: int           # its height
 
 
+class NoRoom(ValueError):
+    pass
+
+
 def draw(tech, sizes):
-    """The cell from a kit's sizes table; the lower left corner of its boundary is at (0, 0)."""
+    """The cell from a kit's sizes table; the lower left corner of its boundary is at (0, 0).
+
+    A table without dummies or an isolated p-well whose two switches fit side by side under the plate is drawn
+    on one band of devices. Every other table is drawn on two bands (draw_bands)."""
     table = sizes["pipeline_cell"]
+    if not any(key in table for key in ("dummy_n", "dummy_p")) and not table.get("isolated_pwell", False):
+        try:
+            return draw_one_band(tech, table)
+        except NoRoom:
+            pass
+    return draw_bands(tech, table)
+
+
+def draw_one_band(tech, table):
     shapes = Shapes()
-    margin = max(half(tech, tech.rule("space", "mim")), tech.rule("bottom_enclosure", "mim"))
+    margin = plate_margin(tech)
     width = tech.snap(table["mim_width"]) + 2 * margin
 
     switches = draw_switches(tech, shapes, table)
     st_line, island, top_column = route_storage(tech, shapes, switches)
     reach = max(shapes.bbox().right, island.right + tech.rule("sheet_space", tech.mim["bottom"]))
     if reach > width:
-        raise ValueError(f"the switches and the storage stack reach {reach / 1000:g} um, past the "
-                         f"{width / 1000:g} um that the MIM gives the cell; widen mim_width or narrow a switch")
+        raise NoRoom(f"the switches and the storage stack reach {reach / 1000:g} um, past the "
+                     f"{width / 1000:g} um that the MIM gives the cell")
     capacitor = draw_plate(tech, shapes, table, island, top_column, margin)
     height = tech.snap_up(capacitor.plate.top + margin)
     ptap, vdd = draw_taps(tech, shapes, switches, height)
@@ -90,6 +108,11 @@ def draw(tech, sizes):
         shapes.label_pin(pin)
     shapes.add("boundary", sheet)
     return Cell(shapes, sheet, capacitor, table, pins, shields)
+
+
+def plate_margin(tech):
+    """How far the plate stays in from the cell's edge: half the MIM spacing, and the bottom plate's enclosure."""
+    return max(half(tech, tech.rule("space", "mim")), tech.rule("bottom_enclosure", "mim"))
 
 
 def draw_switches(tech, shapes, table):
@@ -231,7 +254,7 @@ def draw_shields(tech, shapes, st_line, pins, ptap, width):
         # tied down to the p tap at the left edge, because a via up to the bottom plate would sit under the MIM
         placed = shapes.add(cut, centered(tech.snap_down(ptap.center[0]), centre, size, size))
         shapes.add(first, placed.grow(tech.rule("below_enclosure", cut), tech.rule("below_end", cut)))
-        shields[name] = Pin("vss", bus, line)
+        shields[name] = [Pin("vss", bus, line)]
     return shields
 
 
@@ -245,3 +268,432 @@ def draw_bottom_plate(tech, shapes, sheet, island, capacitor):
                   Box(hole.right, hole.bottom, sheet.right, hole.top)):
         shapes.add(bottom_metal, piece)
     return Pin("vss", bottom_metal, sheet, (sheet.center[0], capacitor.plate.center[1]))
+
+
+# Two bands of devices
+#
+# The write band holds the devices on wbus, the read band those on rbus, and the storage-side dummies go with the
+# read band. Each band has its bus line along one edge of its diffusion and the storage contacts along the other,
+# and the read band is drawn as the mirror image of the write band, so the storage line runs between the two
+# bands and never crosses a bus. The gate bars lie beyond the bus lines, on as many levels as the bars need to
+# reach their enable lines past each other. Across the row the devices stand in columns: nmos of the write
+# switch and its dummy (in the isolated p-well where there is one), then every pmos in one n-well, then the read
+# nmos on the substrate beside a p tap at the right edge.
+
+
+@dataclass
+class Part:
+    name: str
+    kind: str           # "n" or "p"
+    size: tuple         # (finger width, length, fingers) in nm
+    gate: str
+    nets: dict          # {"outer": net on the even columns, "inner": net on the odd ones}
+    body: str
+    band: int           # 1: the write band, 2: the read band
+    column: str         # "nmos", "pmos" or "read": the well column it stands in
+    x: int = 0
+    diffusion: Box = None
+
+
+@dataclass
+class Columns:
+    width: int          # the row's width, before the plate and the deep n-well's spacing are counted
+    hole: tuple         # x extent of the isolated p-well, or None
+    taps: dict          # {name: x of the tap's left edge}: vpw, vdd, vss_left and vss_right
+
+
+def parts(tech, table):
+    """The cell's devices as they are drawn, from devices(table). The source is on the even columns and the drain
+    on the odd ones, as the sizing study counts their junctions."""
+    found = []
+    for name, kind, drain, gate, source, body, key in devices(table):
+        band = 1 if "wbus" in (drain, source) else 2
+        column = "pmos" if kind == "pmos" else "read" if "rbus" in (drain, source) else "nmos"
+        found.append(Part(name, kind[0], tgate.size(tech, table[key]), gate, {"outer": source, "inner": drain},
+                          body, band, column))
+    bodies = {part.body for part in found if part.column == "nmos"}
+    if len(bodies) != 1 or any(part.body != "vss" for part in found if part.column == "read"):
+        raise ValueError("the write nmos and its dummy must share one body, and the read nmos sits on vss")
+    return found
+
+
+def bar_span(tech, part):
+    """The x extent of a device's gate bar on the first conductor."""
+    width, length, fingers = part.size
+    _, _, _, gates = mos.geometry(tech, length, fingers)
+    contact, end = tech.rule("size", tech.device_contact), tech.rule("above_end", tech.device_contact)
+    left = part.x + gates[0] + length // 2 - contact // 2
+    right = part.x + gates[-1] + length // 2 - contact // 2 + contact
+    return left - end, right + end
+
+
+def place_columns(tech, found, isolated):
+    """Sets each part's x and returns the columns. The pmos of the read band stand dummies first, then the n tap,
+    then the read pmos, so the read nmos beside them is near the p tap at the right edge."""
+    space, tap = tech.rule("diffusion_space"), tap_width(tech)
+    edge = half(tech, space)
+    taps = {}
+    if isolated:
+        ring = tech.rule("deep_nwell_hole_enclosure") + tech.rule("nwell_deep_nwell_enclosure")
+        taps[PWELL_PORT] = tech.snap_up(ring + tech.rule("nwell_ptap_space"))
+        nmos_left = taps[PWELL_PORT] + tap + space
+    else:
+        taps["vss_left"] = edge
+        nmos_left = edge + tap + space
+    nmos = [part for part in found if part.column == "nmos"]
+    for part in nmos:
+        part.x = nmos_left
+    nmos_right = max(part.x + mos.diffusion_length(tech, part.size[1], part.size[2]) for part in nmos)
+
+    enclosure = tech.rule("nwell_pdiffusion_enclosure")
+    pmos_left = nmos_right + tech.rule("nwell_ndiffusion_space") + enclosure
+    hole = None
+    if isolated:
+        # a p diffusion may not straddle the deep n-well's edge, so the pmos keep their n-well's enclosure from it
+        hole = (ring, nmos_right + tech.rule("nwell_ndiffusion_space"))
+        pmos_left = max(pmos_left, hole[1] + tech.rule("deep_nwell_hole_enclosure") + enclosure)
+    rights = []
+    for band in (1, 2):
+        x = pmos_left
+        pmos = [part for part in found if part.column == "pmos" and part.band == band]
+        dummies = [part for part in pmos if "st" == part.nets["outer"] == part.nets["inner"]]
+        for part in dummies + [part for part in pmos if part not in dummies]:
+            if band == 2 and part not in dummies and "vdd" not in taps:
+                taps["vdd"], x = x, x + tap + space
+            part.x = x
+            x += mos.diffusion_length(tech, part.size[1], part.size[2]) + space
+        if band == 2 and "vdd" not in taps:
+            taps["vdd"], x = x, x + tap + space
+        rights.append(x - space)
+    well_right = max(rights) + max(enclosure, tech.rule("nwell_ntap_enclosure"))
+
+    read = [part for part in found if part.column == "read"]
+    x = max(rights[1] + max(enclosure, tech.rule("nwell_ntap_enclosure")) + tech.rule("nwell_ndiffusion_space"),
+            pmos_left)
+    for part in read:
+        part.x = x
+        x += mos.diffusion_length(tech, part.size[1], part.size[2]) + space
+    taps["vss_right"] = max(x, well_right + tech.rule("nwell_ptap_space"))
+    width = max(taps["vss_right"] + tap + edge, well_right + half(tech, tech.rule("nwell_space")))
+    return Columns(width, hole, taps)
+
+
+@dataclass
+class Rows:
+    line: int           # height of a line on the bus conductor
+    store: int          # the storage contacts' row, above the diffusion's top
+    gap: int            # between the two bands' storage rows
+    bar_top: int        # top of the level-0 gate contacts, below the bus line
+    pitch: int          # between levels of gate bars
+    stack: dict         # {conductor: pad} of a gate's stack to the crossing conductor, centred at (0, 0)
+    pad: int            # half the width of the stack's pad on the first conductor
+
+
+def rows(tech):
+    """Heights that every band shares, in a band's own frame: its diffusion tops at 0 and below."""
+    first, contact = tech.first_conductor, tech.device_contact
+    cut, bus = tech.above(first)
+    line = mos.line_height(tech)
+    trial = Shapes()
+    stack = via.stack(tech, trial, 0, 0, first, tech.crossing_conductor)
+    landing = Box(0, 0, 0, 0).grow(tech.rule("size", cut) // 2).grow(tech.rule("below_enclosure", cut),
+                                                                     tech.rule("below_end", cut))
+    gap = max(tech.rule("size", cut) + tech.rule("space", cut), landing.height + tech.rule("space", first))
+    size = tech.rule("size", contact)
+    bar_top = tech.snap_down(-line - tech.rule("space", bus) - stack[bus].top + size // 2)
+    heights = [size + 2 * tech.rule("poly_end", contact) + tech.rule("poly_space"),
+               size + tech.rule("space", contact),
+               stack[first].height + tech.rule("space", first),
+               stack[bus].height + tech.rule("space", bus)]
+    if "poly_contact_marker" in tech.layers:
+        heights.append(size + 2 * tech.rule("poly_contact_marker_enclosure") + tech.rule("poly_contact_marker_space"))
+    return Rows(line, tech.snap_up(line // 2), tech.snap_up(gap), bar_top, tech.snap_up(max(heights)), stack,
+                stack[first].width // 2)
+
+
+def levels(tech, found, tracks):
+    """{part name: level} of the gate bars, each bar run on to its enable line; bars on one level keep clear of
+    each other. Greedy by left end, which uses the fewest levels for intervals."""
+    clearance = max(tech.rule("space", tech.first_conductor), tech.rule("space", tech.bus_conductor),
+                    tech.rule("poly_space"), tech.rule("poly_contact_marker_space", absent=0))
+    pad = rows(tech).pad
+    spans = {}
+    for part in found:
+        left, right = bar_span(tech, part)
+        track = tracks[part.gate]
+        spans[part.name] = (min(left, track - pad), max(right, track + pad))
+    ends, placed = [], {}
+    for name in sorted(spans, key=lambda key: spans[key]):
+        left, right = spans[name]
+        level = next((index for index, end in enumerate(ends) if end + clearance <= left), len(ends))
+        if level == len(ends):
+            ends.append(right)
+        ends[level] = right
+        placed[name] = level
+    return placed
+
+
+def draw_band(tech, found, height, tracks):
+    """A band in its own frame: the parts' diffusions with their tops at height, the bus line just below y = 0,
+    the storage contacts' row above height, the gate bars on their levels below the bus line and each bar's stack
+    up to its enable line. Returns the shapes, {part name: mos.Mos} and the bus line's centre."""
+    first = tech.first_conductor
+    cut, bus = tech.above(first)
+    size = tech.rule("size", cut)
+    geometry = rows(tech)
+    bus_centre = -geometry.line // 2
+    store = height + geometry.store
+    placed = levels(tech, found, tracks)
+    shapes, drawn = Shapes(), {}
+    for part in found:
+        width, length, fingers = part.size
+        rows_at = {group: store if net == "st" else bus_centre for group, net in part.nets.items()}
+        device = mos.draw(tech, shapes, part.kind, width, length, fingers, part.x, height - width, rows_at,
+                          bar_top=geometry.bar_top - placed[part.name] * geometry.pitch)
+        for strip, group in device.columns:
+            centre = store if part.nets[group] == "st" else bus_centre
+            landed = shapes.add(cut, centered(strip.center[0], centre, size, size))
+            shapes.add(first, landed.grow(tech.rule("below_enclosure", cut), tech.rule("below_end", cut)))
+        track, bar = tracks[part.gate], device.gate
+        shapes.add(first, Box(min(bar.left, track), bar.bottom, max(bar.right, track), bar.top))
+        via.stack(tech, shapes, track, bar.center[1], first, tech.crossing_conductor)
+        drawn[part.name] = device
+    return shapes, drawn, bus_centre
+
+
+def choose_tracks(tech, found, columns, pitch):
+    """x of each enable, vdd and vpw line on the crossing conductor. A tap's line stands over the tap; an enable's
+    line stands over the first bar on that enable, as near its middle as the other lines allow. Returns the lines
+    and the positions that lines must keep clear of (the p taps' stacks)."""
+    tap = tap_width(tech)
+    fixed = {name: left + tap // 2 for name, left in columns.taps.items()}
+    taken = list(fixed.values())
+    tracks = {name: x for name, x in fixed.items() if name in (PWELL_PORT, "vdd")}
+    owners = {}
+    for part in sorted(found, key=lambda item: (item.band, item.x)):
+        owners.setdefault(part.gate, part)
+    pad = rows(tech).pad
+    for gate, part in sorted(owners.items(), key=lambda item: bar_span(tech, item[1])[1] - bar_span(tech, item[1])[0]):
+        left, right = bar_span(tech, part)
+        inside = (left + pad, right - pad)
+        middle = tech.snap_down((left + right) // 2)
+        tracks[gate] = free_spot(tech, taken, pitch, middle, inside)
+        taken.append(tracks[gate])
+    return tracks, taken
+
+
+def free_spot(tech, taken, pitch, preferred, inside):
+    """The grid point nearest preferred, inside the range if any there is free, that stays pitch from every taken x."""
+    def free(x):
+        return all(abs(x - other) >= pitch for other in taken)
+    low, high = tech.snap_up(min(inside)), tech.snap_down(max(inside))
+    candidates = [x for x in range(low, high + 1, tech.grid) if free(x)]
+    if not candidates:
+        step = 0
+        while not candidates:
+            step += tech.grid
+            candidates = [x for x in (preferred - step, preferred + step) if free(x)]
+    return min(candidates, key=lambda x: (abs(x - preferred), x))
+
+
+def shield_boxes(tech, band_box, line, width):
+    """The two vss lines over a band's diffusion, one along each edge that a line runs beside. The lines sit
+    just outside the diffusion, and Magic couples a line's edge to the diffusion beyond it over some um, so each
+    shield takes that coupling to the other terminal's columns."""
+    space = tech.rule("space", tech.bus_conductor)
+    return [Box(0, band_box.bottom + space, width, band_box.bottom + space + line),
+            Box(0, band_box.top - space - line, width, band_box.top - space)]
+
+
+def draw_bands(tech, table):
+    first, bus, cross = tech.first_conductor, tech.bus_conductor, tech.crossing_conductor
+    isolated = table.get("isolated_pwell", False)
+    found = parts(tech, table)
+    columns = place_columns(tech, found, isolated)
+    geometry = rows(tech)
+    line_width = geometry.stack[cross].width
+    pitch = line_width + tech.rule("space", cross)
+    tracks, taken = choose_tracks(tech, found, columns, pitch)
+
+    # each band at least holds its two shields and a tap's stack between them
+    least = 2 * (geometry.line + 2 * tech.rule("space", bus)) + geometry.stack[bus].height
+    heights = {band: max([least] + [part.size[0] for part in found if part.band == band]) for band in (1, 2)}
+    bands = {band: draw_band(tech, [part for part in found if part.band == band], heights[band], tracks)
+             for band in (1, 2)}
+    shapes = Shapes()
+    moves = stack_bands(tech, found, heights, bands, isolated)
+    for band, (drawn_shapes, drawn, _) in bands.items():
+        shapes.extend(drawn_shapes.transformed(moves[band]))
+        for part in found:
+            if part.name in drawn:
+                part.diffusion = moves[band](drawn[part.name].diffusion)
+    band_boxes = {band: moves[band](Box(0, 0, 0, heights[band])) for band in (1, 2)}
+    lines = {name: moves[band](Box(0, bands[band][2], 0, bands[band][2])).bottom
+             for name, band in (("wbus", 1), ("rbus", 2))}
+
+    st_line, pads = route_bands(tech, shapes, band_boxes, geometry, taken + list(tracks.values()), line_width)
+    island = pads[tech.mim["bottom"]]
+    margin = plate_margin(tech)
+    width = max(columns.width, tech.snap(table["mim_width"]) + 2 * margin,
+                island.right + tech.rule("sheet_space", tech.mim["bottom"]) + margin)
+    if isolated:
+        # facing deep n-wells of the cells mirrored onto the right edge stay apart
+        width = max(width, columns.hole[1] + tech.rule("deep_nwell_hole_enclosure")
+                    + half(tech, tech.rule("deep_nwell_space")))
+    capacitor = draw_plate(tech, shapes, table, island, pads[tech.mim["top"]], margin)
+    top_reach = max(box.top for boxes in shapes.boxes.values() for box in boxes)
+    height = tech.snap_up(max(capacitor.plate.top + margin, top_reach + edge_clearance(tech)))
+
+    # wells and taps
+    hole = None
+    if isolated:
+        nmos = [part.diffusion for part in found if part.column == "nmos"]
+        space = tech.rule("nwell_ndiffusion_space")
+        hole = Box(columns.hole[0], min(box.bottom for box in nmos) - space, columns.hole[1],
+                   max(box.top for box in nmos) + space)
+        deep, _ = ring_module.isolated_pwell(tech, shapes, hole)
+        height = max(height, tech.snap_up(deep.top + half(tech, tech.rule("deep_nwell_space"))))
+    ptaps = draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, geometry.line)
+    draw_nwell(tech, shapes, found, columns, band_boxes, width, height, hole)
+
+    # lines across and along the cell
+    pins = {}
+    for name, x in tracks.items():
+        line = shapes.add(cross, Box(x - line_width // 2, 0, x - line_width // 2 + line_width, height))
+        pins[name] = Pin(name, cross, line, (x, band_boxes[1].center[1]))
+    for name, bottom in lines.items():
+        line = shapes.add(bus, Box(0, bottom - geometry.line // 2, width, bottom - geometry.line // 2 + geometry.line))
+        pins[name] = Pin(name, bus, line, (tech.grid * 20, line.center[1]))
+    pins["st"] = Pin("st", bus, st_line)
+    cut, _ = tech.above(first)
+    size = tech.rule("size", cut)
+    shields = {}
+    for name, band in (("wbus", 1), ("rbus", 2)):
+        shields[name] = []
+        for box in shield_boxes(tech, band_boxes[band], geometry.line, width):
+            line = shapes.add(bus, box)
+            for ptap in ptaps["vss"]:
+                landed = shapes.add(cut, centered(tech.snap_down(ptap.center[0]), line.center[1], size, size))
+                shapes.add(first, landed.grow(tech.rule("below_enclosure", cut), tech.rule("below_end", cut)))
+            shields[name].append(Pin("vss", bus, line))
+
+    sheet = Box(0, 0, width, height)
+    pins["vss"] = draw_bottom_plate(tech, shapes, sheet, island, capacitor)
+    for pin in pins.values():
+        shapes.label_pin(pin)
+    shapes.add("boundary", sheet)
+    return Cell(shapes, sheet, capacitor, table, pins, shields)
+
+
+def edge_clearance(tech):
+    """Half the largest spacing of the layers that the gate bars use, which each cell keeps from an edge where a
+    mirrored neighbour brings its own."""
+    spaces = [tech.rule("space", metal) for metal in (tech.first_conductor, tech.bus_conductor,
+                                                      tech.crossing_conductor)]
+    return half(tech, max(spaces + [tech.rule("poly_space"), tech.rule("poly_contact_marker_space", absent=0)]))
+
+
+def stack_bands(tech, found, heights, bands, isolated):
+    """{band: function moving a box of that band's frame into the cell}: the write band clear of the mirrored
+    neighbour below (and far enough up for the isolated p-well's frame), the read band mirrored above it."""
+    geometry = rows(tech)
+    low = min(box.bottom for boxes in bands[1][0].boxes.values() for box in boxes)
+    base = tech.snap_up(edge_clearance(tech) - low)
+    if isolated:
+        frame = tech.rule("deep_nwell_hole_enclosure") + tech.rule("nwell_deep_nwell_enclosure")
+        widest = max(part.size[0] for part in found if part.column == "nmos" and part.band == 1)
+        base = max(base, frame + tech.rule("nwell_ndiffusion_space") - (heights[1] - widest))
+    mirror = base + heights[1] + 2 * geometry.store + geometry.gap + heights[2]
+    return {1: lambda box: box.moved(0, base),
+            2: lambda box: Box(box.left, mirror - box.top, box.right, mirror - box.bottom)}
+
+
+def route_bands(tech, shapes, band_boxes, geometry, taken, line_width):
+    """The storage line over both bands' storage rows, and the stack from it up to the plate's conductor through
+    an island of the bottom-plate conductor, at a point that no line on the crossing conductor passes. Returns the
+    line and the stack's pads."""
+    bus, cross = tech.bus_conductor, tech.crossing_conductor
+    cut, _ = tech.above(tech.first_conductor)
+    low, high = band_boxes[1].top + geometry.store, band_boxes[2].bottom - geometry.store
+    stores = [box for box in shapes.boxes[cut] if low <= box.center[1] <= high]
+    end = tech.rule("above_end", cut)
+    left, right = min(box.left for box in stores) - end, max(box.right for box in stores) + end
+    trial = Shapes()
+    island_pads = via.stack(tech, trial, 0, 0, bus, tech.mim["top"], upright=False)
+    reach = max(pad.width for pad in island_pads.values()) // 2
+    clear = island_pads[cross].width // 2 + line_width // 2 + tech.rule("space", cross)
+    # the island stands amid the bottom plate's sheet, which Magic holds to the wide-metal spacing near its edges
+    x = free_spot(tech, taken, clear, tech.snap_down((left + right) // 2), (left + reach, right - reach))
+    pads = via.stack(tech, shapes, x, (low + high) // 2, bus, tech.mim["top"], upright=False)
+    line = shapes.add(bus, Box(min(left, pads[bus].left), low - geometry.line // 2, max(right, pads[bus].right),
+                               high + geometry.line // 2))
+    return line, pads
+
+
+def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line):
+    """The taps and their stacks: the isolated p-well's p tap up to the vpw line, the n tap up to the vdd line, and
+    a p tap over the whole height at each substrate edge, down to the bottom plate. Returns the p taps by rail."""
+    first, cross, bottom_metal = tech.first_conductor, tech.crossing_conductor, tech.mim["bottom"]
+    edge = half(tech, tech.rule("diffusion_space"))
+    reach = tech.rule("implant_tap_enclosure")
+    write_y, read_y = band_boxes[1].center[1], band_boxes[2].center[1]
+    taps = columns.taps
+    ptaps = {"vss": [], PWELL_PORT: []}
+    if PWELL_PORT in taps:
+        nmos = [part.diffusion for part in found if part.column == "nmos"]
+        strip = ring_module.tap(tech, shapes, "p", taps[PWELL_PORT], min(box.bottom for box in nmos),
+                                max(box.top for box in nmos))
+        via.stack(tech, shapes, strip.center[0], min(max(write_y, strip.bottom + line), strip.top - line), first, cross)
+        ptaps[PWELL_PORT].append(strip)
+    strip = ring_module.tap(tech, shapes, "n", taps["vdd"], band_boxes[2].bottom, band_boxes[2].top)
+    via.stack(tech, shapes, strip.center[0], read_y, first, cross)
+
+    for name in ("vss_left", "vss_right"):
+        if name not in taps:
+            continue
+        strip = ring_module.tap(tech, shapes, "p", taps[name], edge, height - edge)
+        left, right = (0, strip.right + reach) if name == "vss_left" else (strip.left - reach, width)
+        shapes.add("pimplant", Box(left, 0, right, height))
+        pads = via.stack(tech, shapes, strip.center[0], write_y, first, bottom_metal, top_pad=False)
+        # a pad that comes within half its conductor's spacing of an edge runs on to it, where the mirrored
+        # neighbour brings its own
+        for metal, pad in pads.items():
+            if metal == bottom_metal:
+                continue
+            near = half(tech, tech.rule("space", metal))
+            if 0 < pad.left < near:
+                shapes.add(metal, Box(0, pad.bottom, pad.right, pad.top))
+            if 0 < width - pad.right < near:
+                shapes.add(metal, Box(pad.left, pad.bottom, width, pad.top))
+        ptaps["vss"].append(strip)
+    return ptaps
+
+
+def draw_nwell(tech, shapes, found, columns, band_boxes, width, height, hole):
+    """The pmos' n-well: a box over each band's pmos and the n tap, joined across the storage row, and the
+    isolated p-well's frame where there is one. A well edge within half the well spacing of the cell's edge runs on
+    to it, so that it merges with the mirrored neighbour's."""
+    enclosure = max(tech.rule("nwell_pdiffusion_enclosure"), tech.rule("nwell_ntap_enclosure"))
+    boxes = []
+    for band in (1, 2):
+        pieces = [part.diffusion for part in found if part.column == "pmos" and part.band == band]
+        if band == 2:
+            pieces.append(Box(columns.taps["vdd"], band_boxes[2].bottom, columns.taps["vdd"] + tap_width(tech),
+                              band_boxes[2].top))
+        box = pieces[0]
+        for piece in pieces[1:]:
+            box = box.union(piece)
+        boxes.append(box.grow(enclosure))
+    low, high = boxes
+    boxes.append(Box(max(low.left, high.left), low.top, min(low.right, high.right), high.bottom))
+    near = half(tech, tech.rule("nwell_space"))
+    for box in boxes:
+        left = 0 if box.left < near else box.left
+        right = width if width - box.right < near else box.right
+        bottom = 0 if box.bottom < near else box.bottom
+        top = height if height - box.top < near else box.top
+        shapes.add("nwell", Box(left, bottom, right, top))
+    if hole is not None:
+        outer = hole.grow(tech.rule("deep_nwell_hole_enclosure") + tech.rule("nwell_deep_nwell_enclosure"))
+        if 0 < outer.bottom < near:
+            shapes.add("nwell", Box(outer.left, 0, outer.right, outer.top))

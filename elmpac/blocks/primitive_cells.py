@@ -151,13 +151,17 @@ def prim_tiler(tech, sizes, layout):
             names += [(f"{name}{place.row}", name) for name in ("wbus", "rbus")]
         if place.row == 0:
             names += [(f"{name}{place.column}", name) for name in ("wen", "wen_b", "ren", "ren_b")]
-            names.append(("vdd", "vdd"))
+            names += [(name, name) for name in ("vdd", pipeline.PWELL_PORT) if name in unit.pins]
         if place.row == 0 and place.column == 0:
             names.append(("vss", "vss"))
         for text, name in names:
             pin = unit.pins[name]
             x, y = tiler.point(place, *pin.spot)
             top.shapes(layout.layer(*tech.label(pin.conductor))).insert(db.Text(text, db.Trans(x, y)))
+    # the isolated p-wells' deep n-wells stop short of the cells' edges, where their frames of n-well end, so
+    # facing ones are joined under the frames
+    if "deep_nwell" in unit.shapes.boxes:
+        tiler.close_gaps(top, layout.layer(*tech.layer("deep_nwell")), tech.rule("deep_nwell_space"))
     box = Box(0, 0, columns * unit.box.width, rows * unit.box.height)
     top.shapes(layout.layer(*tech.layer("boundary"))).insert(db.Box(box.left, box.bottom, box.right, box.top))
     return TestCell(top, box)

@@ -46,7 +46,7 @@ def diffusion_length(tech, length, fingers):
     return lefts[-1] + tech.rule("size", tech.device_contact) + end
 
 
-def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None):
+def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None, bar_top=None):
     """A device with its diffusion's lower left corner at (x, y), in nm.
 
     Without lines_at every column is contacted over the whole width of the diffusion. lines_at, {"outer": y,
@@ -54,6 +54,9 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None):
     contact, as near that line as the diffusion allows, and a strip only from there to the line. A switch
     draws its columns so, because facing strips of its two terminals couple the held node to the bus. The
     price is the diffusion's resistance from the contact to the far end of each finger.
+
+    bar_top, where given, is the highest that the gate bar's contacts may reach, for a caller that keeps other
+    wiring between the bar and the diffusion.
     """
     if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
         raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
@@ -102,7 +105,8 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None):
     bar_height = tech.snap_up(max(contact + 2 * side,
                                   tech.rule("size", via_cut) + 2 * tech.rule("below_enclosure", via_cut)))
     contact_top = tech.snap_down(min(y - clearance,
-                                     strip_bottom - space - (bar_height - contact) // 2))
+                                     strip_bottom - space - (bar_height - contact) // 2,
+                                     *([bar_top] if bar_top is not None else [])))
     contact_bottom = contact_top - contact
     # Magic wants the larger enclosure on both sides of one direction for every contact on the bar
     cuts = Box(x + gates[0] + length // 2 - contact // 2, contact_bottom,

@@ -98,3 +98,19 @@ def nwell_ring(tech, shapes, inner, name="nwell"):
     for piece in frame(inner.grow(-extra), tap_width(tech) + 2 * extra):
         shapes.add("nwell", piece)
     return Ring(name, inner, outer, "vdd")
+
+
+def isolated_pwell(tech, shapes, hole):
+    """A p-well cut off from the substrate: a deep n-well under the box hole, grown by the kit's enclosure of an
+    n-well hole, and a frame of n-well over the deep n-well's edge, from that enclosure inside to the n-well's
+    enclosure of the deep n-well outside. The frame joins whatever n-well touches it, so it needs no taps of its
+    own where it meets a tapped well. Returns the deep n-well and the frame's outer edge."""
+    inside, outside = tech.rule("deep_nwell_hole_enclosure"), tech.rule("nwell_deep_nwell_enclosure")
+    deep = hole.grow(inside)
+    if min(deep.width, deep.height) < tech.rule("deep_nwell_width"):
+        raise ValueError(f"a p-well of {hole.width / 1000:g} x {hole.height / 1000:g} um needs a deep n-well under "
+                         "the kit's least width")
+    shapes.add("deep_nwell", deep)
+    for piece in frame(hole, inside + outside):
+        shapes.add("nwell", piece)
+    return deep, hole.grow(inside + outside)

@@ -57,3 +57,17 @@ def tile(top, cell, box, rows, columns):
     for place in found:
         top.insert(db.CellInstArray(cell.cell_index(), transform(place)))
     return found
+
+
+def close_gaps(top, layer, space):
+    """Shapes on layer in top that fill every gap narrower than space between the tiled cells' shapes of that
+    layer, so that wells which the kit keeps far apart or merged merge across the cells' edges. Returns the added
+    region. A cell must keep its own shapes of the layer either that far from the edges that face their
+    neighbours' or close enough for them to be joined."""
+    layout = top.layout()
+    drawn = db.Region(top.begin_shapes_rec(layer)).merged()
+    reach = (space - 1) // 2
+    joined = drawn.sized(reach).sized(-reach).merged()
+    added = joined - drawn
+    top.shapes(layer).insert(added)
+    return added

@@ -1,0 +1,15 @@
+# The guide's switch and dummies with every nmos on the substrate: dummies without an isolated p-well.
+
+[pipeline_cell]
+mim_ff = 245.0
+mim_width = 11.9
+write_n = {w = 18.0, l = 0.15, fingers = 6}
+write_p = {w = 42.0, l = 0.16, fingers = 14}
+dummy_n = {w = 12.6, l = 0.15, fingers = 4}
+dummy_p = {w = 23.1, l = 0.16, fingers = 7}
+read_n = {w = 2.0, l = 0.15, fingers = 1}
+read_p = {w = 2.0, l = 0.16, fingers = 1}
+
+[primitives]
+device = {w = 1.0, l = 0.15, fingers = 1}
+row = {w = 2.0, l = 0.15, fingers = 2}
