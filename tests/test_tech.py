@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -169,6 +170,10 @@ def test_rule_of_a_stack_layer_left_out_is_an_error(path):
 # the sizes table against the kit
 
 def sizes_table(name):
+    """A kit's sizes table to change in a test. On SKY130 it is the first cut of tests/cases, because the committed
+    table follows the write-switch study."""
+    if name == "sky130":
+        return tech.read(Path(__file__).parent / "cases" / "sizes_sky130_first_cut.toml")
     return tech.read(tech.KITS / f"sizes_{name}.toml")
 
 
@@ -361,7 +366,8 @@ def test_build_refuses_a_bad_sizes_table_in_one_line(tmp_path, monkeypatch, caps
     kits = tmp_path / "kits"
     shutil.copytree(tech.KITS, kits)
     path = kits / "sizes_sky130.toml"
-    path.write_text(path.read_text().replace("l = 0.15, fingers = 4", "l = 0.148, fingers = 4", 1))
+    first_cut = (Path(__file__).parent / "cases" / "sizes_sky130_first_cut.toml").read_text()
+    path.write_text(first_cut.replace("l = 0.15, fingers = 4", "l = 0.148, fingers = 4", 1))
     monkeypatch.setattr(tech, "KITS", kits)
     assert build.main(["sky130", "--out", str(tmp_path / "out")]) == 2
     error = capsys.readouterr().err
