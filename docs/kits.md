@@ -24,6 +24,7 @@ grid`, and the build then exits 2 and leaves `build/KIT/` as it was.
 | MIM top plate contacted from | met4 (via3) | TopMetal1 (TopVia1) |
 | n implant | nsdm, drawn | none, n+ is Activ without pSD |
 | tap layer | tap | Activ |
+| deep n-well for an isolated p-well | dnwell, 3.0 um wide (dnwell.2), 6.3 um apart (dnwell.3), framed by n-well 1.03 um in (nwell.6) and 0.4 um out (nwell.5) | none for the low-voltage devices |
 
 The implant enclosure comes in three parts, because SG13G2 has three rules where SKY130 has one value. pSD
 extends 0.18 um beyond Activ along the channel (pSD.c), 0.3 um beyond it at the gate ends (pSD.i) and 0.03 um
@@ -67,6 +68,49 @@ Activ is silicided, but SKY130's diffusion is not (120 and 197 ohm per square fo
 tech file), and the extraction that `signoff` simulates does not carry it, so the SKY130 write-switch study has
 to count it. The `droop` bench on the extracted SG13G2 first-cut cell at `ff_hot` went from 5.39 mV with the
 shields alone to 1.12 mV with one contact per column (`signoff sim` of `benches/droop.sp`).
+
+## Two bands, dummies and the isolated p-well
+
+A table with storage-side dummies, an isolated p-well or switches too wide for one band under the plate is drawn
+on two bands (`pipeline.draw_bands`). The write band holds the write switch, with `wbus` on a line along its lower
+edge and the `st` contacts along its upper edge. The read band is its mirror image above it, with the read switch
+and the dummies, `st` along its lower edge and `rbus` along its upper edge. So one `st` line runs between the
+bands and no storage wiring crosses a bus. Each column is contacted once, at its own line, as on one band. Across
+the row the nmos of the write switch and its dummy stand first (in the isolated p-well where there is one, with
+its p tap on `vpw`), then every pmos in one n-well with the n tap, then the read nmos beside a p tap on vss at the
+right edge. Each dummy's gate bar runs on, on a level of its own further from the diffusion, to the enable line of
+the opposite switch device, so the nmos dummy sits on `wen_b` and the pmos dummy on `wen`. The plate lies over the
+read band, above the island of the storage stack, and the cell is as wide as the wider band needs, or as the
+plate with its margin if that is wider. A table whose plate is narrower than the bands therefore wastes height, so
+a plate as wide as the bands (13.315 um for the working table below) gives the smallest cell.
+
+The lines sit just outside the diffusion, and Magic couples a line's edge to diffusion beyond it over up to 8 um
+(`sidehalo 8` in the kit's tech file), so each band carries a vss line along both of its line-side edges, over the
+diffusion. With either shield alone the guide table's cell gave 0.22 to 0.24 fF between `st` and `wbus`, with both
+0.147 fF. What is left comes mostly from the write switch's own contacts. Magic extracted 28 aF between the two
+terminals of a lone six-finger nmos with lines, shields and contact strips taken away (its first conductor only over
+each contact), and about 5 aF per finger in every variant we tried, whatever the finger width. These figures are
+from `magic` runs on trial drawings outside the project, which are not committed. Only fewer, wider fingers cut
+that share. The bus-side shield costs wiring capacitance on `wbus`, about 1.3 fF per cell.
+
+The table gives what `signoff extract` wrote for each table, summed per pair of nets, and the cell's size. The
+working table is the one committed for the layout (`elmpac/kits/sizes_sky130.toml`, the third planning exploration
+with a 4 um read switch in two fingers); the others are `tests/cases/sizes_sky130_NAME.toml`. Each was built with
+`python -m elmpac.build sky130 --sizes TABLE` and checked with a configuration of our own pointing at that build
+(not committed), whose `signoff run --only drc,lvs` passed for the cell and for `prim_tiler`.
+
+| table | write switch, dummies | cell (um) | area (um2) | `st` to `wbus` | `st` to `rbus` | wiring on `st` | wiring on `wbus` |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| working | 18/42 um, 12.6/23.1 um, isolated | 14.155 x 15.94 | 225.6 | 0.154 fF | 0.035 fF | 9.58 fF | 4.35 fF |
+| guide | the same, 2 um read switch | 14.14 x 15.95 | 225.5 | 0.147 fF | 0.023 fF | 9.24 fF | 4.35 fF |
+| narrow | 12/24 um, 8.4/13.2 um, isolated | 11.84 x 17.825 | 211.0 | 0.094 fF | 0.019 fF | 7.21 fF | 3.39 fF |
+| dummies | as guide, no isolated p-well | 12.74 x 16.055 | 204.5 | 0.154 fF | 0.023 fF | 8.59 fF | 3.94 fF |
+| isolated | 18/42 um, no dummies, isolated | 13.765 x 17.005 | 234.1 | 0.122 fF | 0.023 fF | 7.91 fF | 4.27 fF |
+| first cut (one band) | 12/12 um, none | 13.0 x 13.505 | 175.6 | 0.102 fF | 0.130 fF | 6.14 fF | 2.90 fF |
+
+By the estimate of the shields table above (MIM at the `ff_hot` density plus the wiring on `st`, both buses
+swinging 1.38 V), the working table's 0.189 fF gives a kick of about 1.15 mV, against the 2 mV droop row. The
+droop bench on the extracted cell decides, and the write-switch study has to count it.
 
 ## Magic on SG13G2
 

@@ -10,9 +10,10 @@ Each has a small test cell with its own schematic, signed off in `signoff/primit
 | transmission gate | `tgate` | `prim_tgate` | the storage cell's write switch with a p tap and an n tap in the switch's well |
 | MIM unit and dummy ring | `mim` | `prim_mim` | the storage cell's plate, contacted along its middle, inside four dummy plates whose both plates are on vss |
 | substrate guard ring | `ring` | `prim_ring_substrate` | a closed ring of p taps on vss around an nmos |
+| isolated p-well | `ring` | (in `pipeline_cell` where the table isolates the write nmos) | a deep n-well under the p-well, with a frame of n-well over its edge |
 | n-well guard ring | `ring` | `prim_ring_nwell` | a closed ring of n taps on vdd in a ring of n-well, around an nmos with its own p tap |
 | dummy devices | `dummy` | `prim_dummies` | a two-finger nmos between two one-finger dummies, each with drain, gate and source joined on the first conductor and tied to the p tap beside it |
-| mirrored tiler | `tiler` | `prim_tiler` | three rows and three columns of the storage cell, odd columns mirrored in x and odd rows in y, so that every kind of abutment occurs |
+| mirrored tiler | `tiler` | `prim_tiler` | three rows and three columns of the storage cell, odd columns mirrored in x and odd rows in y, so that every kind of abutment occurs, and the deep n-wells that face across an edge joined |
 | via stacks | `via` | (in all of them) | cut arrays and pads between any two conductors of the stack |
 
 LVS drops the dummies of `prim_dummies` and `prim_mim` as shorted devices, so their schematics hold only the
@@ -25,7 +26,28 @@ SG13G2's TopMetal1 over the storage stack 0.69 um from the bottom edge, half of 
 Metal1 pad over the left p tap 0.04 um from the left edge. The cell now has a second p tap right of the read
 switch, and every layer keeps half its spacing from an edge or runs on to it, which the three by three
 `prim_tiler` passes in DRC on both kits. Its buses join along the rows and
-its enables along the columns, and each column's vdd line is labelled `vdd` and joined one level up.
+its enables along the columns, and each column's vdd line is labelled `vdd` and joined one level up. Where the
+cell has an isolated p-well, each column's vpw line is labelled `vpw` and joined one level up the same way.
+
+## Isolated p-well
+
+`ring.isolated_pwell` cuts a p-well off from the substrate. It draws a deep n-well under the box it is given,
+grown by the kit's enclosure of an n-well hole (nwell.6, 1.03 um on SKY130), and a frame of n-well over the deep
+n-well's edge, from that enclosure inside to the n-well's enclosure of the deep n-well outside (nwell.5, 0.4 um).
+The frame has no taps of its own. It is meant to merge with a tapped n-well, which in the storage cell is the
+pmos well, so Magic's n-well to deep n-well spacing on other nets (nwell.7, 4.5 um) never applies. A p diffusion
+may not straddle the deep n-well's edge (dnwell.5), so the cell keeps its pmos the n-well's enclosure of a p
+diffusion (0.18 um) outside it. SG13G2 has no deep n-well for its low-voltage devices, and its table gives
+`"none"` for the layer and the four rules.
+
+The deep n-well ends 0.4 um inside the cell's left and bottom edges, under the frame. Cells mirrored onto those
+edges bring their deep n-wells within 0.8 um of each other, under 6.3 um of dnwell.3, so `tiler.close_gaps`
+fills every gap under the kit's spacing between the tiled cells' deep n-wells, which lie under the merged frames
+there. Towards the right and top edges the cell keeps its deep n-well half of dnwell.3 away, so those gaps stay
+open. We checked `prim_tiler` of the guide table (`tests/cases/sizes_sky130_guide.toml`) with `signoff run --only
+drc` on a configuration of our own pointing at that build (not committed). Without the joins the deep n-well
+spacing failed at 8 places in the KLayout deck (which calls it dnwell.2) and at 8 in Magic (dnwell.3), and with
+them the tiler passed.
 
 ## Own rows
 
@@ -43,7 +65,10 @@ therefore too weak by this single time constant estimate, and the row stands in 
 write-switch study resizes it. The settling bench agrees: the lone first-cut SKY130 cell leaves 1.10 mV at
 `ss_hot` and 15.7 mV at 27 C on the step from 1.32 V to 0.85 V (`python -m elmpac.sizing study sky130 --report`,
 `docs/sizing.md`). The review deck's 0.081 mV (`benches/review/settling_ss.spice`) came from steps centred on
-mid-supply, which miss the weak zone.
+mid-supply, which miss the weak zone. With the working table of the layout work (the third planning
+exploration's 18/42 um switch, bodies on the rails as `prim_tgate` has them) `tgate_ron` read 1880 ohm, met, in
+`signoff run signoff/primitives_sky130.toml`, which then failed only because the pending row had nothing left
+under it.
 
 ## Ring closure
 
