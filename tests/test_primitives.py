@@ -161,3 +161,43 @@ def test_gate_bar_kept_under_bar_top(kit):
     # the bar's poly is its contacts grown by the poly end, so the contacts' top is the poly's top less that
     assert held.poly.top - kit.rule("poly_end", kit.device_contact) <= limit
     assert free.poly.top - kit.rule("poly_end", kit.device_contact) > limit
+
+
+def test_usual_ends_keep_the_drawing(kit):
+    length = kit.snap(kit.devices["min_length"])
+    assert mos.extent(kit, length, 3) == (0, mos.diffusion_length(kit, length, 3))
+    plain = mos.draw(kit, Shapes(), "n", 1000, length, 3, 0, 0)
+    given = mos.draw(kit, Shapes(), "n", 1000, length, 3, 0, 0, ends=(None, None))
+    assert plain == given
+
+
+@pytest.mark.parametrize("length", [150, 160])
+def test_lean_ends_enclose_the_contact_by_the_smaller_enclosure(sky130, length):
+    contact = sky130.device_contact
+    shapes = Shapes()
+    ends = mos.lean_ends(sky130, length, 3)
+    device = mos.draw(sky130, shapes, "n", 2000, length, 3, 0, 0, {"outer": 2500, "inner": -500}, ends=ends)
+    cuts = sorted(shapes.boxes[contact], key=lambda box: box.left)
+    cuts = [box for box in cuts if device.diffusion.bottom <= box.bottom and box.top <= device.diffusion.top]
+    enclosure = sky130.rule("diffusion_enclosure", contact)
+    assert cuts[0].left - device.diffusion.left == enclosure
+    assert device.diffusion.right - cuts[-1].right == enclosure
+    # the contacts near a line keep the larger enclosure along the column
+    assert device.diffusion.top - cuts[0].top >= sky130.rule("diffusion_end", contact)
+    _, _, _, gates = mos.geometry(sky130, length, 3)
+    assert gates[0] - (device.diffusion.left - 0) >= sky130.rule("diffusion_gate_extension")
+    assert device.diffusion.right - (gates[-1] + length) >= sky130.rule("diffusion_gate_extension")
+    assert device.diffusion.width < mos.diffusion_length(sky130, length, 3)
+
+
+def test_an_end_left_bare_gets_no_contact(kit):
+    length = kit.snap(kit.devices["min_length"])
+    reach = kit.rule("diffusion_gate_extension")
+    shapes = Shapes()
+    device = mos.draw(kit, shapes, "n", 1000, length, 2, 0, 0, {"outer": 1500, "inner": -500},
+                      ends=(mos.End(reach, contacted=False), None))
+    assert [group for _, group in device.columns] == ["inner", "outer"]
+    _, _, _, gates = mos.geometry(kit, length, 2)
+    assert device.diffusion.left == gates[0] - reach
+    assert all(box.left > device.diffusion.left + reach for box in shapes.boxes[kit.device_contact]
+               if box.bottom >= device.diffusion.bottom)

@@ -33,11 +33,18 @@ def geometry(tech, length, fingers):
     contact = tech.rule("size", tech.device_contact)
     gap = tech.rule("contact_gate_space")
     end = max(tech.rule("diffusion_end", tech.device_contact), tech.rule("diffusion_gate_extension") - gap - contact)
-    inner = max(contact + 2 * gap, tech.rule("poly_space"), tech.rule("diffusion_gate_extension"))
+    inner = inner_column(tech)
     pitch = tech.snap_up(inner + length)
     lefts = [end + index * pitch for index in range(fingers + 1)]
     gates = [tech.snap_down(left + contact + (inner - contact) // 2) for left in lefts[:-1]]
     return pitch, end, lefts, gates
+
+
+def inner_column(tech):
+    """The x length of a contact column between two gates."""
+    contact = tech.rule("size", tech.device_contact)
+    return max(contact + 2 * tech.rule("contact_gate_space"), tech.rule("poly_space"),
+               tech.rule("diffusion_gate_extension"))
 
 
 def diffusion_length(tech, length, fingers):
@@ -46,7 +53,36 @@ def diffusion_length(tech, length, fingers):
     return lefts[-1] + tech.rule("size", tech.device_contact) + end
 
 
-def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None, bar_top=None):
+@dataclass(frozen=True)
+class End:
+    """An end column drawn other than the usual: the diffusion's reach beyond the outermost gate, in nm, and
+    whether the column gets a contact of its own (a column shared with a neighbour on the same diffusion is
+    contacted once, by one of the two)."""
+    reach: int
+    contacted: bool = True
+
+
+def lean_ends(tech, length, fingers):
+    """Both end columns as short as the kit allows where each column has one contact near a line, so that the
+    diffusion encloses it by the larger enclosure along the column: the smaller enclosure beyond the contact, and
+    no less than the diffusion's extension past a gate."""
+    contact = tech.device_contact
+    size, enclosure = tech.rule("size", contact), tech.rule("diffusion_enclosure", contact)
+    least = tech.rule("diffusion_gate_extension")
+    _, _, lefts, gates = geometry(tech, length, fingers)
+    return (End(max(least, gates[0] - lefts[0] + enclosure)),
+            End(max(least, lefts[-1] + size + enclosure - gates[-1] - length)))
+
+
+def extent(tech, length, fingers, ends=(None, None)):
+    """(left, right) of a device's diffusion from its x, with its end columns drawn as ends gives them."""
+    _, _, _, gates = geometry(tech, length, fingers)
+    left = 0 if ends[0] is None else gates[0] - ends[0].reach
+    right = diffusion_length(tech, length, fingers) if ends[1] is None else gates[-1] + length + ends[1].reach
+    return left, right
+
+
+def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None, bar_top=None, ends=(None, None)):
     """A device with its diffusion's lower left corner at (x, y), in nm.
 
     Without lines_at every column is contacted over the whole width of the diffusion. lines_at, {"outer": y,
@@ -56,7 +92,8 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None, bar_to
     price is the diffusion's resistance from the contact to the far end of each finger.
 
     bar_top, where given, is the highest that the gate bar's contacts may reach, for a caller that keeps other
-    wiring between the bar and the diffusion.
+    wiring between the bar and the diffusion. ends, an End or None for the left and the right end column, draws
+    those columns other than the usual; the gates stay where they would be.
     """
     if fingers < 1 or width < tech.rule("diffusion_width") or length < tech.snap(tech.devices["min_length"]):
         raise ValueError(f"{kind}mos {width}/{length} nm with {fingers} fingers is below the kit's least size")
@@ -65,7 +102,8 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None, bar_to
     _, end, lefts, gates = geometry(tech, length, fingers)
     device = Mos(kind, width, length, fingers)
 
-    device.diffusion = shapes.add("diffusion", Box(x, y, x + diffusion_length(tech, length, fingers), y + width))
+    left, right = extent(tech, length, fingers, ends)
+    device.diffusion = shapes.add("diffusion", Box(x + left, y, x + right, y + width))
     implant = "nimplant" if kind == "n" else "pimplant"
     if implant in tech.layers:
         shapes.add(implant, device.diffusion.grow(tech.rule("implant_enclosure"), tech.rule("implant_gate_enclosure")))
@@ -74,8 +112,11 @@ def draw(tech, shapes, kind, width, length, fingers, x, y, lines_at=None, bar_to
     edge = tech.rule("diffusion_end", contact_layer)
     strip_end, side = tech.rule("above_end", contact_layer), tech.rule("above_enclosure", contact_layer)
     area = tech.rule("area", first, absent=0)
+    bare = {0: ends[0] is not None and not ends[0].contacted, fingers: ends[1] is not None and not ends[1].contacted}
     for index, left in enumerate(lefts):
         group = "outer" if index % 2 == 0 else "inner"
+        if bare.get(index, False):
+            continue
         if lines_at is None:
             window = Box(x + left, y + edge, x + left + contact, y + width - edge)
         else:
