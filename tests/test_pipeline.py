@@ -1,6 +1,6 @@
 import re
-
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -8,13 +8,13 @@ import pytest
 from elmpac import build, schematic, tech
 from elmpac.blocks import pipeline
 from elmpac.geometry import Box, Shapes
-from elmpac.primitives import mim
+from elmpac.primitives import mim, mos
 from elmpac.tech import sizes
 
 CASES = Path(__file__).parent / "cases"
 # SKY130 tables of tests/cases: the first cut on one band, and the two-band cells with and without dummies and an
-# isolated p-well
-SKY130_CASES = ["first_cut", "guide", "narrow", "dummies", "isolated"]
+# isolated p-well, among them one of few wide fingers and a plate wider than the devices
+SKY130_CASES = ["first_cut", "guide", "narrow", "dummies", "isolated", "wide"]
 
 
 def case(name):
@@ -263,3 +263,167 @@ def test_switches_wider_than_the_plate_go_on_two_bands(sg13g2):
     assert len(cell.shields["wbus"]) == 2 and len(one_band.shields["wbus"]) == 1
     assert drawn_box(cell.shapes) == cell.box
     assert cell.box.height > one_band.box.height
+
+
+def test_no_cut_lands_on_the_bottom_plate_under_the_mim(drawn):
+    kit, _, cell = drawn
+    cut = kit.cuts[kit.metals.index(kit.mim["bottom"])]
+    assert (cell.shapes.region(cut) & region(cell.mim.plate)).is_empty()
+
+
+def test_bottom_plate_encloses_the_mim(drawn):
+    kit, _, cell = drawn
+    sheet = cell.shapes.region(kit.mim["bottom"]).interacting(region(cell.mim.plate))
+    assert (region(cell.mim.plate.grow(kit.rule("bottom_enclosure", "mim"))) - sheet).is_empty()
+
+
+def test_wide_switch_meets_the_area_row(sky130):
+    # the plate of this table is wider than the devices, so the cell is as wide as the plate and no taller than the
+    # bands need: the plate lies below the storage island over the write band, the dummies beside their switches
+    cell = pipeline.draw(sky130, case("wide"))
+    assert cell.box.width * cell.box.height <= 300e6
+    assert cell.mim.width_um == pytest.approx(16.19)
+    assert cell.mim.plate.top < cell.pins["st"].box.bottom
+    assert cell.box.height < pipeline.draw_bands(sky130, case("wide")["pipeline_cell"]).box.height
+
+
+def areas(heights):
+    return iter([SimpleNamespace(box=Box(0, 0, 1000, height)) for height in heights])
+
+
+@pytest.mark.parametrize("heights, chosen", [
+    ([5000, 5005, 6000, 7000, 8000, 9000, 9100, 9200], 0),
+    ([9200, 9100, 9000, 8000, 7000, 6000, 5005, 5000], 7),
+    ([6000, 5000, 5000, 7000, 8000, 9000, 9100, 5000], 1),
+])
+def test_draw_keeps_the_least_area_and_the_first_of_equals(sky130, monkeypatch, heights, chosen):
+    made, calls = areas(heights), []
+
+    def fake(tech, table, beside=False, below=False, apart=False):
+        calls.append((beside, below, apart))
+        return next(made)
+
+    monkeypatch.setattr(pipeline, "draw_bands", fake)
+    cell = pipeline.draw(sky130, case("wide"))
+    assert cell.box.height == heights[chosen]
+    assert len(calls) == 8 and calls[0] == (True, False, True)
+
+
+def test_a_table_without_dummies_tries_neither_dummy_arrangement(sky130, monkeypatch):
+    calls = []
+    monkeypatch.setattr(pipeline, "draw_bands", lambda tech, table, beside=False, below=False, apart=False:
+                        calls.append(beside) or SimpleNamespace(box=Box(0, 0, 1000, 1000)))
+    pipeline.draw(sky130, case("isolated"))
+    assert calls == [False] * 4
+
+
+def gate_edges(kit, part):
+    _, length, fingers = part.size
+    _, _, _, gates = mos.geometry(kit, length, fingers)
+    return part.x + gates[0], part.x + gates[-1] + length
+
+
+@pytest.mark.parametrize("name", ["wide", "guide"])
+def test_dummy_shares_its_switch_column(sky130, name):
+    # the wide table's dummies are shorter than their switches, the guide's taller
+    table = case(name)["pipeline_cell"]
+    found = pipeline.parts(sky130, table, beside=True)
+    pipeline.place_columns(sky130, found, table.get("isolated_pwell", False))
+    space = sky130.rule("poly_diffusion_space")
+    column = max(mos.inner_column(sky130), space + sky130.rule("diffusion_gate_extension"))
+    byname = {part.name: part for part in found}
+    for dummy, switch in ((byname["MDN"], byname["MWN"]), (byname["MDP"], byname["MWP"])):
+        assert dummy.band == switch.band == 1
+        dummy_right, switch_left = gate_edges(sky130, dummy)[1], gate_edges(sky130, switch)[0]
+        assert switch_left - dummy_right == column
+        # the shared column is contacted by the shorter device only, and the taller one's diffusion keeps the poly
+        # spacing from the shorter one's gate
+        _, length, fingers = switch.size
+        low, _ = mos.extent(sky130, length, fingers, switch.ends)
+        _, length, fingers = dummy.size
+        _, high = mos.extent(sky130, length, fingers, dummy.ends)
+        if dummy.size[0] < switch.size[0]:
+            assert dummy.ends[1].contacted and not switch.ends[0].contacted
+            assert switch.x + low - dummy_right == space
+        else:
+            assert switch.ends[0].contacted and not dummy.ends[1].contacted
+            assert switch_left - (dummy.x + high) == space
+        # the dummy's other end is as short as the kit allows
+        assert dummy.ends[0] == mos.lean_ends(sky130, dummy.size[1], dummy.size[2])[0]
+
+
+def test_shared_column_of_equal_fingers_is_an_inner_one(sky130):
+    left = pipeline.Part("a", "n", (3000, 150, 2), "wen_b", {"outer": "st", "inner": "st"}, "vss", 1, "nmos")
+    right = pipeline.Part("b", "n", (3000, 150, 2), "wen", {"outer": "st", "inner": "wbus"}, "vss", 1, "nmos")
+    assert pipeline.shared_ends(sky130, left, right) == (mos.End(mos.inner_column(sky130)),
+                                                          mos.End(mos.inner_column(sky130), contacted=False))
+    assert not pipeline.shares(right, left)
+    # no sharing in the read band, and none with a switch whose first column is not on st
+    assert not pipeline.shares(pipeline.Part(**{**left.__dict__, "band": 2}), pipeline.Part(**{**right.__dict__,
+                                                                                             "band": 2}))
+    assert not pipeline.shares(left, pipeline.Part(**{**right.__dict__, "nets": {"outer": "wbus", "inner": "st"}}))
+
+
+def test_each_write_band_diffusion_is_contacted_once_a_column(sky130):
+    cell = pipeline.draw_bands(sky130, case("wide")["pipeline_cell"], beside=True, below=True, apart=True)
+    diffusion, poly = cell.shapes.region("diffusion"), cell.shapes.region("poly")
+    contacts = cell.shapes.region(sky130.device_contact) & diffusion
+    found = []
+    for piece in diffusion.each():
+        own = db.Region(piece)
+        gates = (own & poly).count()
+        found.append(gates)
+        assert (contacts & own).count() == gates + 1
+    # the dummies stand on their switches' diffusion: 3 + 3 nmos and 6 + 6 pmos fingers, and the read switch
+    assert sorted(found) == [2, 2, 6, 12]
+
+
+def test_read_devices_of_even_fingers_put_st_on_the_inner_columns(sky130):
+    for name, fingers in (("wide", 2), ("guide", 1)):
+        found = {part.name: part for part in pipeline.parts(sky130, case(name)["pipeline_cell"])}
+        for key in ("MRN", "MRP"):
+            assert found[key].size[2] == fingers
+            assert found[key].nets["inner" if fingers % 2 == 0 else "outer"] == "st"
+        assert found["MWN"].nets["outer"] == "st"
+
+
+def test_plate_below_the_island_raises_the_bands(sky130):
+    table = case("wide")["pipeline_cell"]
+    cell = pipeline.draw_bands(sky130, table, beside=True, below=True)
+    margin = pipeline.plate_margin(sky130)
+    plate = cell.mim.plate
+    assert plate.bottom == margin
+    # the island is the bottom plate's conductor on st, in a hole of the sheet
+    sheet = cell.shapes.region(sky130.mim["bottom"])
+    island = sheet.not_interacting(region(plate)).bbox()
+    assert island.bottom - plate.top >= pipeline.plate_gap(sky130)
+    assert island.bottom - plate.top < pipeline.plate_gap(sky130) + sky130.grid + 1
+
+
+def deep_nwell_cases(kit):
+    near = kit.rule("nwell_space") // 2 + kit.grid
+    space = kit.rule("deep_nwell_nwell_space")
+    return near, space
+
+
+def test_neighbours_wells_keep_clear_of_the_deep_nwell(sky130):
+    near, space = deep_nwell_cases(sky130)
+    deep = Box(400, 400, 5000, 12000)
+    # a well over the deep n-well's x range, 1 um below the top edge: the mirrored neighbour's copy must stay the
+    # spacing above the deep n-well
+    well = Box(6000, 11000, 8000, 13000)
+    far = Box(deep.right + space, 2000, deep.right + space + 2000, 13000)
+    for wells in ([well, far], [far, well]):
+        width, height = pipeline.clear_of_deep_nwell(sky130, wells, deep, 30000, 14000)
+        assert height == sky130.snap_up((well.top + deep.top + space + 1) // 2) and width == 30000
+    # a well apart from the deep n-well by the spacing in x needs nothing, one grid step nearer does
+    assert pipeline.clear_of_deep_nwell(sky130, [far], deep, 30000, 14000) == (30000, 14000)
+    nearer = far.moved(-sky130.grid, 0)
+    assert pipeline.clear_of_deep_nwell(sky130, [nearer], deep, 30000, 14000)[1] > 14000
+    # a well that reaches the top edge joins the neighbour's, which is one well with its deep n-well
+    assert pipeline.clear_of_deep_nwell(sky130, [well, Box(6000, 11000, 8000, 14000 - near + 2 * sky130.grid)],
+                                        deep, 30000, 14000) == (30000, 14000)
+    # the same towards the right edge
+    side = Box(5500, 500, 7000, 9000)
+    width, height = pipeline.clear_of_deep_nwell(sky130, [side], deep, 8000, 30000)
+    assert width == sky130.snap_up((side.right + deep.right + space + 1) // 2) and height == 30000

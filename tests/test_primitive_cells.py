@@ -169,3 +169,24 @@ def test_tiler_of_an_isolated_cell_joins_its_deep_nwells(sky130):
     texts = [shape.text_string for shape in made.cell.each_shape(holder.layer(*sky130.label(sky130.crossing_conductor)))
              if shape.is_text()]
     assert texts.count(pipeline.PWELL_PORT) == primitive_cells.TILE[1]
+
+
+def test_tiler_keeps_neighbours_wells_clear_of_each_deep_nwell(sky130):
+    # a well of a neighbour that does not join a deep n-well's own keeps the kit's spacing from it (the wide table
+    # has its deep n-well under the write band only, with the read switch's well above it)
+    sizes = tech.check_sizes(sky130, tech.read(Path(__file__).parent / "cases" / "sizes_sky130_wide.toml"))
+    holder = layout()
+    made = primitive_cells.prim_tiler(sky130, sizes, holder)
+    deep = db.Region(made.cell.begin_shapes_rec(holder.layer(*sky130.layer("deep_nwell")))).merged()
+    wells = db.Region(made.cell.begin_shapes_rec(holder.layer(*sky130.layer("nwell")))).merged()
+    space = sky130.rule("deep_nwell_nwell_space")
+    assert deep.count() > 0
+    for piece in deep.each():
+        own = db.Region(piece)
+        others = wells.not_interacting(own)
+        assert own.separation_check(others, space).is_empty()
+    # a copy with a well just inside the spacing above a deep n-well fails
+    box = deep.bbox()
+    wells.insert(db.Box(box.left, box.top + space - sky130.grid, box.left + 1000, box.top + space + 1000))
+    assert any(not db.Region(piece).separation_check(wells.merged().not_interacting(db.Region(piece)), space).is_empty()
+               for piece in deep.each())

@@ -101,7 +101,7 @@ def expected_bodies(table):
 
 
 TABLES = [("sky130", None), ("sg13g2", None), ("sky130", "first_cut"), ("sky130", "guide"), ("sky130", "narrow"),
-          ("sky130", "dummies"), ("sky130", "isolated")]
+          ("sky130", "dummies"), ("sky130", "isolated"), ("sky130", "wide")]
 
 
 @pytest.mark.parametrize("kit_name, name", TABLES, ids=[name or kit for kit, name in TABLES])

@@ -75,14 +75,19 @@ def draw(tech, sizes):
     """The cell from a kit's sizes table; the lower left corner of its boundary is at (0, 0).
 
     A table without dummies or an isolated p-well whose two switches fit side by side under the plate is drawn
-    on one band of devices. Every other table is drawn on two bands (draw_bands)."""
+    on one band of devices. Every other table is drawn on two bands (draw_bands), in whichever arrangement gives
+    the least area; of two alike, the one with the dummies beside their switches and the read switch apart from
+    the write pmos, which put the least junction on st and couple st least to rbus."""
     table = sizes["pipeline_cell"]
-    if not any(key in table for key in ("dummy_n", "dummy_p")) and not table.get("isolated_pwell", False):
+    dummies = any(key in table for key in ("dummy_n", "dummy_p"))
+    if not dummies and not table.get("isolated_pwell", False):
         try:
             return draw_one_band(tech, table)
         except NoRoom:
             pass
-    return draw_bands(tech, table)
+    drawn = [draw_bands(tech, table, beside, below, apart) for beside in ((True, False) if dummies else (False,))
+             for apart in (True, False) for below in (False, True)]
+    return min(drawn, key=lambda cell: cell.box.width * cell.box.height)
 
 
 def draw_one_band(tech, table):
@@ -168,25 +173,39 @@ def route_storage(tech, shapes, switches):
     return st_line, lower[bottom_metal], lower[top_metal]
 
 
-def draw_plate(tech, shapes, table, island, top_column, margin):
-    """The MIM plate above the island by the kit's spacing of other bottom-plate metal, contacted along its
-    bottom edge and joined to the storage stack on the top conductor."""
+def draw_plate(tech, shapes, table, island, top_column, margin, below=False):
+    """The MIM plate above the island (or below it) by the kit's spacing of other bottom-plate metal, contacted
+    along the edge that faces the island and joined to the storage stack on the top conductor."""
     top_metal = tech.mim["top"]
-    gap = tech.rule("sheet_space", tech.mim["bottom"])
-    plate_bottom = tech.snap_up(island.top + tech.rule("bottom_enclosure", "mim")
-                                + max(gap, tech.rule("bottom_plate_space", "mim", absent=0)))
+    gap = plate_gap(tech)
     plate_width = tech.snap(table["mim_width"])
     plate_length = mim.length_for(tech, table["mim_ff"], plate_width)
-    plate = Box(margin, plate_bottom, margin + plate_width, plate_bottom + plate_length)
+    if below:
+        plate_top = tech.snap_down(island.bottom - gap)
+        plate = Box(margin, plate_top - plate_length, margin + plate_width, plate_top)
+    else:
+        plate_bottom = tech.snap_up(island.top + gap)
+        plate = Box(margin, plate_bottom, margin + plate_width, plate_bottom + plate_length)
 
     # the contact row keeps the top conductor half its spacing from the mirrored neighbour's
     inset = mim.contact_inset(tech, margin + half(tech, tech.rule("space", top_metal)))
     size = tech.rule("size", tech.mim["top_cut"])
     enclosure = tech.rule("cut_enclosure", "mim")
-    contacts = Box(plate.left + inset, plate.bottom + enclosure, plate.right - inset, plate.bottom + enclosure + size)
+    row = plate.top - enclosure - size if below else plate.bottom + enclosure
+    contacts = Box(plate.left + inset, row, plate.right - inset, row + size)
     capacitor = mim.draw(tech, shapes, plate, contact_band=contacts)
-    shapes.add(top_metal, Box(top_column.left, top_column.bottom, top_column.right, capacitor.top.top))
+    if below:
+        shapes.add(top_metal, Box(top_column.left, capacitor.top.bottom, top_column.right, top_column.top))
+    else:
+        shapes.add(top_metal, Box(top_column.left, top_column.bottom, top_column.right, capacitor.top.top))
     return capacitor
+
+
+def plate_gap(tech):
+    """How far the plate stays from the storage island: the bottom plate's enclosure of the plate and the
+    spacing of other bottom-plate metal."""
+    return (tech.rule("bottom_enclosure", "mim")
+            + max(tech.rule("sheet_space", tech.mim["bottom"]), tech.rule("bottom_plate_space", "mim", absent=0)))
 
 
 def draw_taps(tech, shapes, switches, height):
@@ -272,13 +291,17 @@ def draw_bottom_plate(tech, shapes, sheet, island, capacitor):
 
 # Two bands of devices
 #
-# The write band holds the devices on wbus, the read band those on rbus, and the storage-side dummies go with the
-# read band. Each band has its bus line along one edge of its diffusion and the storage contacts along the other,
+# The write band holds the devices on wbus, the read band those on rbus, and the storage-side dummies go with
+# either. Each band has its bus line along one edge of its diffusion and the storage contacts along the other,
 # and the read band is drawn as the mirror image of the write band, so the storage line runs between the two
 # bands and never crosses a bus. The gate bars lie beyond the bus lines, on as many levels as the bars need to
 # reach their enable lines past each other. Across the row the devices stand in columns: nmos of the write
 # switch and its dummy (in the isolated p-well where there is one), then every pmos in one n-well, then the read
 # nmos on the substrate beside a p tap at the right edge.
+#
+# A dummy in the write band stands on its switch's diffusion, left of it, and shares the switch's first column,
+# which is on st. Where the two finger widths differ, the taller device's diffusion keeps the poly spacing from
+# the shorter one's gate below the step, so that column is wider than an inner one and is contacted once.
 
 
 @dataclass
@@ -293,6 +316,11 @@ class Part:
     column: str         # "nmos", "pmos" or "read": the well column it stands in
     x: int = 0
     diffusion: Box = None
+    ends: tuple = (None, None)      # mos.End of each end column drawn other than the usual
+
+    @property
+    def dummy(self):
+        return self.nets["outer"] == self.nets["inner"] == "st"
 
 
 @dataclass
@@ -302,15 +330,21 @@ class Columns:
     taps: dict          # {name: x of the tap's left edge}: vpw, vdd, vss_left and vss_right
 
 
-def parts(tech, table):
+def parts(tech, table, beside=False):
     """The cell's devices as they are drawn, from devices(table). The source is on the even columns and the drain
-    on the odd ones, as the sizing study counts their junctions."""
+    on the odd ones, as the sizing study counts their junctions, but for a read device of an even number of
+    fingers, whose st goes on the odd ones. beside puts the dummies in the write band, each beside its switch;
+    otherwise they go with the read band."""
     found = []
     for name, kind, drain, gate, source, body, key in devices(table):
-        band = 1 if "wbus" in (drain, source) else 2
+        band = 1 if "wbus" in (drain, source) or (beside and drain == source == "st") else 2
         column = "pmos" if kind == "pmos" else "read" if "rbus" in (drain, source) else "nmos"
-        found.append(Part(name, kind[0], tgate.size(tech, table[key]), gate, {"outer": source, "inner": drain},
-                          body, band, column))
+        size = tgate.size(tech, table[key])
+        nets = {"outer": source, "inner": drain}
+        if "rbus" in (drain, source) and size[2] % 2 == 0:
+            # a read device of an even number of fingers has one column fewer of the inner kind, and st takes it
+            nets = {"outer": drain, "inner": source}
+        found.append(Part(name, kind[0], size, gate, nets, body, band, column))
     bodies = {part.body for part in found if part.column == "nmos"}
     if len(bodies) != 1 or any(part.body != "vss" for part in found if part.column == "read"):
         raise ValueError("the write nmos and its dummy must share one body, and the read nmos sits on vss")
@@ -327,9 +361,57 @@ def bar_span(tech, part):
     return left - end, right + end
 
 
-def place_columns(tech, found, isolated):
+def shares(left, right):
+    """Whether a part shares its last column with the part to its right: a dummy left of its switch, whose first
+    column is on st."""
+    return left.dummy and not right.dummy and right.nets["outer"] == "st" and left.band == right.band == 1
+
+
+def shared_ends(tech, left, right):
+    """The End of each side of a shared column: the shorter device (the left one where both are alike) contacts
+    the column, and the taller one's diffusion keeps the poly spacing from the shorter one's gate."""
+    inner = mos.inner_column(tech)
+    if left.size[0] == right.size[0]:
+        return mos.End(inner), mos.End(inner, contacted=False)
+    column = max(inner, tech.rule("poly_diffusion_space") + tech.rule("diffusion_gate_extension"))
+    short, tall = mos.End(column), mos.End(column - tech.rule("poly_diffusion_space"), contacted=False)
+    return (short, tall) if left.size[0] < right.size[0] else (tall, short)
+
+
+def lay(tech, row, x):
+    """Places row's parts left to right from x, and a dummy beside its switch on the switch's diffusion. Returns
+    the right edge of the last diffusion.
+
+    A dummy in the write band gets end columns as short as the kit allows. Those in the read band keep the usual
+    ones, because the 40 nm that this takes off moves the read switch, and on the guide table Magic then coupled
+    st about 1 aF more to each bus."""
+    space = tech.rule("diffusion_space")
+    for part in row:
+        _, length, fingers = part.size
+        part.ends = mos.lean_ends(tech, length, fingers) if part.dummy and part.band == 1 else (None, None)
+    for left, right in zip(row, row[1:]):
+        if shares(left, right):
+            ends = shared_ends(tech, left, right)
+            left.ends, right.ends = (left.ends[0], ends[0]), (ends[1], right.ends[1])
+    edge = None
+    for index, part in enumerate(row):
+        _, length, fingers = part.size
+        low, high = mos.extent(tech, length, fingers, part.ends)
+        if index and shares(row[index - 1], part):
+            before = row[index - 1]
+            _, _, _, gates = mos.geometry(tech, before.size[1], before.size[2])
+            _, _, _, own = mos.geometry(tech, length, fingers)
+            part.x = before.x + gates[-1] + before.size[1] + max(before.ends[1].reach, part.ends[0].reach) - own[0]
+        else:
+            part.x = (x if edge is None else edge + space) - low
+        edge = part.x + high
+    return edge
+
+
+def place_columns(tech, found, isolated, apart=False):
     """Sets each part's x and returns the columns. The pmos of the read band stand dummies first, then the n tap,
-    then the read pmos, so the read nmos beside them is near the p tap at the right edge."""
+    then the read pmos, so the read nmos beside them is near the p tap at the right edge. apart, where the read
+    band holds no dummies, puts the read switch beyond the write pmos."""
     space, tap = tech.rule("diffusion_space"), tap_width(tech)
     edge = half(tech, space)
     taps = {}
@@ -340,10 +422,8 @@ def place_columns(tech, found, isolated):
     else:
         taps["vss_left"] = edge
         nmos_left = edge + tap + space
-    nmos = [part for part in found if part.column == "nmos"]
-    for part in nmos:
-        part.x = nmos_left
-    nmos_right = max(part.x + mos.diffusion_length(tech, part.size[1], part.size[2]) for part in nmos)
+    nmos_right = max(lay(tech, in_order([part for part in found if part.column == "nmos" and part.band == band]),
+                         nmos_left) or 0 for band in (1, 2))
 
     enclosure = tech.rule("nwell_pdiffusion_enclosure")
     pmos_left = nmos_right + tech.rule("nwell_ndiffusion_space") + enclosure
@@ -354,28 +434,40 @@ def place_columns(tech, found, isolated):
         pmos_left = max(pmos_left, hole[1] + tech.rule("deep_nwell_hole_enclosure") + enclosure)
     rights = []
     for band in (1, 2):
-        x = pmos_left
-        pmos = [part for part in found if part.column == "pmos" and part.band == band]
-        dummies = [part for part in pmos if "st" == part.nets["outer"] == part.nets["inner"]]
-        for part in dummies + [part for part in pmos if part not in dummies]:
-            if band == 2 and part not in dummies and "vdd" not in taps:
-                taps["vdd"], x = x, x + tap + space
-            part.x = x
-            x += mos.diffusion_length(tech, part.size[1], part.size[2]) + space
-        if band == 2 and "vdd" not in taps:
-            taps["vdd"], x = x, x + tap + space
-        rights.append(x - space)
+        pmos = in_order([part for part in found if part.column == "pmos" and part.band == band])
+        if band == 1:
+            rights.append(lay(tech, pmos, pmos_left) or pmos_left)
+            continue
+        dummies = [part for part in pmos if part.dummy]
+        right = lay(tech, dummies, pmos_left) if dummies else None
+        taps["vdd"] = pmos_left if right is None else right + space
+        if right is None and apart:
+            # the read switch's rbus columns then face no storage contacts of the write band across the storage
+            # row, and its implant keeps the implant spacing from the write pmos' one. The n tap stays over the
+            # write pmos by the n-well's width, which joins the two bands' wells.
+            well = max(enclosure, tech.rule("nwell_ntap_enclosure"))
+            taps["vdd"] = max(pmos_left, rights[0] + 2 * well - max(tap + 2 * well, tech.rule("nwell_width")))
+            read_left = max(taps["vdd"] + tap + space,
+                            rights[0] + 2 * tech.rule("implant_enclosure") + tech.rule("implant_space"))
+        else:
+            read_left = taps["vdd"] + tap + space
+        others = [part for part in pmos if part not in dummies]
+        right = lay(tech, others, read_left) if others else taps["vdd"] + tap
+        rights.append(right)
     well_right = max(rights) + max(enclosure, tech.rule("nwell_ntap_enclosure"))
 
     read = [part for part in found if part.column == "read"]
     x = max(rights[1] + max(enclosure, tech.rule("nwell_ntap_enclosure")) + tech.rule("nwell_ndiffusion_space"),
             pmos_left)
-    for part in read:
-        part.x = x
-        x += mos.diffusion_length(tech, part.size[1], part.size[2]) + space
+    x = lay(tech, read, x) + space
     taps["vss_right"] = max(x, well_right + tech.rule("nwell_ptap_space"))
     width = max(taps["vss_right"] + tap + edge, well_right + half(tech, tech.rule("nwell_space")))
     return Columns(width, hole, taps)
+
+
+def in_order(row):
+    """A row's parts with the dummies first."""
+    return [part for part in row if part.dummy] + [part for part in row if not part.dummy]
 
 
 @dataclass
@@ -449,7 +541,7 @@ def draw_band(tech, found, height, tracks):
         width, length, fingers = part.size
         rows_at = {group: store if net == "st" else bus_centre for group, net in part.nets.items()}
         device = mos.draw(tech, shapes, part.kind, width, length, fingers, part.x, height - width, rows_at,
-                          bar_top=geometry.bar_top - placed[part.name] * geometry.pitch)
+                          bar_top=geometry.bar_top - placed[part.name] * geometry.pitch, ends=part.ends)
         for strip, group in device.columns:
             centre = store if part.nets[group] == "st" else bus_centre
             landed = shapes.add(cut, centered(strip.center[0], centre, size, size))
@@ -505,11 +597,15 @@ def shield_boxes(tech, band_box, line, width):
             Box(0, band_box.top - space - line, width, band_box.top - space)]
 
 
-def draw_bands(tech, table):
+def draw_bands(tech, table, beside=False, below=False, apart=False, lift=0):
+    """The cell on two bands: the dummies beside their switches in the write band or with the read band (beside),
+    the plate above the storage island or below it (below), the read switch beyond the write pmos or above them
+    where the read band holds no dummies (apart), and the bands raised by lift where the plate needs more room
+    below the island than they leave."""
     first, bus, cross = tech.first_conductor, tech.bus_conductor, tech.crossing_conductor
     isolated = table.get("isolated_pwell", False)
-    found = parts(tech, table)
-    columns = place_columns(tech, found, isolated)
+    found = parts(tech, table, beside)
+    columns = place_columns(tech, found, isolated, apart)
     geometry = rows(tech)
     line_width = geometry.stack[cross].width
     pitch = line_width + tech.rule("space", cross)
@@ -517,11 +613,15 @@ def draw_bands(tech, table):
 
     # each band at least holds its two shields and a tap's stack between them
     least = 2 * (geometry.line + 2 * tech.rule("space", bus)) + geometry.stack[bus].height
-    heights = {band: max([least] + [part.size[0] for part in found if part.band == band]) for band in (1, 2)}
+    # the read switch keeps the read band's shield over the field between it and the rbus line, because with the
+    # shield over its diffusion Magic couples the line's edge to its st columns
+    clear = tech.rule("space", bus) + geometry.line
+    heights = {band: max([least] + [part.size[0] + (clear if part.column == "read" else 0) for part in found
+                                    if part.band == band]) for band in (1, 2)}
     bands = {band: draw_band(tech, [part for part in found if part.band == band], heights[band], tracks)
              for band in (1, 2)}
     shapes = Shapes()
-    moves = stack_bands(tech, found, heights, bands, isolated)
+    moves = stack_bands(tech, found, heights, bands, isolated, lift)
     for band, (drawn_shapes, drawn, _) in bands.items():
         shapes.extend(drawn_shapes.transformed(moves[band]))
         for part in found:
@@ -534,13 +634,18 @@ def draw_bands(tech, table):
     st_line, pads = route_bands(tech, shapes, band_boxes, geometry, taken + list(tracks.values()), line_width)
     island = pads[tech.mim["bottom"]]
     margin = plate_margin(tech)
+    if below:
+        short = margin + mim.length_for(tech, table["mim_ff"], tech.snap(table["mim_width"])) + plate_gap(tech)
+        short = tech.snap_up(short - island.bottom)
+        if short > 0:
+            return draw_bands(tech, table, beside, below, apart, lift + short)
     width = max(columns.width, tech.snap(table["mim_width"]) + 2 * margin,
                 island.right + tech.rule("sheet_space", tech.mim["bottom"]) + margin)
     if isolated:
         # facing deep n-wells of the cells mirrored onto the right edge stay apart
         width = max(width, columns.hole[1] + tech.rule("deep_nwell_hole_enclosure")
                     + half(tech, tech.rule("deep_nwell_space")))
-    capacitor = draw_plate(tech, shapes, table, island, pads[tech.mim["top"]], margin)
+    capacitor = draw_plate(tech, shapes, table, island, pads[tech.mim["top"]], margin, below)
     top_reach = max(box.top for boxes in shapes.boxes.values() for box in boxes)
     height = tech.snap_up(max(capacitor.plate.top + margin, top_reach + edge_clearance(tech)))
 
@@ -549,12 +654,17 @@ def draw_bands(tech, table):
     if isolated:
         nmos = [part.diffusion for part in found if part.column == "nmos"]
         space = tech.rule("nwell_ndiffusion_space")
-        hole = Box(columns.hole[0], min(box.bottom for box in nmos) - space, columns.hole[1],
+        # the deep n-well reaches down to its frame at the bottom edge, where the mirrored neighbour's joins it
+        frame = tech.rule("deep_nwell_hole_enclosure") + tech.rule("nwell_deep_nwell_enclosure")
+        hole = Box(columns.hole[0], min([box.bottom - space for box in nmos] + [frame]), columns.hole[1],
                    max(box.top for box in nmos) + space)
-        deep, _ = ring_module.isolated_pwell(tech, shapes, hole)
+        deep, frame = ring_module.isolated_pwell(tech, shapes, hole)
         height = max(height, tech.snap_up(deep.top + half(tech, tech.rule("deep_nwell_space"))))
-    ptaps = draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, geometry.line)
-    draw_nwell(tech, shapes, found, columns, band_boxes, width, height, hole)
+    wells = nwell_boxes(tech, found, columns, band_boxes)
+    if isolated:
+        width, height = clear_of_deep_nwell(tech, wells + [frame], deep, width, height)
+    ptaps = draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, geometry.line, below)
+    draw_nwell(tech, shapes, wells, width, height, hole)
 
     # lines across and along the cell
     pins = {}
@@ -593,9 +703,10 @@ def edge_clearance(tech):
     return half(tech, max(spaces + [tech.rule("poly_space"), tech.rule("poly_contact_marker_space", absent=0)]))
 
 
-def stack_bands(tech, found, heights, bands, isolated):
+def stack_bands(tech, found, heights, bands, isolated, lift=0):
     """{band: function moving a box of that band's frame into the cell}: the write band clear of the mirrored
-    neighbour below (and far enough up for the isolated p-well's frame), the read band mirrored above it."""
+    neighbour below (and far enough up for the isolated p-well's frame) and raised by lift, the read band
+    mirrored above it."""
     geometry = rows(tech)
     low = min(box.bottom for boxes in bands[1][0].boxes.values() for box in boxes)
     base = tech.snap_up(edge_clearance(tech) - low)
@@ -603,6 +714,7 @@ def stack_bands(tech, found, heights, bands, isolated):
         frame = tech.rule("deep_nwell_hole_enclosure") + tech.rule("nwell_deep_nwell_enclosure")
         widest = max(part.size[0] for part in found if part.column == "nmos" and part.band == 1)
         base = max(base, frame + tech.rule("nwell_ndiffusion_space") - (heights[1] - widest))
+    base += lift
     mirror = base + heights[1] + 2 * geometry.store + geometry.gap + heights[2]
     return {1: lambda box: box.moved(0, base),
             2: lambda box: Box(box.left, mirror - box.top, box.right, mirror - box.bottom)}
@@ -630,7 +742,7 @@ def route_bands(tech, shapes, band_boxes, geometry, taken, line_width):
     return line, pads
 
 
-def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line):
+def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line, below=False):
     """The taps and their stacks: the isolated p-well's p tap up to the vpw line, the n tap up to the vdd line, and
     a p tap over the whole height at each substrate edge, down to the bottom plate. Returns the p taps by rail."""
     first, cross, bottom_metal = tech.first_conductor, tech.crossing_conductor, tech.mim["bottom"]
@@ -654,7 +766,10 @@ def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line
         strip = ring_module.tap(tech, shapes, "p", taps[name], edge, height - edge)
         left, right = (0, strip.right + reach) if name == "vss_left" else (strip.left - reach, width)
         shapes.add("pimplant", Box(left, 0, right, height))
-        pads = via.stack(tech, shapes, strip.center[0], write_y, first, bottom_metal, top_pad=False)
+        # the stack down from the bottom plate stands in the band that the plate leaves free, since no cut may
+        # come near the plate from below
+        pads = via.stack(tech, shapes, strip.center[0], read_y if below else write_y, first, bottom_metal,
+                         top_pad=False)
         # a pad that comes within half its conductor's spacing of an edge runs on to it, where the mirrored
         # neighbour brings its own
         for metal, pad in pads.items():
@@ -669,10 +784,9 @@ def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line
     return ptaps
 
 
-def draw_nwell(tech, shapes, found, columns, band_boxes, width, height, hole):
-    """The pmos' n-well: a box over each band's pmos and the n tap, joined across the storage row, and the
-    isolated p-well's frame where there is one. A well edge within half the well spacing of the cell's edge runs on
-    to it, so that it merges with the mirrored neighbour's."""
+def nwell_boxes(tech, found, columns, band_boxes):
+    """The pmos' n-well as drawn before it meets the cell's edges: a box over each band's pmos and the n tap, and
+    the piece that joins them across the storage row."""
     enclosure = max(tech.rule("nwell_pdiffusion_enclosure"), tech.rule("nwell_ntap_enclosure"))
     boxes = []
     for band in (1, 2):
@@ -686,8 +800,39 @@ def draw_nwell(tech, shapes, found, columns, band_boxes, width, height, hole):
         boxes.append(box.grow(enclosure))
     low, high = boxes
     boxes.append(Box(max(low.left, high.left), low.top, min(low.right, high.right), high.bottom))
+    return boxes
+
+
+def clear_of_deep_nwell(tech, wells, deep, width, height):
+    """(width, height) grown until the n-well of the neighbour mirrored onto the top edge, and of the one mirrored
+    onto the right edge, keeps the kit's spacing from this cell's deep n-well in x or in y, unless the n-well
+    reaches that edge and so joins this cell's own (which the deep n-well's frame is part of)."""
+    space, near = tech.rule("deep_nwell_nwell_space"), half(tech, tech.rule("nwell_space"))
+
+    def apart(low, high, other_low, other_high):
+        return max(low - other_high, other_low - high) >= space
+
+    grown = True
+    while grown:
+        grown = False
+        if all(height - box.top >= near for box in wells):
+            for box in wells:
+                if not apart(box.left, box.right, deep.left, deep.right):
+                    least = tech.snap_up((box.top + deep.top + space + 1) // 2)
+                    height, grown = max(height, least), grown or least > height
+        if all(width - box.right >= near for box in wells):
+            for box in wells:
+                if not apart(box.bottom, box.top, deep.bottom, deep.top):
+                    least = tech.snap_up((box.right + deep.right + space + 1) // 2)
+                    width, grown = max(width, least), grown or least > width
+    return width, height
+
+
+def draw_nwell(tech, shapes, wells, width, height, hole):
+    """The pmos' n-well boxes and the isolated p-well's frame where there is one. A well edge within half the well
+    spacing of the cell's edge runs on to it, so that it merges with the mirrored neighbour's."""
     near = half(tech, tech.rule("nwell_space"))
-    for box in boxes:
+    for box in wells:
         left = 0 if box.left < near else box.left
         right = width if width - box.right < near else box.right
         bottom = 0 if box.bottom < near else box.bottom
