@@ -3,7 +3,7 @@
 A small cell has one band of devices: the write switch at the left beside a substrate tap, the read switch
 mirrored so that both pmos share one n-well with its tap, and the MIM plate above the switches. A cell with
 storage-side dummies, an isolated p-well or switches too wide for one band has two bands (see draw_bands), with
-the plate over the upper one. Either way the channel buses (wbus, rbus) run along the row on the bus conductor and
+the plate over one of them. Either way the channel buses (wbus, rbus) run along the row on the bus conductor and
 the enables, vdd and vpw run across it on the crossing conductor, so that the mirrored tiler joins them by
 abutment, and the bottom plate is a sheet over the whole cell, on vss.
 
