@@ -73,44 +73,133 @@ shields alone to 1.12 mV with one contact per column (`signoff sim` of `benches/
 
 A table with storage-side dummies, an isolated p-well or switches too wide for one band under the plate is drawn
 on two bands (`pipeline.draw_bands`). The write band holds the write switch, with `wbus` on a line along its lower
-edge and the `st` contacts along its upper edge. The read band is its mirror image above it, with the read switch
-and the dummies, `st` along its lower edge and `rbus` along its upper edge. So one `st` line runs between the
-bands and no storage wiring crosses a bus. Each column is contacted once, at its own line, as on one band. Across
-the row the nmos of the write switch and its dummy stand first (in the isolated p-well where there is one, with
-its p tap on `vpw`), then every pmos in one n-well with the n tap, then the read nmos beside a p tap on vss at the
-right edge. Each dummy's gate bar runs on, on a level of its own further from the diffusion, to the enable line of
-the opposite switch device, so the nmos dummy sits on `wen_b` and the pmos dummy on `wen`. The plate lies over the
-read band, above the island of the storage stack, and the cell is as wide as the wider band needs, or as the
-plate with its margin if that is wider. A table whose plate is narrower than the bands therefore wastes height, so
-a plate as wide as the bands (13.315 um for the working table below) gives the smallest cell.
+edge and the `st` contacts along its upper edge. The read band is its mirror image above it, with the read switch,
+`st` along its lower edge and `rbus` along its upper edge. So one `st` line runs between the bands and no storage
+wiring crosses a bus. Each column is contacted once, at its own line, as on one band. Across the row the nmos of
+the write switch and its dummy stand first (in the isolated p-well where there is one, with its p tap on `vpw`),
+then every pmos in one n-well with the n tap, then the read nmos beside a p tap on vss at the right edge. Each
+dummy's gate bar runs on, on a level of its own, to the enable line of the opposite switch device, so the nmos
+dummy sits on `wen_b` and the pmos dummy on `wen`.
+
+The same table can be drawn in several ways, and `pipeline.draw` draws every one and keeps the cell of least area.
+Of two cells alike it keeps the one that comes first in the table below, which puts less junction on `st` and
+couples `st` less to `rbus`.
+
+| choice | first | second |
+| --- | --- | --- |
+| dummies | beside their switches in the write band | in the read band |
+| read switch, where the read band holds no dummies | beyond the write pmos | above them |
+| plate | above the storage island, over the read band | below it, over the write band |
+
+A table of few wide fingers and a wide plate, such as `tests/cases/sizes_sky130_wide.toml` (7 um switch fingers,
+a 16.19 um plate), comes out with the dummies beside their switches and the plate below the island. The plate
+then lies over the write band and is contacted along its top edge, and the bands are raised until the plate fits
+between the bottom edge and the island. A table of many narrow fingers, such as the guide table, keeps its dummies
+in the read band, where they stand in their own columns beside the read switch and the cell stays narrower.
+
+A dummy beside its switch stands on the switch's diffusion, left of it, and shares the switch's first column, which
+is on `st`. Where the finger widths differ (7 um against 6.3 and 3.94 um on the wide table), the diffusion steps in
+that column. The taller device's diffusion keeps the poly spacing (poly.4, 0.075 um) from the shorter device's gate
+and still reaches 0.25 um past its own (poly.7), so the shared column is 0.325 um long, and it is contacted once,
+by the shorter device. The dummy's outer column is 0.265 um long, with its contact enclosed by 0.04 um along the row
+(licon.5a) and 0.06 um across it (licon.5c). Dummies in the read band keep the usual 0.285 um end columns, because
+the 40 nm that the short ends take off moved the read switch, and on the guide table Magic then coupled `st` about
+1 aF more to each bus.
+
+The read switch beyond the write pmos keeps its `rbus` columns from facing the write band's storage contacts
+across the storage row. Its n tap stays over the write pmos by the n-well's width, so the two bands' wells join,
+and its implant keeps the implant spacing from the write pmos' one. A read device of an even number of fingers has
+`st` on its inner columns, which are one fewer than the outer ones. The read band is as tall as the read fingers
+plus a bus line and its spacing, so that the shield beside `rbus` lies over field. With the shield over the read
+switch's diffusion, Magic coupled the `rbus` line's edge to its `st` columns, and the wide table gave 0.036 fF
+between `st` and `rbus` where it now gives 0.024 fF.
 
 The lines sit just outside the diffusion, and Magic couples a line's edge to diffusion beyond it over up to 8 um
-(`sidehalo 8` in the kit's tech file), so each band carries a vss line along both of its line-side edges, over the
-diffusion. With either shield alone the guide table's cell gave 0.22 to 0.24 fF between `st` and `wbus`, with both
-0.147 fF. What is left comes mostly from the write switch's own contacts. Magic extracted 28 aF between the two
-terminals of a lone six-finger nmos with lines, shields and contact strips taken away (its first conductor only over
-each contact), and about 5 aF per finger in every variant we tried, whatever the finger width. These figures are
-from `magic` runs on trial drawings outside the project, which are not committed. Only fewer, wider fingers cut
-that share. The bus-side shield costs wiring capacitance on `wbus`, about 1.3 fF per cell.
+(`sidehalo 8` in the kit's tech file), so each band carries a vss line along both of its line-side edges. With
+either shield alone the guide table's cell gave 0.22 to 0.24 fF between `st` and `wbus`, with both 0.147 fF. What
+is left comes mostly from the write switch's own contacts. Magic extracted 28 aF between the two terminals of a lone
+six-finger nmos with lines, shields and contact strips taken away (its first conductor only over each contact), and
+about 5 aF per finger in every variant we tried, whatever the finger width. These figures are from `magic` runs on
+trial drawings outside the project, which are not committed. Only fewer, wider fingers cut that share. The bus-side
+shield costs wiring capacitance on `wbus`, about 1.3 fF per cell.
+
+No via may come near the plate from below (capm.8 in Magic's rules), so the p taps' stacks down to the bottom plate
+stand in the band that the plate leaves free. The deep n-well under the isolated p-well reaches down to 0.4 um
+above the cell's bottom edge, under its frame of n-well, whatever height the bands are raised to (see the primitives
+document for the tiler's joins). A cell's n-well that does not join the deep n-well of the neighbour mirrored onto
+its top or right edge must keep 4.5 um from it (nwell.7). So where no n-well reaches that edge, the cell grows until
+every n-well box clears the deep n-well by that much in x or in y (`pipeline.clear_of_deep_nwell`). The wide table
+without this check failed nwell.7 in the three by three `prim_tiler` with the plate below and the read switch above
+the write pmos.
+
+### Sizes and couplings per table
 
 The table gives what `signoff extract` wrote for each table, summed per pair of nets, and the cell's size. The
-working table is the one committed for the layout (`elmpac/kits/sizes_sky130.toml`, the third planning exploration
-with a 4 um read switch in two fingers); the others are `tests/cases/sizes_sky130_NAME.toml`. Each was built with
-`python -m elmpac.build sky130 --sizes TABLE` and checked with a configuration of our own pointing at that build
-(not committed), whose `signoff run --only drc,lvs` passed for the cell and for `prim_tiler`.
+working table of the earlier layout work is the third planning exploration with a 4 um read switch in two fingers
+(not committed), the wide table is attempt A34 of the SKY130 study, and the others are
+`tests/cases/sizes_sky130_NAME.toml`. Each was built with `python -m elmpac.build sky130 --sizes TABLE` and checked
+with a configuration of our own pointing at that build (not committed), whose `signoff run --only drc,lvs,pex`
+passed for the cell and for `prim_tiler`. The guide, narrow, dummies and first-cut cells are the same as before, to
+the last shape of every layer (KLayout XOR of the two builds).
 
 | table | write switch, dummies | cell (um) | area (um2) | `st` to `wbus` | `st` to `rbus` | wiring on `st` | wiring on `wbus` |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| working | 18/42 um, 12.6/23.1 um, isolated | 14.155 x 15.94 | 225.6 | 0.154 fF | 0.035 fF | 9.58 fF | 4.35 fF |
+| wide | 21/42 um, 18.9/23.64 um, isolated | 17.03 x 14.065 | 239.5 | 0.050 fF | 0.024 fF | 9.68 fF | 4.46 fF |
+| wide, before | the same | 17.03 x 20.18 | 343.7 | 0.080 fF | 0.026 fF | 9.39 fF | 4.43 fF |
+| working | 18/42 um, 12.6/23.1 um, isolated | 14.155 x 15.94 | 225.6 | 0.146 fF | 0.033 fF | 9.26 fF | 4.35 fF |
+| working, before | the same | 14.155 x 15.94 | 225.6 | 0.154 fF | 0.035 fF | 9.58 fF | 4.35 fF |
 | guide | the same, 2 um read switch | 14.14 x 15.95 | 225.5 | 0.147 fF | 0.023 fF | 9.24 fF | 4.35 fF |
 | narrow | 12/24 um, 8.4/13.2 um, isolated | 11.84 x 17.825 | 211.0 | 0.094 fF | 0.019 fF | 7.21 fF | 3.39 fF |
 | dummies | as guide, no isolated p-well | 12.74 x 16.055 | 204.5 | 0.154 fF | 0.023 fF | 8.59 fF | 3.94 fF |
-| isolated | 18/42 um, no dummies, isolated | 13.765 x 17.005 | 234.1 | 0.122 fF | 0.023 fF | 7.91 fF | 4.27 fF |
+| isolated | 18/42 um, no dummies, isolated | 13.765 x 16.165 | 222.5 | 0.123 fF | 0.021 fF | 7.90 fF | 4.39 fF |
+| isolated, before | the same | 13.765 x 17.005 | 234.1 | 0.122 fF | 0.023 fF | 7.91 fF | 4.27 fF |
 | first cut (one band) | 12/12 um, none | 13.0 x 13.505 | 175.6 | 0.102 fF | 0.130 fF | 6.14 fF | 2.90 fF |
 
-By the estimate of the shields table above (MIM at the `ff_hot` density plus the wiring on `st`, both buses
-swinging 1.38 V), the working table's 0.189 fF gives a kick of about 1.15 mV, against the 2 mV droop row. The
-droop bench on the extracted cell decides, and the write-switch study has to count it.
+The isolated table now has its plate below the island. Its `st` to `wbus` coupling grew by 0.3 aF and its wiring on
+`wbus` by 0.12 fF, against 12 um2 less area. By the estimate of the shields table above (MIM at the `ff_hot` density
+plus the wiring on `st`, both buses swinging 1.38 V), the working table's 0.179 fF gives a kick of about 1.1 mV,
+against the 2 mV droop row. The droop bench on the extracted cell decides.
+
+The wide table's plate is wider than its devices, so its cell is as wide as the plate. A narrower, longer plate of
+the same 255 fF gives a smaller cell, the least at a width of 12.1 um: 12.94 x 16.895 um, 218.6 um2, against 239.5
+um2 at 16.19 um. That cell has its dummies beside their switches and its plate below the island, but its read
+switch above the write pmos, and `signoff extract` gave 0.045 fF between `st` and `rbus` (0.050 fF to `wbus`, 8.26
+fF of wiring on `st`), and `signoff run --only drc,lvs,pex` passed for it and its `prim_tiler`. With the read switch
+kept beyond the write pmos the least is 234.9 um2 at 15.4 um. These areas come from `pipeline.draw` with the
+table's `mim_width` changed in 0.5 um steps from 8 to 19.5 um and in 0.05 um steps from 11.8 to 12.4 um, and from
+`pipeline.draw_bands` with the read switch apart in 0.1 um steps from 10 to 17.9 um. Only the 12.1 um cell went
+through `signoff`.
+
+### Junctions on `st` in Magic's netlist
+
+Magic extracts a device whose source and drain are one net, as every dummy's are, with one terminal that carries
+the device's junction and a second that carries none. Its netlist writer fills a terminal without a junction with
+the whole net's diffusion of that type, once per net, on top of what every device's own terminals already carry
+(the fallback in `spcnAP` of `ext2spice.c`). So the first dummy of each type on `st` gets all of `st`'s diffusion of
+that type again, and the perimeter it gets includes every gate edge on `st`, which the models (`permod = 1`) then
+take as sidewall, because they subtract only that one device's width. The layout cannot avoid this while a dummy
+has both ends on `st`, so only less diffusion on `st` reduces it.
+
+The table gives the area and perimeter that `signoff extract` wrote on `st`, summed over every terminal, and in
+brackets the part that Magic wrote once on the first dummy. On the wide table the shared columns, the short dummy
+ends and the read switch's `st` on its inner column took 4.4 um2 of n diffusion and 3.9 um2 of p diffusion off.
+The guide table keeps its drawing, because the dummies beside their switches would make its cell 281 um2.
+
+| table | nfet area | nfet perimeter | pfet area | pfet perimeter |
+| --- | --- | --- | --- | --- |
+| wide, before | 22.01 (12.78) um2 | 163.5 (94.9) um | 30.88 (17.38) um2 | 231.4 (130.5) um |
+| wide | 17.56 (10.22) um2 | 130.0 (75.2) um | 26.94 (15.36) um2 | 202.6 (115.5) um |
+| guide, before and now | 14.58 (8.40) um2 | 113.1 (65.2) um | 25.78 (14.75) um2 | 200.1 (114.4) um |
+
+By device on the wide table, with the node total counted with the dummy it is written on, the dummies carry 13.65
+um2 and 101.5 um (n) and 19.16 um2 and 145.0 um (p), against 16.34 um2 and 121.3 um and 21.26 um2 and 160.0 um
+before, the write switch 3.07 um2 and 21.9 um (n) and 6.94 um2 and 51.0 um (p), against 3.96 and 29.1 and 7.91 and
+58.3, and each read device 0.84 um2 and 6.6 um, against 1.71 um2 and 13.1 um.
+
+What this costs the settling row was measured with `signoff sim` of the `settling` bench at `ss_hot` and 27 C on a
+copy of the extracted netlist in which the node total was replaced by the dummy's own second half (a configuration of
+our own with `extracted` pointing at it, not committed). The wide table's cell as drawn before reads 0.616 mV as
+extracted and 0.398 mV so corrected, and as drawn now 0.530 mV and 0.369 mV.
 
 ## Magic on SG13G2
 

@@ -16,6 +16,12 @@ Each has a small test cell with its own schematic, signed off in `signoff/primit
 | mirrored tiler | `tiler` | `prim_tiler` | three rows and three columns of the storage cell, odd columns mirrored in x and odd rows in y, so that every kind of abutment occurs, and the deep n-wells that face across an edge joined |
 | via stacks | `via` | (in all of them) | cut arrays and pads between any two conductors of the stack |
 
+A MOS device's end columns can be drawn other than the usual (`mos.End`): shorter where the column's one contact
+sits near a line, so the diffusion encloses it by the larger enclosure across the column and only the smaller one is
+needed along the row (`mos.lean_ends`, 0.265 against 0.285 um on SKY130), or left without a contact where a
+neighbour on the same diffusion contacts the column. The gates stay where the usual drawing puts them, and a device
+drawn without ends is the same as before. Only the storage cell's dummies use this (see the kits document).
+
 LVS drops the dummies of `prim_dummies` and `prim_mim` as shorted devices, so their schematics hold only the
 live device. `prim_tiler` checks the storage cell's abutment on both kits. With two by two cells, two cells
 never met at their left edges or at their bottom edges. At three by three, SKY130's Magic rules found the read
@@ -35,12 +41,15 @@ cell has an isolated p-well, each column's vpw line is labelled `vpw` and joined
 grown by the kit's enclosure of an n-well hole (nwell.6, 1.03 um on SKY130), and a frame of n-well over the deep
 n-well's edge, from that enclosure inside to the n-well's enclosure of the deep n-well outside (nwell.5, 0.4 um).
 The frame has no taps of its own. It is meant to merge with a tapped n-well, which in the storage cell is the
-pmos well, so Magic's n-well to deep n-well spacing on other nets (nwell.7, 4.5 um) never applies. A p diffusion
+pmos well, so Magic's n-well to deep n-well spacing (nwell.7, 4.5 um) never applies within a cell. It does
+apply to the n-well of a neighbour that does not join this one, which the storage cell keeps far enough away (see
+the kits document). A p diffusion
 may not straddle the deep n-well's edge (dnwell.5), so the cell keeps its pmos the n-well's enclosure of a p
 diffusion (0.18 um) outside it. SG13G2 has no deep n-well for its low-voltage devices, and its table gives
 `"none"` for the layer and the four rules.
 
-The deep n-well ends 0.4 um inside the cell's left and bottom edges, under the frame. Cells mirrored onto those
+The deep n-well ends 0.4 um inside the cell's left and bottom edges, under the frame, also where the storage
+cell raises its bands to make room for the plate below them. Cells mirrored onto those
 edges bring their deep n-wells within 0.8 um of each other, under 6.3 um of dnwell.3, so `tiler.close_gaps`
 fills every gap under the kit's spacing between the tiled cells' deep n-wells, which lie under the merged frames
 there. Towards the right and top edges the cell keeps its deep n-well half of dnwell.3 away, so those gaps stay
