@@ -110,9 +110,11 @@ The read switch beyond the write pmos keeps its `rbus` columns from facing the w
 across the storage row. Its n tap stays over the write pmos by the n-well's width, so the two bands' wells join,
 and its implant keeps the implant spacing from the write pmos' one. A read device of an even number of fingers has
 `st` on its inner columns, which are one fewer than the outer ones. The read band is as tall as the read fingers
-plus a bus line and its spacing, so that the shield beside `rbus` lies over field. With the shield over the read
-switch's diffusion, Magic coupled the `rbus` line's edge to its `st` columns, and the wide table gave 0.036 fF
-between `st` and `rbus` where it now gives 0.024 fF.
+plus a bus line and its spacing, so that the shield beside `rbus` lies over field, because with the shield over the
+read switch's diffusion Magic couples the `rbus` line's edge to its `st` columns. On the wide table, with `st` still
+on the read switch's outer columns, `signoff extract` gave these couplings between `st` and `rbus`: 0.036 fF with
+the read switch above the write pmos and the shield over its diffusion, 0.033 fF with the shield over field, and
+0.026 and 0.023 fF with the read switch beyond the write pmos. With `st` on the inner column it is 0.024 fF.
 
 The lines sit just outside the diffusion, and Magic couples a line's edge to diffusion beyond it over up to 8 um
 (`sidehalo 8` in the kit's tech file), so each band carries a vss line along both of its line-side edges. With
