@@ -113,8 +113,9 @@ and its implant keeps the implant spacing from the write pmos' one. A read devic
 plus a bus line and its spacing, so that the shield beside `rbus` lies over field, because with the shield over the
 read switch's diffusion Magic couples the `rbus` line's edge to its `st` columns. On the wide table, with `st` still
 on the read switch's outer columns, `signoff extract` gave these couplings between `st` and `rbus`: 0.036 fF with
-the read switch above the write pmos and the shield over its diffusion, 0.033 fF with the shield over field, and
-0.026 and 0.023 fF with the read switch beyond the write pmos. With `st` on the inner column it is 0.024 fF.
+the read switch above the write pmos and the shield over its diffusion, 0.033 fF with the read band 0.6 um taller
+than the fingers, 0.026 fF with the read switch beyond the write pmos, and 0.023 fF with that and the band 0.3 um
+taller. With the band 0.37 um taller, as drawn, and `st` on the inner column, it is 0.024 fF.
 
 The lines sit just outside the diffusion, and Magic couples a line's edge to diffusion beyond it over up to 8 um
 (`sidehalo 8` in the kit's tech file), so each band carries a vss line along both of its line-side edges. With
