@@ -1,9 +1,13 @@
 """The sizing study: candidates screened by the hand formulas, simulated alone with the sign-off benches at
 schematic level, the best two again on a channel row, and the chosen size written to the kit's sizes table."""
 
+import argparse
+import json
 import math
 import re
 import shutil
+import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -11,7 +15,8 @@ from pathlib import Path
 from . import devices as simulation
 from . import benches, sizing, tech
 from .blocks import pipeline
-from .primitives.mim import length_for
+from .primitives import mos
+from .primitives.mim import length_for, side_for
 
 PROJECT = Path(__file__).resolve().parents[1]
 COLUMNS = 16
@@ -75,22 +80,98 @@ class StudyError(tech.KitError):
 
 # netlists
 
-def cell_lines(kit_tech, table, name="pipeline_cell"):
-    """The storage cell of a sizes entry as a subcircuit, with the junctions of the drawing."""
+@dataclass(frozen=True)
+class Topology:
+    """What a sizes entry does not hold: the write devices' bus-side end column shared with the mirrored
+    neighbour on a channel row, a group switch on wbus for every so many columns, and the read nmos in the write
+    nmos's isolated p-well. Device entries are {w, l, fingers} in um."""
+    shared_drain: bool = False
+    group_columns: int = 0
+    group_n: dict = None
+    group_p: dict = None
+    read_in_pwell: bool = False
+
+    def describe(self):
+        parts = []
+        if self.shared_drain:
+            parts.append("shared bus-side drains")
+        if self.group_columns:
+            parts.append(f"a group switch of {self.group_n['w']:g}/{self.group_p['w']:g} um per "
+                         f"{self.group_columns} columns")
+        if self.read_in_pwell:
+            parts.append("read nmos in the isolated p-well")
+        return ", ".join(parts)
+
+
+PLAIN = Topology()
+
+
+def junctions(kit_tech, entry, shared=False):
+    """Drain (odd columns) and source (even columns) areas and perimeters of a drawn device, each column its
+    whole outline. With shared, a drain end column (odd fingers) is an inner column that the mirrored neighbour
+    shares, so half of it is counted here. A kit whose instance is one finger written m times gets each
+    finger's share."""
+    fingers = int(entry["fingers"])
+    finger = kit_tech.snap(entry["w"] / fingers) / 1000
+    end, inner = simulation.columns(kit_tech, entry["l"])
+    sides = {}
+    for side, first in (("drain", 1), ("source", 0)):
+        area = perimeter = 0.0
+        for index in range(first, fingers + 1, 2):
+            column, share = (end if index in (0, fingers) else inner), 1.0
+            if shared and side == "drain" and index == fingers:
+                column, share = inner, 0.5
+            column_area, column_perimeter = simulation.junction(finger, column)
+            area += share * column_area
+            perimeter += share * column_perimeter
+        sides[f"{side}_area"], sides[f"{side}_perimeter"] = area, perimeter
+    if simulation.per_finger(kit_tech):
+        sides = {key: value / fingers for key, value in sides.items()}
+    return sides
+
+
+def device_line(kit_tech, name, kind, drain, gate, source, body, entry, shared=False):
+    from .schematic import _mos
+    template = kit_tech.devices["mos_junction_parameters"]
+    return (_mos(kit_tech, name, kind, drain, gate, source, body, entry) + " "
+            + template.format(**junctions(kit_tech, entry, shared)))
+
+
+def cell_devices(table, topology=PLAIN):
+    """pipeline.devices, with the read nmos moved into the isolated p-well where the topology asks."""
+    found = pipeline.devices(table)
+    if not topology.read_in_pwell:
+        return found
+    if not table.get("isolated_pwell", False):
+        raise StudyError("the read nmos can sit in the isolated p-well only where the cell has one")
+    return [(name, kind, drain, gate, source, pipeline.PWELL_PORT if name == "MRN" else body, key)
+            for name, kind, drain, gate, source, body, key in found]
+
+
+def cell_lines(kit_tech, table, name="pipeline_cell", topology=PLAIN, shared=False):
+    """The storage cell of a sizes entry as a subcircuit, with the junctions of the drawing; with shared, the
+    write devices' bus-side end columns are shared with a mirrored neighbour."""
     width_nm = kit_tech.snap(table["mim_width"])
     length_nm = length_for(kit_tech, table["mim_ff"], width_nm)
-    body = [simulation.drawn(kit_tech, device, kind, drain, gate, source, body, table[key])
-            for device, kind, drain, gate, source, body, key in pipeline.devices(table)]
+    body = [device_line(kit_tech, device, kind, drain, gate, source, well, table[key], shared and drain == "wbus")
+            for device, kind, drain, gate, source, well, key in cell_devices(table, topology)]
     body.append(f"XC st vss {kit_tech.devices['mim']} "
                 + kit_tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000))
     return [f".subckt {name} {' '.join(pipeline.ports(table))}", *body, f".ends {name}"]
 
 
-def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=WIRE_OHM, wire_ff=WIRE_FF):
+def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=WIRE_OHM, wire_ff=WIRE_FF,
+              topology=PLAIN):
     """A channel row with the ports of one cell: the cells of the other columns (enables off) and the edge
     dummies on both buses, the bus wire as a ladder, and the cell under test at the far end from the ports.
-    The cell under test is written out flat, so that the benches still find its storage node as st."""
-    unit = cell_lines(kit_tech, table, "pipeline_unit")
+    The cell under test is written out flat, so that the benches still find its storage node as st.
+
+    Shared drains are modelled in every cell of the row, each counting half of its shared column. A group
+    switch joins each group of columns to its own short wbus, which carries its share of the wire's
+    capacitance; the group of the cell under test is switched by that cell's enables, the others are held off,
+    and the edge dummies stay on the channel's wbus."""
+    shared = topology.shared_drain
+    unit = cell_lines(kit_tech, table, "pipeline_unit", topology, shared)
     ports = pipeline.ports(table)
     under_test = unit[1:-1]
     places = ["dummy"] * (dummies // 2) + ["idle"] * (columns - 1) + ["test"] + ["dummy"] * (dummies - dummies // 2)
@@ -102,15 +183,35 @@ def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=W
             node = f"{bus}{index}"
             body += [f"R{bus}{index} {previous} {node} {segment_ohm:g}", f"C{bus}{index} {node} vss {node_ff:g}f"]
             previous = node
+
+    # group switches
+    write_bus = {index: f"wbus{index}" for index in range(len(places))}
+    size = topology.group_columns
+    if size:
+        if columns % size:
+            raise StudyError(f"a group switch per {size} columns does not divide a row of {columns}")
+        cells = [index for index, place in enumerate(places) if place != "dummy"]
+        well = pipeline.PWELL_PORT if table.get("isolated_pwell", False) else "vss"
+        for group in range(columns // size):
+            members = cells[group * size:(group + 1) * size]
+            local = f"gbus{group}"
+            tested = any(places[index] == "test" for index in members)
+            gate_n, gate_p = ("wen", "wen_b") if tested else ("vss", "enable_off")
+            tap = write_bus[members[0]]
+            body += [device_line(kit_tech, f"MGN{group}", "nmos", tap, gate_n, local, well, topology.group_n),
+                     device_line(kit_tech, f"MGP{group}", "pmos", tap, gate_p, local, "vdd", topology.group_p),
+                     f"Cgbus{group} {local} vss {wire_ff * size / columns:g}f"]
+            write_bus.update({index: local for index in members})
+
     for index, place in enumerate(places):
         if place == "test":
+            nets = {"wbus": write_bus[index], "rbus": f"rbus{index}"}
             for line in under_test:
                 words = line.split()
                 words[0] = f"{words[0]}_test"
-                words = [f"{word}{index}" if word in ("wbus", "rbus") else word for word in words]
-                body.append(" ".join(words))
+                body.append(" ".join(nets.get(word, word) for word in words))
         else:
-            nets = {"wbus": f"wbus{index}", "rbus": f"rbus{index}", "wen": "vss", "wen_b": "enable_off",
+            nets = {"wbus": write_bus[index], "rbus": f"rbus{index}", "wen": "vss", "wen_b": "enable_off",
                     "ren": "vss", "ren_b": "enable_off"}
             body.append(f"X{place}{index} {' '.join(nets.get(port, port) for port in ports)} pipeline_unit")
     # the other columns' drivers hold their enables off from the full supply, which may lie above the n-well
@@ -151,10 +252,13 @@ def run(kit, text):
     return figures
 
 
-def measure(kit, table, row=False, specs=ROWS, workers=4):
-    """{(row name, corner, temp): figure} of a sizes entry, alone or on a channel row."""
+def measure(kit, table, row=False, specs=ROWS, workers=4, topology=PLAIN, wire=None):
+    """{(row name, corner, temp): figure} of a sizes entry, alone or on a channel row whose bus wire is
+    (ohm, fF) (the study's reference wire by default)."""
     kit_tech = tech.load(kit)
-    cells = row_lines(kit_tech, table) if row else cell_lines(kit_tech, table)
+    wire_ohm, wire_ff = wire or (WIRE_OHM, WIRE_FF)
+    cells = (row_lines(kit_tech, table, wire_ohm=wire_ohm, wire_ff=wire_ff, topology=topology) if row
+             else cell_lines(kit_tech, table, topology=topology))
     corners = simulation.corners(kit)
     runs = {}
     for spec in specs:
@@ -219,12 +323,14 @@ def pick(results, specs, areas=None, area_limit=None):
 
 # candidates
 
-# (write nmos fingers, write pmos fingers, finger width um), MIM values and read switches (fingers of 2 um per
-# device) tried on each kit. The SKY130 write switch has a study of its own, so that kit keeps its present
-# sizes here.
+# SG13G2: (write nmos fingers, write pmos fingers, finger width um), MIM values and read switches (fingers of
+# 2 um per device). SKY130: the attempts of its own study (ATTEMPTS below) that the command runs, every one
+# simulated, because the hand formulas know no body effect and its wells are biased; its channel bus grows
+# with the cell's width.
 GRID = {
     "sg13g2": {"switches": [(2, 2, 3.0), (3, 4, 3.0), (4, 4, 3.0), (4, 5, 3.0), (3, 4, 4.0), (4, 4, 4.0)],
                "mim_ff": [290.0, 305.0, 320.0], "read_fingers": [1, 2]},
+    "sky130": {"attempts": (), "screen": False, "scaled_wire": True},
 }
 READ_FINGER_UM = 2.0
 # the extracted cell's coupling of st to each bus (the larger of the two) and its wiring on st, in fF, from
@@ -235,20 +341,98 @@ EXTRACTED = {"sky130": {"coupling_ff": 0.13, "st_wire_ff": 6.0}, "sg13g2": {"cou
 SCREEN_FACTOR = 2.0
 ON_ROW = 2          # the candidates with the most room alone, simulated on the channel row
 TIE = 0.01          # room alone within which two candidates count as alike
+# the reference wire (WIRE_OHM, WIRE_FF) runs along 16 cells and two dummies of 15 um
+WIRE_LENGTH_UM = 270.0
 
 
 def entry(w, l, fingers):
     return {"w": round(w, 6), "l": l, "fingers": fingers}
 
 
+def plate_width(kit_tech, table):
+    """The least plate width in um at which the drawing holds the cell's switches, widened by the room of the
+    dummies, and never under a square plate's side. The drawing places no dummies yet, so their room is
+    counted by hand: each dummy's diffusion and one diffusion space."""
+    square = side_for(kit_tech, table["mim_ff"])
+    room = sum(mos.diffusion_length(kit_tech, kit_tech.snap(table[key]["l"]), int(table[key]["fingers"]))
+               + kit_tech.rule("diffusion_space") for key in ("dummy_n", "dummy_p") if key in table)
+
+    def fits(width_nm):
+        try:
+            pipeline.draw(kit_tech, {"pipeline_cell": {**table, "mim_width": width_nm / 1000}})
+        except ValueError as error:
+            return error
+        return None
+
+    low, high = square, 60000
+    if fits(high):
+        raise StudyError(f"no plate up to {high / 1000:g} um wide holds the cell: {fits(high)}")
+    if not fits(low):
+        high = low
+    while high - low > kit_tech.grid:
+        middle = kit_tech.snap_down((low + high) // 2)
+        if middle <= low:
+            break
+        low, high = (middle, high) if fits(middle) else (low, middle)
+    return max(square, high + room) / 1000
+
+
+def cell_entry(kit, write, mim_ff, read, lengths=None, read_lengths=None, dummies=(0.0, 0.0), nwell_below_vdd=0.0,
+               pwell_above_vss=None):
+    """A sizes entry: write (n fingers, p fingers, finger um) and read (fingers, finger um) switches, their
+    (n, p) lengths (the kit's least by default), storage-side dummies as shares of their switch device with
+    its fingers, the n-well bias below VDD and, where given, the write nmos in an isolated p-well at that bias
+    above VSS. The plate is as near square as the switches allow."""
+    kit_tech = tech.load(kit)
+    least = kit_tech.devices["min_length"]
+    n_fingers, p_fingers, finger = write
+    read_fingers, read_finger = read
+    n_length, p_length = lengths or (least, least)
+    read_n_length, read_p_length = read_lengths or (least, least)
+    table = {"mim_ff": float(mim_ff), "mim_width": 0.0,
+             "write_n": entry(n_fingers * finger, n_length, n_fingers),
+             "write_p": entry(p_fingers * finger, p_length, p_fingers),
+             "read_n": entry(read_fingers * read_finger, read_n_length, read_fingers),
+             "read_p": entry(read_fingers * read_finger, read_p_length, read_fingers)}
+    for key, share, switch in (("dummy_n", dummies[0], "write_n"), ("dummy_p", dummies[1], "write_p")):
+        if share:
+            device = table[switch]
+            table[key] = entry(kit_tech.snap(share * finger) / 1000 * device["fingers"], device["l"], device["fingers"])
+    if nwell_below_vdd:
+        table["nwell_below_vdd"] = float(nwell_below_vdd)
+    if pwell_above_vss is not None:
+        table["isolated_pwell"] = True
+        table["pwell_above_vss"] = float(pwell_above_vss)
+    table["mim_width"] = plate_width(kit_tech, table)
+    return table
+
+
+@dataclass(frozen=True)
+class Attempt:
+    """One recorded try of a study: what changed, the cell (keywords of cell_entry), its row topology, and why
+    it was kept or left once its figures were in."""
+    name: str
+    change: str
+    cell: dict
+    topology: Topology = PLAIN
+    verdict: str = ""
+
+
+def attempts(kit):
+    """{name: Attempt} of a kit's recorded study, in the order that they ran."""
+    return {attempt.name: attempt for attempt in ATTEMPTS.get(kit, ())}
+
+
 def candidates(kit):
-    """Sizes entries of the kit's grid, each with a plate as near square as the grid allows."""
+    """Sizes entries of the kit's grid by name; SG13G2's plates as near square as the grid allows."""
     kit_tech, present = tech.load(kit), tech.sizes(kit)["pipeline_cell"]
     grid = GRID.get(kit)
     if grid is None:
         return {"present": present}
+    if "attempts" in grid:
+        recorded = attempts(kit)
+        return {name: cell_entry(kit, **recorded[name].cell) for name in grid["attempts"]}
     length = kit_tech.devices["min_length"]
-    from .primitives.mim import side_for
     found = {}
     for n_fingers, p_fingers, finger in grid["switches"]:
         for femtofarads in grid["mim_ff"]:
@@ -260,6 +444,23 @@ def candidates(kit):
                                "write_p": entry(p_fingers * finger, length, p_fingers),
                                "read_n": entry(read_um, length, read), "read_p": entry(read_um, length, read)}
     return found
+
+
+def topology(kit, name):
+    found = attempts(kit).get(name)
+    return found.topology if found else PLAIN
+
+
+def wire(kit, table):
+    """(ohm, fF) of the channel bus: the reference wire, or on a kit whose wire grows with the cell, the
+    reference wire scaled to the row of 16 cells and two dummies of the cell's width."""
+    if not GRID.get(kit, {}).get("scaled_wire"):
+        return WIRE_OHM, WIRE_FF
+    sizes = dict(tech.sizes(kit))
+    sizes["pipeline_cell"] = table
+    box = pipeline.draw(tech.load(kit), sizes).box
+    scale = (COLUMNS + EDGE_DUMMIES) * box.width / 1000 / WIRE_LENGTH_UM
+    return WIRE_OHM * scale, WIRE_FF * scale
 
 
 def as_candidate(kit, table):
@@ -307,59 +508,199 @@ def passes_screen(estimates):
 
 def study(kit, workers=4, log=print):
     """(chosen name, {name: table}, {name: estimates}, {name: (lone, row)}, {name: lone}, rows). The chosen
-    name is None where no candidate meets every row alone."""
-    devices, found, specs = sizing.Devices.load(kit), limits(kit), rows(kit)
+    name is None where no candidate meets every row alone. A kit that is not screened has only the area as an
+    estimate, and every candidate is simulated."""
+    found, specs = limits(kit), rows(kit)
     tables = candidates(kit)
-    estimates = {name: screen(kit, table, devices, found) for name, table in tables.items()}
+    screened = GRID.get(kit, {}).get("screen", True)
+    if screened:
+        devices = sizing.Devices.load(kit)
+        estimates = {name: screen(kit, table, devices, found) for name, table in tables.items()}
+    else:
+        estimates = {name: {"area": (area_um2(kit, table), found["area"])} for name, table in tables.items()}
     for name, figures in estimates.items():
         log(f"screened {name}: " + ", ".join(f"{row} {value:.3g}" for row, (value, _) in figures.items()))
     lone = {}
     # a kit without a grid keeps its present sizes, which are simulated whatever the formulas say
-    for name in [name for name in tables if kit not in GRID or passes_screen(estimates[name])]:
-        lone[name] = measure(kit, tables[name], specs=specs, workers=workers)
+    for name in [name for name in tables if kit not in GRID or not screened or passes_screen(estimates[name])]:
+        lone[name] = measure(kit, tables[name], specs=specs, workers=workers, topology=topology(kit, name))
         log(f"alone {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}" for spec in specs))
     areas = {name: estimates[name]["area"][0] for name in lone}
     chosen_alone = sorted(lone, key=lambda name: least(lone[name], specs, areas[name], found["area"]), reverse=True)
     results = {}
     for name in chosen_alone[:ON_ROW]:
-        channel = measure(kit, tables[name], row=True, specs=specs, workers=workers)
+        channel = measure(kit, tables[name], row=True, specs=specs, workers=workers, topology=topology(kit, name),
+                          wire=wire(kit, tables[name]))
         results[name] = (lone[name], channel)
         log(f"on the row {name}: " + ", ".join(f"{spec.name} {worst(channel, spec)[0]:.3g}" for spec in specs))
+    if name_recorded(kit):
+        for name in lone:
+            save(kit, name, lone[name], results.get(name, (None, None))[1])
     return pick(results, specs, areas, found["area"]), tables, estimates, results, lone, specs
 
 
+def name_recorded(kit):
+    return bool(ATTEMPTS.get(kit))
+
+
+# recorded figures, kept under build/ between runs
+
+RESULTS = PROJECT / "build" / "study"
+
+
+def save(kit, name, alone=None, channel=None):
+    """Keeps an attempt's figures alone and on the row; a part not given keeps what was saved before."""
+    path = RESULTS / kit / f"{name}.json"
+    kept = json.loads(path.read_text()) if path.is_file() else {}
+    for part, found in (("alone", alone), ("row", channel)):
+        if found is not None:
+            kept[part] = [[row, corner, temp, value] for (row, corner, temp), value in found.items()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(kept, indent=1) + "\n")
+
+
+def load(kit, name):
+    """(alone, row) figures of a recorded attempt, each None where it has not run."""
+    path = RESULTS / kit / f"{name}.json"
+    if not path.is_file():
+        return None, None
+    try:
+        kept = json.loads(path.read_text())
+        parts = [{(row, corner, temp): float(value) for row, corner, temp, value in kept[part]} if part in kept
+                 else None for part in ("alone", "row")]
+    except (ValueError, TypeError, KeyError) as error:
+        raise StudyError(f"the record {kit}/{name}.json is garbled: {error}") from None
+    return tuple(parts)
+
+
+def run_attempts(kit, names, workers=4, alone_only=False, log=print):
+    """Simulates recorded attempts alone and, unless alone_only, on the channel row, and keeps their figures."""
+    recorded, specs, found = attempts(kit), rows(kit), limits(kit)
+    unknown = [name for name in names if name not in recorded]
+    if unknown:
+        raise StudyError(f"no attempt {', '.join(unknown)} of kit {kit}")
+    for name in names:
+        attempt = recorded[name]
+        table = cell_entry(kit, **attempt.cell)
+        area = area_um2(kit, table)
+        lone = measure(kit, table, specs=specs, workers=workers, topology=attempt.topology)
+        save(kit, name, lone)
+        log(f"{name} alone (area {area:.0f} um2, room {least(lone, specs, area, found['area']):.0%}): "
+            + ", ".join(f"{spec.name} {worst(lone, spec)[0]:.3g}" for spec in specs))
+        if not alone_only:
+            channel = measure(kit, table, row=True, specs=specs, workers=workers, topology=attempt.topology,
+                              wire=wire(kit, table))
+            save(kit, name, channel=channel)
+            log(f"{name} on the row (room {least(channel, specs):.0%}): "
+                + ", ".join(f"{spec.name} {worst(channel, spec)[0]:.3g}" for spec in specs))
+
+
+def describe(kit, table, topology=PLAIN):
+    """A short line of a sizes entry: switches, dummies, read switch, MIM, wells and topology."""
+    def device(key):
+        found = table[key]
+        return f"{found['w']:g}/{found['l']:g}"
+    parts = [f"write n {device('write_n')} p {device('write_p')} um in {table['write_n']['fingers']} and "
+             f"{table['write_p']['fingers']} fingers"]
+    if "dummy_n" in table or "dummy_p" in table:
+        parts.append("dummies " + ", ".join(f"{kind} {table[key]['w']:g} um" for kind, key in
+                                            (("n", "dummy_n"), ("p", "dummy_p")) if key in table))
+    parts.append(f"read n {device('read_n')} p {device('read_p')} um")
+    parts.append(f"{table['mim_ff']:g} fF")
+    wells = []
+    if table.get("nwell_below_vdd"):
+        wells.append(f"n-well at VDD - {table['nwell_below_vdd']:g} V")
+    if table.get("isolated_pwell"):
+        wells.append(f"p-well at {table['pwell_above_vss']:g} V")
+    parts.append(", ".join(wells) or "wells on the rails")
+    if topology.describe():
+        parts.append(topology.describe())
+    return ", ".join(parts)
+
+
 def sizes_text(kit, table, command):
-    """The sizes table with the chosen storage cell and the primitives' devices as they are."""
+    """The sizes table with the chosen storage cell, its dummies and well biases, and the primitives' devices
+    as they are."""
     present = tech.sizes(kit)
+
+    def device(found):
+        return f"{{w = {found['w']:g}, l = {found['l']:g}, fingers = {found['fingers']}}}"
+
     lines = [f"# Generated by `{command}` from elmpac/kits/devices_{kit}.toml and the benches; rerun it rather",
-             "# than editing. Sizes in um and fF; the study and its figures are in docs/sizing.md.", "",
+             "# than editing. Sizes in um and fF, biases in V; the study and its figures are in docs/sizing.md.", "",
              "[pipeline_cell]", f"mim_ff = {table['mim_ff']:g}", f"mim_width = {table['mim_width']:g}"]
-    for key in ("write_n", "write_p", "read_n", "read_p"):
-        device = table[key]
-        lines.append(f"{key} = {{w = {device['w']:g}, l = {device['l']:g}, fingers = {device['fingers']}}}")
+    for key in ("write_n", "write_p", "read_n", "read_p", "dummy_n", "dummy_p"):
+        if key in table:
+            lines.append(f"{key} = {device(table[key])}")
+    if table.get("isolated_pwell", False):
+        lines.append("isolated_pwell = true")
+    for key in ("nwell_below_vdd", "pwell_above_vss"):
+        if key in table:
+            lines.append(f"{key} = {table[key]:g}")
     lines += ["", "# Devices of the primitive test cells: ring contents, and the row that the dummies close",
               "[primitives]"]
-    for key, device in present["primitives"].items():
-        lines.append(f"{key} = {{w = {device['w']:g}, l = {device['l']:g}, fingers = {device['fingers']}}}")
+    for key, found in present["primitives"].items():
+        lines.append(f"{key} = {device(found)}")
     return "\n".join(lines) + "\n"
+
+
+def where(corner, temp):
+    return corner + ("" if temp is None else f" {temp:g} C")
+
+
+def columns_of(specs):
+    found = []
+    for spec in specs:
+        for corner in spec.corners:
+            for temp in spec.temps:
+                found.append((corner, temp))
+    return sorted(set(found), key=found.index)
 
 
 def table_lines(found, specs):
     """A markdown table of every row's figure per corner and temperature, and its worst and room."""
-    columns = []
-    for spec in specs:
-        for corner in spec.corners:
-            for temp in spec.temps:
-                columns.append((corner, temp))
-    header = sorted(set(columns), key=columns.index)
-    lines = ["| row | " + " | ".join(f"{corner}" + ("" if temp is None else f" {temp:g} C") for corner, temp in header)
-             + " | worst | room |", "| --- |" + " --- |" * (len(header) + 2)]
+    header = columns_of(specs)
+    lines = ["| row | " + " | ".join(where(corner, temp) for corner, temp in header) + " | worst | room |",
+             "| --- |" + " --- |" * (len(header) + 2)]
     for spec in specs:
         cells = [f"{found[(spec.name, corner, temp)]:.3g}" if (spec.name, corner, temp) in found else ""
                  for corner, temp in header]
         value, corner, temp = worst(found, spec)
-        where = corner + ("" if temp is None else f" {temp:g} C")
-        lines.append(f"| {spec.name} | " + " | ".join(cells) + f" | {value:.3g} at {where} | {margin(found, spec):.0%} |")
+        lines.append(f"| {spec.name} | " + " | ".join(cells) + f" | {value:.3g} at {where(corner, temp)} | "
+                     f"{margin(found, spec):.0%} |")
+    return lines
+
+
+def attempt_lines(kit, specs=None):
+    """The recorded attempts as markdown: a list of what changed and why each was kept or left, then one table
+    per row of the specification with every attempt's figure at every corner, alone / on the channel row."""
+    specs = specs or rows(kit)
+    found = limits(kit)
+    recorded = attempts(kit)
+    figures = {name: load(kit, name) for name in recorded}
+    lines = ["| attempt | what changed | cell | area (um2) | least room alone | on the row | kept or left |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name, attempt in recorded.items():
+        table = cell_entry(kit, **attempt.cell)
+        area = area_um2(kit, table)
+        alone, channel = figures[name]
+        lone_room = "not run" if alone is None else f"{least(alone, specs, area, found['area']):.0%}"
+        row_room = "not run" if channel is None else f"{least(channel, specs):.0%}"
+        lines.append(f"| {name} | {attempt.change} | {describe(kit, table, attempt.topology)} | {area:.0f} | "
+                     f"{lone_room} | {row_room} | {attempt.verdict} |")
+    for spec in specs:
+        header = [(corner, temp) for corner in spec.corners for temp in spec.temps]
+        lines += ["", f"{spec.name} (limit {spec.limit:g}), alone / on the channel row:", "",
+                  "| attempt | " + " | ".join(where(corner, temp) for corner, temp in header) + " |",
+                  "| --- |" + " --- |" * len(header)]
+        for name in recorded:
+            alone, channel = figures[name]
+            cells = []
+            for corner, temp in header:
+                parts = [f"{part[(spec.name, corner, temp)]:.3g}" if part and (spec.name, corner, temp) in part
+                         else "-" for part in (alone, channel)]
+                cells.append(" / ".join(parts))
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -369,18 +710,20 @@ def main(kit, workers=4, write=True):
     command = f"python -m elmpac.sizing study {kit}"
     chosen, tables, estimates, results, lone, specs = study(kit, workers, log=lambda line: print(f"<!-- {line} -->"))
     rows = list(next(iter(estimates.values())))
+    rows += [spec.name for spec in specs if spec.name not in rows]
     print(f"## {kit}: candidates, by hand and simulated alone\n")
-    print("Each cell gives the hand estimate and, after the slash, the worst simulated figure of the lone cell.\n")
+    print("Each cell gives the hand estimate where there is one and, after the slash, the worst simulated figure "
+          "of the lone cell.\n")
     print("| candidate | " + " | ".join(rows) + " | least room alone |")
     print("| --- |" + " --- |" * (len(rows) + 1))
     by_name = {spec.name: spec for spec in specs}
     for name, found in estimates.items():
         cells = []
         for row in rows:
-            cell = f"{found[row][0]:.3g}"
+            parts = [f"{found[row][0]:.3g}"] if row in found else []
             if name in lone and row in by_name:
-                cell += f" / {worst(lone[name], by_name[row])[0]:.3g}"
-            cells.append(cell)
+                parts.append(f"{worst(lone[name], by_name[row])[0]:.3g}")
+            cells.append(" / ".join(parts))
         room = f"{least(lone[name], specs, *found['area']):.0%}" if name in lone else "not simulated"
         print(f"| {name} | " + " | ".join(cells) + f" | {room} |")
     for name, (alone, channel) in results.items():
@@ -397,3 +740,66 @@ def main(kit, workers=4, write=True):
         path.write_text(sizes_text(kit, tables[chosen], command))
         print(f"wrote {path.relative_to(PROJECT)}")
     return 0
+
+
+# SKY130 attempts
+
+GUIDE = {"write": (6, 14, 3.0), "lengths": (0.15, 0.16), "dummies": (0.7, 0.55), "mim_ff": 245.0,
+         "read": (2, 3.0), "read_lengths": (0.15, 0.16), "nwell_below_vdd": 0.25, "pwell_above_vss": 0.3}
+
+
+def changed(base, **changes):
+    return {**base, **changes}
+
+
+ATTEMPTS = {"sky130": (
+    Attempt("A1", "the planning run's cell, with a 6/6 um read switch", GUIDE),
+    Attempt("A2", "A1 with both wells on the rails", changed(GUIDE, nwell_below_vdd=0.0, pwell_above_vss=None)),
+    Attempt("A3", "A1 with the nmos on the substrate", changed(GUIDE, pwell_above_vss=None)),
+    Attempt("A4", "A1 with the n-well at VDD - 0.15 V", changed(GUIDE, nwell_below_vdd=0.15)),
+    Attempt("A5", "A1 with the write pfet and its dummy at L = 0.15 um", changed(GUIDE, lengths=(0.15, 0.15))),
+    Attempt("A6", "A1 without dummies", changed(GUIDE, dummies=(0.0, 0.0))),
+    Attempt("A7", "A1 with half-size dummies", changed(GUIDE, dummies=(0.5, 0.5))),
+    Attempt("A8", "A1 with a 4/4 um read switch", changed(GUIDE, read=(2, 2.0))),
+    Attempt("A9", "A1 with the pfet dummy at 0.7", changed(GUIDE, dummies=(0.7, 0.7))),
+    Attempt("A10", "A1 with the nfet dummy at 0.6", changed(GUIDE, dummies=(0.6, 0.55))),
+    Attempt("A11", "A1 with the nfet dummy at 0.8", changed(GUIDE, dummies=(0.8, 0.55))),
+    Attempt("A12", "A1 with the pfet dummy at 0.45", changed(GUIDE, dummies=(0.7, 0.45))),
+    Attempt("A13", "width moved from the pfet to the nfet: 24/36 um, dummies 0.8 and 0.55",
+            changed(GUIDE, write=(8, 12, 3.0), dummies=(0.8, 0.55))),
+    Attempt("A14", "A13 with the n-well at VDD - 0.2 V", changed(GUIDE, write=(8, 12, 3.0), dummies=(0.8, 0.55),
+                                                              nwell_below_vdd=0.2)),
+    Attempt("A15", "A14 with a 27 um nfet", changed(GUIDE, write=(9, 12, 3.0), dummies=(0.8, 0.55),
+                                                   nwell_below_vdd=0.2)),
+    Attempt("A16", "A1 with dummies 0.8 and 0.55 and the n-well at VDD - 0.2 V",
+            changed(GUIDE, dummies=(0.8, 0.55), nwell_below_vdd=0.2)),
+)}
+
+
+def command_line(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m elmpac.study",
+                                     description="Recorded attempts of a sizing study, run and printed.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run_command = commands.add_parser("run", help="simulate attempts alone and on the channel row")
+    run_command.add_argument("kit")
+    run_command.add_argument("names", nargs="+")
+    run_command.add_argument("--alone", action="store_true", help="the lone cell only")
+    run_command.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
+    show = commands.add_parser("attempts", help="print the recorded attempts as markdown")
+    show.add_argument("kit")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            start = time.monotonic()
+            run_attempts(args.kit, args.names, args.workers, args.alone)
+            print(f"{time.monotonic() - start:.0f} s")
+        else:
+            print("\n".join(attempt_lines(args.kit)))
+    except (tech.KitError, simulation.SimulationError) as error:
+        print(f"elmpac.study: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(command_line())

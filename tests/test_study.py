@@ -1,5 +1,7 @@
 import math
+import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -119,7 +121,8 @@ def test_every_candidate_of_the_grid_can_be_drawn():
         assert study.area_um2("sg13g2", entries) > 0, name
 
 
-def test_kit_without_a_grid_keeps_its_sizes():
+def test_kit_without_a_grid_keeps_its_sizes(monkeypatch):
+    monkeypatch.setattr(study, "GRID", {"sg13g2": study.GRID["sg13g2"]})
     assert study.candidates("sky130") == {"present": table("sky130")}
 
 
@@ -189,3 +192,215 @@ def test_a_row_without_a_limit_fails(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "pipeline_sky130.toml").unlink()
     with pytest.raises(study.StudyError, match="pipeline_sky130.toml is missing"):
         study.limits("sky130")
+
+
+# the SKY130 study
+
+CASES = Path(__file__).parent / "cases" / "study"
+
+
+def sky130_entry(**changes):
+    return study.cell_entry("sky130", **study.changed(study.GUIDE, **changes))
+
+
+def lines_named(lines, prefix):
+    return [line for line in lines if line.split()[0].startswith(prefix)]
+
+
+def junction_words(line):
+    return dict(word.split("=") for word in line.split() if word.split("=")[0] in ("ad", "as", "pd", "ps"))
+
+
+def test_every_attempt_and_the_grid_are_tables_the_kit_accepts(sky130):
+    entries = [study.cell_entry("sky130", **attempt.cell) for attempt in study.attempts("sky130").values()]
+    entries += list(study.candidates("sky130").values())
+    assert entries
+    for entry in entries:
+        sizes = dict(tech.sizes("sky130"))
+        sizes["pipeline_cell"] = entry
+        tech.check_sizes(sky130, sizes, "attempt")
+
+
+def test_attempt_names_are_unique_and_the_grid_is_recorded():
+    names = [attempt.name for attempt in study.ATTEMPTS["sky130"]]
+    assert len(names) == len(set(names))
+    assert set(study.GRID["sky130"]["attempts"]) <= set(names)
+
+
+def test_cell_entry_dummies_follow_their_switch():
+    entry = sky130_entry(dummies=(0.7, 0.55))
+    assert entry["dummy_n"] == {"w": 12.6, "l": 0.15, "fingers": 6}
+    assert entry["dummy_p"] == {"w": 23.1, "l": 0.16, "fingers": 14}
+    assert entry["isolated_pwell"] is True and entry["pwell_above_vss"] == 0.3 and entry["nwell_below_vdd"] == 0.25
+    bare = sky130_entry(dummies=(0.0, 0.0), nwell_below_vdd=0.0, pwell_above_vss=None)
+    assert not {"dummy_n", "dummy_p", "isolated_pwell", "pwell_above_vss", "nwell_below_vdd"} & set(bare)
+
+
+def test_unshared_junctions_are_those_of_the_drawing(kit):
+    entries = table(kit.name)
+    for name, kind, drain, gate, source, body, key in study.pipeline.devices(entries):
+        assert study.device_line(kit, name, kind, drain, gate, source, body, entries[key]) == \
+            study.simulation.drawn(kit, name, kind, drain, gate, source, body, entries[key])
+
+
+def test_shared_drain_counts_half_an_inner_column_at_the_bus_end(sky130):
+    end, inner = study.simulation.columns(sky130, 0.15)
+    odd = study.entry(21.0, 0.15, 7)
+    alone, shared = study.junctions(sky130, odd), study.junctions(sky130, odd, shared=True)
+    # per finger, since the kit writes fingers as m
+    assert (alone["drain_area"] - shared["drain_area"]) * 7 == pytest.approx(3.0 * (end - inner / 2))
+    assert (alone["drain_perimeter"] - shared["drain_perimeter"]) * 7 == pytest.approx(
+        2 * (3.0 + end) - (3.0 + inner))
+    assert shared["source_area"] == alone["source_area"]
+    # an even device has no bus-side end column to share
+    even = study.entry(18.0, 0.15, 6)
+    assert study.junctions(sky130, even, shared=True) == study.junctions(sky130, even)
+
+
+def test_row_with_shared_drains_shares_only_the_write_devices(sky130):
+    entries = sky130_entry(write=(7, 15, 3.0))
+    plain = study.row_lines(sky130, entries)
+    shared = study.row_lines(sky130, entries, topology=study.Topology(shared_drain=True))
+    for prefix in ("XMWN", "XMWP"):
+        for before, after in zip(lines_named(plain, prefix), lines_named(shared, prefix)):
+            assert float(junction_words(after)["ad"]) < float(junction_words(before)["ad"])
+            assert junction_words(after)["as"] == junction_words(before)["as"]
+        assert len(lines_named(shared, prefix)) == 2       # the unit's and the cell under test's
+    for prefix in ("XMDN", "XMDP", "XMRN", "XMRP"):
+        assert lines_named(plain, prefix) == lines_named(shared, prefix)
+    # the lone cell keeps its own drains
+    assert study.cell_lines(sky130, entries, topology=study.Topology(shared_drain=True)) == \
+        study.cell_lines(sky130, entries)
+
+
+def group_row(sky130, columns=4):
+    topology = study.Topology(group_columns=columns, group_n=study.entry(12.0, 0.15, 4),
+                              group_p=study.entry(24.0, 0.16, 8))
+    return study.row_lines(sky130, sky130_entry(), topology=topology)
+
+
+def test_row_with_group_switches(sky130):
+    lines = group_row(sky130)
+    switches_n, switches_p = lines_named(lines, "XMGN"), lines_named(lines, "XMGP")
+    assert len(switches_n) == len(switches_p) == study.COLUMNS // 4
+    # drain on the channel's wbus, source on the group's own bus, nmos in the isolated p-well
+    for group, (n, p) in enumerate(zip(switches_n, switches_p)):
+        assert n.split()[1].startswith("wbus") and n.split()[3] == f"gbus{group}" and n.split()[4] == "vpw"
+        assert p.split()[1] == n.split()[1] and p.split()[3] == f"gbus{group}" and p.split()[4] == "vdd"
+    # only the group of the cell under test is switched, by that cell's enables
+    gates = [(n.split()[2], p.split()[2]) for n, p in zip(switches_n, switches_p)]
+    assert gates == [("vss", "enable_off")] * 3 + [("wen", "wen_b")]
+    body = lines[lines.index(next(line for line in lines if line.startswith(".subckt pipeline_cell"))) + 1:-1]
+    members = {group: [line for line in body if line.split()[1] == f"gbus{group}" and line.endswith("pipeline_unit")]
+               for group in range(4)}
+    assert [len(found) for found in members.values()] == [4, 4, 4, 3]
+    assert all(line.split()[0] == "XMWN_test" for line in body if line.split()[1:2] == ["gbus3"]
+               and line.startswith("XMWN"))
+    dummies = [line for line in body if line.startswith("Xdummy")]
+    assert len(dummies) == study.EDGE_DUMMIES and all(line.split()[1].startswith("wbus") for line in dummies)
+    capacitors = [line for line in body if line.startswith("Cgbus")]
+    assert [float(line.split()[3].rstrip("f")) for line in capacitors] == [study.WIRE_FF * 4 / study.COLUMNS] * 4
+
+
+def test_a_group_that_does_not_divide_the_row_fails(sky130):
+    with pytest.raises(study.StudyError, match="per 5 columns"):
+        group_row(sky130, 5)
+
+
+def test_read_nmos_in_the_isolated_pwell(sky130):
+    topology = study.Topology(read_in_pwell=True)
+    lines = study.cell_lines(sky130, sky130_entry(), topology=topology)
+    read = lines_named(lines, "XMRN")[0].split()
+    assert read[1:5] == ["rbus", "ren", "st", "vpw"]
+    assert lines_named(lines, "XMRP")[0].split()[4] == "vdd"
+    with pytest.raises(study.StudyError, match="isolated p-well"):
+        study.cell_lines(sky130, sky130_entry(pwell_above_vss=None), topology=topology)
+
+
+def test_channel_wire_grows_with_the_cell_on_sky130_only():
+    assert study.wire("sg13g2", table("sg13g2")) == (study.WIRE_OHM, study.WIRE_FF)
+    narrow, wide = sky130_entry(dummies=(0.0, 0.0)), sky130_entry()
+    widths = [study.area_um2("sky130", entries) / (study.pipeline.draw(
+        tech.load("sky130"), {"pipeline_cell": entries}).box.height / 1000) for entries in (narrow, wide)]
+    for entries, width in zip((narrow, wide), widths):
+        ohm, femtofarads = study.wire("sky130", entries)
+        length = (study.COLUMNS + study.EDGE_DUMMIES) * width
+        assert ohm == pytest.approx(study.WIRE_OHM * length / study.WIRE_LENGTH_UM)
+        assert femtofarads == pytest.approx(study.WIRE_FF * length / study.WIRE_LENGTH_UM)
+    assert widths[1] > widths[0]
+
+
+def test_plate_width_holds_the_switches_and_the_dummies(sky130):
+    bare = sky130_entry(dummies=(0.0, 0.0))
+    width = round(bare["mim_width"] * 1000)
+    assert width > study.side_for(sky130, bare["mim_ff"])
+    study.pipeline.draw(sky130, {"pipeline_cell": bare})
+    with pytest.raises(ValueError, match="reach"):
+        study.pipeline.draw(sky130, {"pipeline_cell": {**bare, "mim_width": (width - sky130.grid) / 1000}})
+    # the dummies' room by hand: each one's diffusion and a diffusion space
+    room = sum(study.mos.diffusion_length(sky130, length, 14 if kind == "p" else 6) + sky130.rule("diffusion_space")
+               for kind, length in (("n", 150), ("p", 160)))
+    assert round(sky130_entry()["mim_width"] * 1000) == width + room
+    # a small switch keeps the square plate
+    small = study.cell_entry("sky130", write=(4, 4, 3.0), mim_ff=265.0, read=(1, 1.0))
+    assert round(small["mim_width"] * 1000) == study.side_for(sky130, 265.0)
+
+
+def test_sizes_text_keeps_dummies_biases_and_the_primitives(tmp_path, sky130):
+    chosen = sky130_entry()
+    text = study.sizes_text("sky130", chosen, "python -m elmpac.sizing study sky130")
+    assert text.startswith("# Generated by `python -m elmpac.sizing study sky130`")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    loaded = tech.check_sizes(sky130, tech.read(path))
+    assert loaded["pipeline_cell"] == chosen
+    assert loaded["primitives"] == tech.sizes("sky130")["primitives"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_of_sky130_records_in_either_order(order):
+    specs = study.rows("sky130")
+    base = {(spec.name, corner, temp): spec.limit / 2 for spec in specs for corner in spec.corners
+            for temp in spec.temps}
+    tighter = {**base, ("droop", "ff_hot", 70.0): 1.8}
+    looser = {**base, ("transfer", "ff_hot", None): 1.6}
+    # both miss the channel row; the one with more room alone wins
+    channel = {**base, ("settling_cold", "ss_hot", 27.0): 3.0}
+    results = dict(list({"tighter": (tighter, channel), "looser": (looser, channel)}.items())[::order])
+    assert study.pick(results, specs, {"tighter": 200.0, "looser": 200.0}, 300.0) == "looser"
+
+
+def test_save_and_load_keep_every_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "RESULTS", tmp_path)
+    alone = figures(settling={"tt": 0.1, "ss_hot": 0.4})
+    alone[("droop", "ff_hot", 70.0)] = 1.2
+    study.save("sky130", "A0", alone)
+    assert study.load("sky130", "A0") == (alone, None)
+    study.save("sky130", "A0", channel=alone)
+    assert study.load("sky130", "A0") == (alone, alone)
+    assert study.load("sky130", "A99") == (None, None)
+
+
+@pytest.mark.parametrize("case", ["record_garbled", "record_not_json"])
+def test_a_garbled_record_fails(tmp_path, monkeypatch, case):
+    monkeypatch.setattr(study, "RESULTS", tmp_path)
+    (tmp_path / "sky130").mkdir()
+    shutil.copy(CASES / f"{case}.json", tmp_path / "sky130" / "A1.json")
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load("sky130", "A1")
+
+
+def test_a_record_missing_a_row_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "RESULTS", tmp_path)
+    (tmp_path / "sky130").mkdir()
+    shutil.copy(CASES / "record_missing_row.json", tmp_path / "sky130" / "A1.json")
+    alone, _ = study.load("sky130", "A1")
+    with pytest.raises(study.StudyError, match="no figure of row"):
+        study.least(alone, study.rows("sky130"))
+    with pytest.raises(study.StudyError, match="no figure of row"):
+        study.attempt_lines("sky130")
+
+
+def test_an_attempt_not_recorded_fails():
+    with pytest.raises(study.StudyError, match="no attempt A0 of kit sky130"):
+        study.run_attempts("sky130", ["A0"])
