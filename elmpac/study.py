@@ -377,12 +377,12 @@ def plate_width(kit_tech, table):
     return max(square, high + room) / 1000
 
 
-def cell_entry(kit, write, mim_ff, read, lengths=None, read_lengths=None, dummies=(0.0, 0.0), nwell_below_vdd=0.0,
-               pwell_above_vss=None):
+def cell_entry(kit, write, mim_ff, read, lengths=None, read_lengths=None, dummies=(0.0, 0.0), dummy_lengths=None,
+               dummy_fingers=None, nwell_below_vdd=0.0, pwell_above_vss=None):
     """A sizes entry: write (n fingers, p fingers, finger um) and read (fingers, finger um) switches, their
-    (n, p) lengths (the kit's least by default), storage-side dummies as shares of their switch device with
-    its fingers, the n-well bias below VDD and, where given, the write nmos in an isolated p-well at that bias
-    above VSS. The plate is as near square as the switches allow."""
+    (n, p) lengths (the kit's least by default), storage-side dummies as shares of their switch device's width
+    with, unless given, its fingers and length, the n-well bias below VDD and, where given, the write nmos in an
+    isolated p-well at that bias above VSS. The plate is as near square as the switches allow."""
     kit_tech = tech.load(kit)
     least = kit_tech.devices["min_length"]
     n_fingers, p_fingers, finger = write
@@ -394,10 +394,13 @@ def cell_entry(kit, write, mim_ff, read, lengths=None, read_lengths=None, dummie
              "write_p": entry(p_fingers * finger, p_length, p_fingers),
              "read_n": entry(read_fingers * read_finger, read_n_length, read_fingers),
              "read_p": entry(read_fingers * read_finger, read_p_length, read_fingers)}
-    for key, share, switch in (("dummy_n", dummies[0], "write_n"), ("dummy_p", dummies[1], "write_p")):
-        if share:
+    for index, (key, switch) in enumerate((("dummy_n", "write_n"), ("dummy_p", "write_p"))):
+        if dummies[index]:
             device = table[switch]
-            table[key] = entry(kit_tech.snap(share * finger) / 1000 * device["fingers"], device["l"], device["fingers"])
+            length = dummy_lengths[index] if dummy_lengths else device["l"]
+            fingers = dummy_fingers[index] if dummy_fingers else device["fingers"]
+            width = dummies[index] * device["w"]
+            table[key] = entry(kit_tech.snap(width / fingers) / 1000 * fingers, length, fingers)
     if nwell_below_vdd:
         table["nwell_below_vdd"] = float(nwell_below_vdd)
     if pwell_above_vss is not None:
@@ -573,8 +576,9 @@ def load(kit, name):
     return tuple(parts)
 
 
-def run_attempts(kit, names, workers=4, alone_only=False, log=print):
-    """Simulates recorded attempts alone and, unless alone_only, on the channel row, and keeps their figures."""
+def run_attempts(kit, names, workers=4, alone_only=False, log=print, row_only=False):
+    """Simulates recorded attempts alone and, unless alone_only, on the channel row, and keeps their figures;
+    row_only runs the channel row of attempts that have run alone."""
     recorded, specs, found = attempts(kit), rows(kit), limits(kit)
     unknown = [name for name in names if name not in recorded]
     if unknown:
@@ -583,8 +587,10 @@ def run_attempts(kit, names, workers=4, alone_only=False, log=print):
         attempt = recorded[name]
         table = cell_entry(kit, **attempt.cell)
         area = area_um2(kit, table)
-        lone = measure(kit, table, specs=specs, workers=workers, topology=attempt.topology)
-        save(kit, name, lone)
+        lone = load(kit, name)[0] if row_only else None
+        if lone is None:
+            lone = measure(kit, table, specs=specs, workers=workers, topology=attempt.topology)
+            save(kit, name, lone)
         log(f"{name} alone (area {area:.0f} um2, room {least(lone, specs, area, found['area']):.0%}): "
             + ", ".join(f"{spec.name} {worst(lone, spec)[0]:.3g}" for spec in specs))
         if not alone_only:
@@ -603,8 +609,8 @@ def describe(kit, table, topology=PLAIN):
     parts = [f"write n {device('write_n')} p {device('write_p')} um in {table['write_n']['fingers']} and "
              f"{table['write_p']['fingers']} fingers"]
     if "dummy_n" in table or "dummy_p" in table:
-        parts.append("dummies " + ", ".join(f"{kind} {table[key]['w']:g} um" for kind, key in
-                                            (("n", "dummy_n"), ("p", "dummy_p")) if key in table))
+        parts.append("dummies " + ", ".join(f"{kind} {device(key)}" for kind, key in
+                                            (("n", "dummy_n"), ("p", "dummy_p")) if key in table) + " um")
     parts.append(f"read n {device('read_n')} p {device('read_p')} um")
     parts.append(f"{table['mim_ff']:g} fF")
     wells = []
@@ -742,6 +748,128 @@ def main(kit, workers=4, write=True):
     return 0
 
 
+# the largest source resistance at which the channel row settles
+
+SOURCE = re.compile(r"^(r(ups|upl|dns|dnl) (up|dn) w\2) 2k$", re.M)
+SETTLING_ROWS = ("settling", "settling_cold")
+
+
+def with_source(text, ohm):
+    """The settling deck with its four 2 kOhm source resistors set to OHM."""
+    if len(SOURCE.findall(text)) != 4:
+        raise StudyError("the settling bench must have four source resistors 'rups up wups 2k' (ups, upl, dns, dnl)")
+    return SOURCE.sub(lambda match: f"{match.group(1)} {ohm:g}", text)
+
+
+def settling_at(kit, table, ohms, topology=PLAIN, workers=4, specs=None):
+    """{(row, corner, temp, ohm): error mV} of the settling rows on the channel row with the source at each
+    resistance in ohms."""
+    specs = [spec for spec in (specs or rows(kit)) if spec.name in SETTLING_ROWS]
+    kit_tech, corners = tech.load(kit), simulation.corners(kit)
+    wire_ohm, wire_ff = wire(kit, table)
+    cells = row_lines(kit_tech, table, wire_ohm=wire_ohm, wire_ff=wire_ff, topology=topology)
+    runs = {(spec.name, corner, temp, ohm): with_source(deck(kit, corners[corner], "settling", cells, temp, table), ohm)
+            for ohm in ohms for spec in specs for corner in spec.corners for temp in spec.temps}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(runs, pool.map(lambda text: run(kit, text), runs.values())))
+    found = {}
+    for key, figures in results.items():
+        if "error_mv" not in figures:
+            raise StudyError(f"settling at {key[1]} with {key[3]:g} ohm printed no error_mv")
+        found[key] = figures["error_mv"]
+    return found
+
+
+def source_for(points, limit_mv, step_v=sizing.STEP_V):
+    """(ohms, slope) of the line through [(ohm, error mV)] on which the error reaches the limit. A step that
+    settles with one time constant growing with the source leaves step exp(-t / tau), so 1 / ln(step / error)
+    grows on a straight line in the source resistance; the slope is in 1/ohm."""
+    if len(points) < 2 or len({ohm for ohm, _ in points}) < 2:
+        raise StudyError("the source line needs errors at two source resistances at least")
+    for ohm, error in points:
+        if not (math.isfinite(error) and 0 < error < step_v * 1e3):
+            raise StudyError(f"a settling error of {error!r} mV at {ohm:g} ohm is no point of the line")
+    xs = [ohm for ohm, _ in points]
+    ys = [1 / math.log(step_v * 1e3 / error) for _, error in points]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    if slope <= 0:
+        raise StudyError("the settling error does not grow with the source resistance")
+    target = 1 / math.log(step_v * 1e3 / limit_mv)
+    return mean_x + (target - mean_y) / slope, slope
+
+
+def largest_source(found, limit_mv):
+    """{(row, corner, temp): (largest ohms that met the limit or None, least ohms that missed it or None)}
+    from the errors of settling_at."""
+    bounds = {}
+    for (name, corner, temp, ohm), error in found.items():
+        met, missed = bounds.get((name, corner, temp), (None, None))
+        if error <= limit_mv:
+            met = ohm if met is None else max(met, ohm)
+        else:
+            missed = ohm if missed is None else min(missed, ohm)
+        bounds[(name, corner, temp)] = (met, missed)
+    return bounds
+
+
+def source_record(kit, name, ohms, workers=4):
+    """Runs the settling rows of an attempt on the channel row at further source resistances, keeps them with
+    the 2 kOhm figures of its record, and returns the lines of a markdown table: the errors, the line's
+    resistance at the limit, and the largest resistance that met it."""
+    attempt = attempts(kit)[name]
+    table = cell_entry(kit, **attempt.cell)
+    specs = [spec for spec in rows(kit) if spec.name in SETTLING_ROWS]
+    path = RESULTS / kit / f"{name}.source.json"
+    found = {}
+    if path.is_file():
+        found = {(row, corner, temp, ohm): value for row, corner, temp, ohm, value in json.loads(path.read_text())}
+    _, channel = load(kit, name)
+    if channel is None:
+        raise StudyError(f"attempt {name} has not run on the channel row")
+    for spec in specs:
+        for corner in spec.corners:
+            for temp in spec.temps:
+                found[(spec.name, corner, temp, sizing.SOURCE_OHM)] = channel[(spec.name, corner, temp)]
+    found.update(settling_at(kit, table, [ohm for ohm in ohms], attempt.topology, workers, specs))
+    path.write_text(json.dumps([[*key, value] for key, value in found.items()], indent=1) + "\n")
+    tried = sorted({key[3] for key in found})
+    lines = ["| row | corner | " + " | ".join(f"{ohm:g} ohm" for ohm in tried)
+             + " | line at the limit (ohm) | largest met (ohm) | least missed (ohm) |",
+             "| --- | --- |" + " --- |" * (len(tried) + 3)]
+    bounds = largest_source(found, specs[0].limit)
+    for spec in specs:
+        for corner in spec.corners:
+            for temp in spec.temps:
+                points = [(ohm, found[(spec.name, corner, temp, ohm)]) for ohm in tried
+                          if (spec.name, corner, temp, ohm) in found]
+                fitted, _ = source_for(points, spec.limit)
+                met, missed = bounds[(spec.name, corner, temp)]
+                lines.append(f"| {spec.name} | {where(corner, temp)} | "
+                             + " | ".join(f"{error:.3g}" for _, error in points)
+                             + f" | {fitted:.0f} | {'none' if met is None else f'{met:g}'} | "
+                             f"{'none' if missed is None else f'{missed:g}'} |")
+    return lines
+
+
+def hand_capacitance(kit, table, topology=PLAIN, corner="tt"):
+    """fF that the source charges on the channel row by the hand formulas: wbus with its idle cells and wire,
+    and the written node, at VDD/2."""
+    devices = sizing.Devices.load(kit)
+
+    def device(key):
+        return sizing.Device(float(table[key]["w"]), float(table[key]["l"]), int(table[key]["fingers"]))
+
+    shares = [float(table[key]["w"]) / float(table[switch]["w"]) if key in table else 0.0
+              for key, switch in (("dummy_n", "write_n"), ("dummy_p", "write_p"))]
+    candidate = sizing.Candidate(device("write_n"), device("write_p"), device("read_n"), device("read_p"),
+                                 float(table["mim_ff"]), dummy_n=shares[0], dummy_p=shares[1],
+                                 shared_drain=topology.shared_drain)
+    level = devices.corner(corner)["vdd"] / 2
+    return (sizing.bus_ff(devices, candidate, corner, level, row=True, wire_ff=wire(kit, table)[1])
+            + sizing.node_ff(devices, candidate, corner, level, writing=True))
+
+
 # SKY130 attempts
 
 GUIDE = {"write": (6, 14, 3.0), "lengths": (0.15, 0.16), "dummies": (0.7, 0.55), "mim_ff": 245.0,
@@ -750,6 +878,12 @@ GUIDE = {"write": (6, 14, 3.0), "lengths": (0.15, 0.16), "dummies": (0.7, 0.55),
 
 def changed(base, **changes):
     return {**base, **changes}
+
+
+A16 = changed(GUIDE, dummies=(0.8, 0.55), nwell_below_vdd=0.2)
+A19 = changed(A16, mim_ff=255.0)
+A21 = changed(A19, write=(3, 7, 6.0))
+A27 = changed(A21, dummies=(0.9, 0.5625))
 
 
 ATTEMPTS = {"sky130": (
@@ -771,8 +905,37 @@ ATTEMPTS = {"sky130": (
                                                               nwell_below_vdd=0.2)),
     Attempt("A15", "A14 with a 27 um nfet", changed(GUIDE, write=(9, 12, 3.0), dummies=(0.8, 0.55),
                                                    nwell_below_vdd=0.2)),
-    Attempt("A16", "A1 with dummies 0.8 and 0.55 and the n-well at VDD - 0.2 V",
-            changed(GUIDE, dummies=(0.8, 0.55), nwell_below_vdd=0.2)),
+    Attempt("A16", "A1 with dummies 0.8 and 0.55 and the n-well at VDD - 0.2 V", A16),
+    Attempt("A17", "A16 with a 15/45 um switch", changed(A16, write=(5, 15, 3.0))),
+    Attempt("A18", "A16 with a 15/42 um switch", changed(A16, write=(5, 14, 3.0))),
+    Attempt("A19", "A16 with a 255 fF MIM", A19),
+    Attempt("A20", "A16 with a 18/45 um switch", changed(A16, write=(6, 15, 3.0))),
+    Attempt("A21", "A19 in 6 um fingers", A21),
+    Attempt("A22", "A19 with the write pfet and its dummy at L = 0.17 um and the n-well at VDD - 0.25 V",
+            changed(A19, lengths=(0.15, 0.17), nwell_below_vdd=0.25)),
+    Attempt("A23", "A19 with a 4/4 um read switch", changed(A19, read=(2, 2.0))),
+    Attempt("A24", "A19 with the n-well at VDD - 0.175 V", changed(A19, nwell_below_vdd=0.175)),
+    Attempt("A25", "A21 with dummies at L = 0.25 um of the same gate area",
+            changed(A21, dummies=(0.48, 0.352), dummy_lengths=(0.25, 0.25))),
+    Attempt("A26", "A21 with the n-well at VDD - 0.25 V", changed(A21, nwell_below_vdd=0.25)),
+    Attempt("A27", "A21 with dummies 0.9 and 0.5625", A27),
+    Attempt("A28", "A27 with the n-well at VDD - 0.25 V and a 265 fF MIM",
+            changed(A27, nwell_below_vdd=0.25, mim_ff=265.0)),
+    Attempt("A29", "A27 with the n-well at VDD - 0.25 V and a 275 fF MIM",
+            changed(A27, nwell_below_vdd=0.25, mim_ff=275.0)),
+    Attempt("A30", "A27 with the n-well at VDD - 0.25 V and a 235 fF MIM",
+            changed(A27, nwell_below_vdd=0.25, mim_ff=235.0)),
+    Attempt("A31", "A30 with a 15/35 um switch in 5 um fingers", changed(A27, write=(3, 7, 5.0), nwell_below_vdd=0.25,
+                                                                         mim_ff=235.0)),
+    Attempt("A32", "A30 with a 12/36 um switch", changed(A27, write=(2, 6, 6.0), nwell_below_vdd=0.25, mim_ff=235.0)),
+    Attempt("A33", "A27 with the pfet dummy in four fingers, as wide as the switch's", changed(A27, dummy_fingers=(3, 4))),
+    Attempt("A34", "A27 with a 21/42 um switch in 7 um fingers", changed(A27, write=(3, 6, 7.0))),
+    Attempt("A35", "A27 with the bus-side drains shared on the row", A27, Topology(shared_drain=True)),
+    Attempt("A36", "A27 with a group switch of 18/42 um on wbus per four columns", A27,
+            Topology(group_columns=4, group_n=entry(18.0, 0.15, 3), group_p=entry(42.0, 0.16, 7))),
+    Attempt("A37", "A27 narrowed to 12/30 um", changed(A27, write=(2, 5, 6.0))),
+    Attempt("A38", "A27 with the read nmos in the isolated p-well", A27, Topology(read_in_pwell=True)),
+    Attempt("A39", "A27 with a 9/9 um read switch", changed(A27, read=(3, 3.0))),
 )}
 
 
@@ -784,14 +947,24 @@ def command_line(argv=None):
     run_command.add_argument("kit")
     run_command.add_argument("names", nargs="+")
     run_command.add_argument("--alone", action="store_true", help="the lone cell only")
+    run_command.add_argument("--row", action="store_true", help="the channel row only, where the cell has run alone")
     run_command.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
     show = commands.add_parser("attempts", help="print the recorded attempts as markdown")
     show.add_argument("kit")
+    source = commands.add_parser("source", help="settle an attempt's channel row from further source resistances")
+    source.add_argument("kit")
+    source.add_argument("name")
+    source.add_argument("ohms", nargs="+", type=float)
+    source.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
     args = parser.parse_args(argv)
     try:
         if args.command == "run":
             start = time.monotonic()
-            run_attempts(args.kit, args.names, args.workers, args.alone)
+            run_attempts(args.kit, args.names, args.workers, args.alone, row_only=args.row)
+            print(f"{time.monotonic() - start:.0f} s")
+        elif args.command == "source":
+            start = time.monotonic()
+            print("\n".join(source_record(args.kit, args.name, args.ohms, args.workers)))
             print(f"{time.monotonic() - start:.0f} s")
         else:
             print("\n".join(attempt_lines(args.kit)))

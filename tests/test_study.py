@@ -404,3 +404,69 @@ def test_a_record_missing_a_row_fails(tmp_path, monkeypatch):
 def test_an_attempt_not_recorded_fails():
     with pytest.raises(study.StudyError, match="no attempt A0 of kit sky130"):
         study.run_attempts("sky130", ["A0"])
+
+
+# the largest source resistance
+
+def settling_text():
+    return study.benches.text("sky130", "settling", sky130_entry())
+
+
+def test_with_source_sets_the_four_source_resistors():
+    text = study.with_source(settling_text(), 1500.0)
+    resistors = [line for line in text.splitlines() if line.startswith(("rups ", "rupl ", "rdns ", "rdnl "))]
+    assert resistors == ["rups up wups 1500", "rupl up wupl 1500", "rdns dn wdns 1500", "rdnl dn wdnl 1500"]
+    assert " 2k" not in "\n".join(resistors)
+
+
+def test_with_source_fails_on_a_bench_without_them():
+    text = settling_text().replace("rdnl dn wdnl 2k", "rdnl dn wdnl 2.2k")
+    with pytest.raises(study.StudyError, match="four source resistors"):
+        study.with_source(text, 1500.0)
+
+
+def test_source_line_recovers_one_time_constant():
+    # error = 600 mV exp(-12.5 ns / (R x 1 pF + 0.5 ns)); the limit is met where tau = 12.5 / ln(1200) ns
+    def error(ohm):
+        return 600.0 * math.exp(-12.5e-9 / (ohm * 1e-12 + 0.5e-9))
+    points = [(1000.0, error(1000.0)), (2000.0, error(2000.0))]
+    ohm, slope = study.source_for(points, 0.5)
+    assert ohm == pytest.approx((12.5e-9 / math.log(1200) - 0.5e-9) / 1e-12, rel=1e-6)
+    assert slope * 12.5e-9 == pytest.approx(1e-12, rel=1e-6)
+    assert study.source_for(points[::-1], 0.5) == pytest.approx((ohm, slope))
+
+
+@pytest.mark.parametrize("points, message", [([(1000.0, 0.2)], "two source resistances"),
+                                             ([(1000.0, 0.2), (1000.0, 0.3)], "two source resistances"),
+                                             ([(1000.0, 0.4), (2000.0, 0.2)], "does not grow"),
+                                             ([(1000.0, 0.2), (2000.0, math.nan)], "no point"),
+                                             ([(1000.0, 0.0), (2000.0, 0.3)], "no point")])
+def test_source_line_fails_on_bad_points(points, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.source_for(points, 0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_source_brackets_the_limit_in_either_order(order):
+    found = {("settling", "tt", None, ohm): error
+             for ohm, error in [(1000.0, 0.1), (1500.0, 0.49), (1600.0, 0.51), (2000.0, 2.0)][::order]}
+    found[("settling", "ss_hot", None, 2000.0)] = 3.0
+    bounds = study.largest_source(found, 0.5)
+    assert bounds[("settling", "tt", None)] == (1500.0, 1600.0)
+    assert bounds[("settling", "ss_hot", None)] == (None, 2000.0)
+
+
+def test_hand_capacitance_counts_the_shared_drains_and_the_wire():
+    entries = sky130_entry(write=(3, 7, 6.0))
+    plain = study.hand_capacitance("sky130", entries)
+    shared = study.hand_capacitance("sky130", entries, study.Topology(shared_drain=True))
+    assert shared < plain
+    devices = study.sizing.Devices.load("sky130")
+    candidate = study.sizing.Candidate(*(study.sizing.Device(entries[key]["w"], entries[key]["l"],
+                                                             entries[key]["fingers"])
+                                         for key in ("write_n", "write_p", "read_n", "read_p")),
+                                       entries["mim_ff"], dummy_n=0.7, dummy_p=0.55)
+    wire_ff = study.wire("sky130", entries)[1]
+    half = devices.corner("tt")["vdd"] / 2
+    assert plain == pytest.approx(study.sizing.bus_ff(devices, candidate, "tt", half, row=True, wire_ff=wire_ff)
+                                  + study.sizing.node_ff(devices, candidate, "tt", half, writing=True), rel=1e-3)
