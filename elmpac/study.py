@@ -849,6 +849,12 @@ def source_record(kit, name, ohms, workers=4):
                              + " | ".join(f"{error:.3g}" for _, error in points)
                              + f" | {fitted:.0f} | {'none' if met is None else f'{met:g}'} | "
                              f"{'none' if missed is None else f'{missed:g}'} |")
+    # the line's slope against the hand formulas, at tt
+    points = [(ohm, found[("settling", "tt", None, ohm)]) for ohm in tried if ("settling", "tt", None, ohm) in found]
+    _, slope = source_for(points, specs[0].limit)
+    lines += ["", f"At tt the line's slope times the 12.5 ns write gives {slope * sizing.WRITE_NS * 1e6:.0f} fF that "
+              f"the source charges; the hand formulas give {hand_capacitance(kit, table, attempt.topology):.0f} fF "
+              "(wbus with the row and the written node, at VDD/2)."]
     return lines
 
 

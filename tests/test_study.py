@@ -28,7 +28,8 @@ def test_row_holds_every_cell_on_both_buses(kit):
     assert len(units) == study.COLUMNS - 1 + study.EDGE_DUMMIES
     # the cell under test is flat, so its storage node keeps the name st, on the last bus node but a dummy's
     tested = [line for line in body if "_test" in line.split()[0]]
-    assert len(tested) == 5 and all(" st " in f"{line} " for line in tested)
+    assert len(tested) == len(study.pipeline.devices(table(kit.name))) + 1
+    assert all(" st " in f"{line} " for line in tested)
     far = study.COLUMNS - 1 + study.EDGE_DUMMIES // 2
     assert any(f" wbus{far} " in line for line in tested) and any(f" rbus{far} " in line for line in tested)
     # idle cells and dummies hold their enables off, the p enables from the full supply
@@ -40,11 +41,13 @@ def test_row_holds_every_cell_on_both_buses(kit):
     assert sum(float(line.split()[3].rstrip("f")) for line in capacitors) == pytest.approx(study.WIRE_FF, rel=1e-5)
 
 
-def test_lone_cell_carries_the_drawn_junctions():
-    lines = study.cell_lines(tech.load("sky130"), table("sky130"))
-    assert lines[0] == ".subckt pipeline_cell wbus rbus wen wen_b ren ren_b vdd vss"
-    assert all(" ad=" in line and " ps=" in line for line in lines[1:5])
-    assert lines[5].startswith("XC st vss ")
+def test_lone_cell_carries_the_drawn_junctions(kit):
+    entries = table(kit.name)
+    lines = study.cell_lines(kit, entries)
+    count = len(study.pipeline.devices(entries))
+    assert lines[0] == ".subckt pipeline_cell " + " ".join(study.pipeline.ports(entries))
+    assert all(" ad=" in line and " ps=" in line for line in lines[1:1 + count])
+    assert lines[1 + count].startswith("XC st vss ")
 
 
 def test_deck_has_models_supply_and_cells_after_the_title(monkeypatch):
@@ -53,7 +56,8 @@ def test_deck_has_models_supply_and_cells_after_the_title(monkeypatch):
     text = study.deck("sky130", corner, "settling", ["* cells"], temp=27.0)
     lines = text.splitlines()
     assert lines[0] == (study.benches.SOURCE / "settling.sp").read_text().splitlines()[0]
-    assert any(line.endswith(" vnw 0 pipeline_cell") for line in lines)
+    wells = " vnw 0 vpw" if table("sky130").get("isolated_pwell") else " vnw 0"
+    assert any(line.endswith(f"{wells} pipeline_cell") for line in lines)
     assert lines[1].startswith(".lib PDK/sky130A/") and lines[1].endswith(" ss")
     assert ".param vdd=1.62" in lines and ".temp 27" in lines and "* cells" in lines
 
