@@ -168,7 +168,9 @@ class Candidate:
         switches = {name: Device(float(table[name]["w"]), float(table[name]["l"]), int(table[name]["fingers"]))
                     for name in ("write_n", "write_p", "read_n", "read_p")}
         wells = {key: float(table.get(key, 0.0)) for key in ("nwell_below_vdd", "pwell_above_vss")}
-        return replace(cls(mim_ff=float(table["mim_ff"]), **switches, **wells), **changes)
+        dummies = {key: float(table[key]["w"]) / float(table[switch]["w"])
+                   for key, switch in (("dummy_n", "write_n"), ("dummy_p", "write_p")) if key in table}
+        return replace(cls(mim_ff=float(table["mim_ff"]), **switches, **wells, **dummies), **changes)
 
 
 KIND = {"write_n": "nmos", "write_p": "pmos", "read_n": "nmos", "read_p": "pmos"}
@@ -606,6 +608,8 @@ def against_simulation(devices, candidate, check):
             raise SizingError(f"the check table has no {name}")
         return _number(check[name], f"the check table's {name}")
 
+    # the check decks hold each body on its rail and carry no dummies
+    candidate = replace(candidate, nwell_below_vdd=0.0, pwell_above_vss=0.0, dummy_n=0.0, dummy_p=0.0)
     rows = []
     levels, ron = entry("ss_hot", "levels"), entry("ss_hot", "ron_ohm")
     highest = max(range(len(ron)), key=ron.__getitem__)

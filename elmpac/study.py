@@ -330,7 +330,7 @@ def pick(results, specs, areas=None, area_limit=None):
 GRID = {
     "sg13g2": {"switches": [(2, 2, 3.0), (3, 4, 3.0), (4, 4, 3.0), (4, 5, 3.0), (3, 4, 4.0), (4, 4, 4.0)],
                "mim_ff": [290.0, 305.0, 320.0], "read_fingers": [1, 2]},
-    "sky130": {"attempts": ("A27", "A34", "A43"), "screen": False, "scaled_wire": True},
+    "sky130": {"attempts": ("A27", "A34", "A43", "A44"), "screen": False, "scaled_wire": True},
 }
 READ_FINGER_UM = 2.0
 # the extracted cell's coupling of st to each bus (the larger of the two) and its wiring on st, in fF, from
@@ -419,6 +419,7 @@ class Attempt:
     cell: dict
     topology: Topology = PLAIN
     verdict: str = ""
+    extracted: dict = None      # {row: worst figure} of signoff run on the attempt's extracted cell
 
 
 def attempts(kit):
@@ -528,6 +529,12 @@ def study(kit, workers=4, log=print):
     for name in [name for name in tables if kit not in GRID or not screened or passes_screen(estimates[name])]:
         lone[name] = measure(kit, tables[name], specs=specs, workers=workers, topology=topology(kit, name))
         log(f"alone {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}" for spec in specs))
+    for name in lone:
+        recorded = attempts(kit).get(name)
+        if recorded and recorded.extracted:
+            lone[name] = with_extracted(lone[name], recorded.extracted, specs)
+            log(f"after extraction {name}: " + ", ".join(f"{spec.name} {worst(lone[name], spec)[0]:.3g}"
+                                                         for spec in specs))
     areas = {name: estimates[name]["area"][0] for name in lone}
     chosen_alone = sorted(lone, key=lambda name: least(lone[name], specs, areas[name], found["area"]), reverse=True)
     results = {}
@@ -540,6 +547,19 @@ def study(kit, workers=4, log=print):
         for name in lone:
             save(kit, name, lone[name], results.get(name, (None, None))[1])
     return pick(results, specs, areas, found["area"]), tables, estimates, results, lone, specs
+
+
+def with_extracted(found, extracted, specs):
+    """A lone cell's figures with each row that its extracted cell was measured on replaced by that worst figure
+    (at the corner "extracted"), because extraction only adds to what the schematic shows."""
+    known = {spec.name for spec in specs}
+    for row, value in extracted.items():
+        if row not in known:
+            raise StudyError(f"an extracted figure of {row}, which is no row of the study")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
+            raise StudyError(f"the extracted figure of {row} is not a figure: {value!r}")
+    kept = {key: value for key, value in found.items() if key[0] not in extracted}
+    return {**kept, **{(row, "extracted", None): float(value) for row, value in extracted.items()}}
 
 
 def name_recorded(kit):
@@ -970,7 +990,10 @@ ATTEMPTS = {"sky130": (
     Attempt("A33", "A27 with the pfet dummy in four fingers, as wide as the switch's", changed(A27, dummy_fingers=(3, 4)),
             verdict="left: transfer 1.95 mV"),
     Attempt("A34", "A27 with a 21/42 um switch in 7 um fingers", A34,
-            verdict="kept: 9 % (transfer 1.82 mV at ff_hot)"),
+            verdict="left after extraction: settling_cold 0.530 mV (9 % on the schematic, transfer 1.82 mV at "
+                    "ff_hot)",
+            extracted={"settling": 0.08208, "settling_cold": 0.52961, "droop": 1.3965, "noise": 115.56,
+                       "noise_ktc": 116.78, "transfer": 1.5587, "read": 0.070778}),
     Attempt("A35", "A27 with the bus-side drains shared on the row", A27, Topology(shared_drain=True),
             verdict="channel row: settling_cold 4.63 mV against 5.38 mV, no row closed"),
     Attempt("A36", "A27 with a group switch of 18/42 um on wbus per four columns", A27,
@@ -990,6 +1013,11 @@ ATTEMPTS = {"sky130": (
             verdict="left: transfer 2.34 mV"),
     Attempt("A43", "A34 with dummies 1.0 and 0.575", changed(A34, dummies=(1.0, 0.575)),
             verdict="kept: 8 % (transfer 1.83 mV at tt)"),
+    Attempt("A44", "A34 with a 240 fF MIM, after A34's extracted cell missed settling_cold",
+            changed(A34, mim_ff=240.0),
+            verdict="chosen: 17 % after extraction (settling_cold 0.417 mV)",
+            extracted={"settling": 0.0596, "settling_cold": 0.41722, "droop": 1.4315, "noise": 117.82,
+                       "noise_ktc": 119.08, "transfer": 1.5829, "read": 0.066942}),
 )}
 
 

@@ -40,13 +40,19 @@ def test_mim_plate_within_a_grid_step(kit):
 
 
 def test_cells_have_the_same_ports_in_the_same_order():
-    found = {}
+    """Both kits' cells start with the common ports in one order; only a kit with a deep n-well may add the
+    isolated p-well's port, last (DR-25)."""
     for name in ("sky130", "sg13g2"):
+        table = tech.sizes(name)["pipeline_cell"]
         text = schematic.pipeline_cell(name)
-        found[name] = re.search(r"^\.subckt pipeline_cell (.*)$", text, re.M).group(1).split()
+        found = re.search(r"^\.subckt pipeline_cell (.*)$", text, re.M).group(1).split()
+        assert found == pipeline.ports(table)
+        assert found[:len(pipeline.PORTS)] == pipeline.PORTS
+        assert found[len(pipeline.PORTS):] in ([], [pipeline.PWELL_PORT])
+        if found[len(pipeline.PORTS):]:
+            assert "deep_nwell" in tech.load(name).layers
         cell = pipeline.draw(tech.load(name), tech.sizes(name))
-        assert {label.text for label in cell.shapes.labels} - {"st"} == set(pipeline.PORTS)
-    assert found["sky130"] == found["sg13g2"] == pipeline.PORTS
+        assert {label.text for label in cell.shapes.labels} - {"st"} == set(found)
 
 
 KIT_WORDS = re.compile(r"sky130|sg13|ihp|skywater|licon|capm|cmim|\bmet[1-5]\b|metal[1-5]|topmetal|nfet|pfet",

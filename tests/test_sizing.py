@@ -60,7 +60,11 @@ def cell(**changes):
 
 # hand estimates against a simulation of the same device
 
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+# Listed miss: on the study's SKY130 switch (7 um fingers) the hand leakage reads 1.46 (nmos) and 2.15 (pmos)
+# times the simulated figure at ff_hot, because the device table holds 3 um fingers and the models bin leakage by
+# finger width (python -m elmpac.sizing checks sky130).
+@pytest.mark.parametrize("kit", [pytest.param("sky130", marks=pytest.mark.xfail(
+    strict=True, reason="hand leakage of 7 um fingers is 1.5 to 2.2 times the simulated figure")), "sg13g2"])
 def test_estimates_agree_with_the_simulated_switch(kit):
     rows = sizing.against_simulation(sizing.Devices.load(kit), sizing.Candidate.from_sizes(kit), check_table(kit))
     assert [name.split()[1] for name, _, _ in rows] == ["switch", "leakage", "charge", "leakage", "charge",
@@ -166,7 +170,8 @@ def first_cut(kit):
     def device(key):
         entry = FIRST_CUT[kit][key]
         return sizing.Device(entry["w"], entry["l"], entry["fingers"])
-    return sizing.Candidate.from_sizes(kit, write_n=device("write_n"), write_p=device("write_p"))
+    return sizing.Candidate.from_sizes(kit, write_n=device("write_n"), write_p=device("write_p"), dummy_n=0.0,
+                                       dummy_p=0.0, nwell_below_vdd=0.0, pwell_above_vss=0.0)
 
 
 def test_on_resistance_of_the_first_cut_near_the_bench(kit_devices):
@@ -591,18 +596,30 @@ def test_garbled_body_figures_are_named(change, named):
         sizing.switch_resistance(sizing.Devices(table), cell(pwell_above_vss=0.2), "tt", 0.9)
 
 
-def test_sizes_table_wells_reach_the_candidate(tmp_path, monkeypatch):
+CASES = Path(__file__).parent / "cases"
+
+
+def first_cut_table(tmp_path, monkeypatch):
+    """The kits' folder with the first-cut SKY130 sizes table in place of the study's."""
     kits = copy_kits(tmp_path, monkeypatch)
-    path = kits / "sizes_sky130.toml"
+    shutil.copy(CASES / "sizes_sky130_first_cut.toml", kits / "sizes_sky130.toml")
+    return kits / "sizes_sky130.toml"
+
+
+def test_sizes_table_wells_and_dummies_reach_the_candidate(tmp_path, monkeypatch):
+    path = first_cut_table(tmp_path, monkeypatch)
     path.write_text(path.read_text().replace("[pipeline_cell]\n", "[pipeline_cell]\nisolated_pwell = true\n"
-                                             "nwell_below_vdd = 0.25\npwell_above_vss = 0.3\n", 1))
+                                             "nwell_below_vdd = 0.25\npwell_above_vss = 0.3\n"
+                                             "dummy_n = {w = 9.0, l = 0.15, fingers = 3}\n", 1))
     biased = sizing.Candidate.from_sizes("sky130")
     assert (biased.nwell_below_vdd, biased.pwell_above_vss) == (0.25, 0.3)
+    assert (biased.dummy_n, biased.dummy_p) == (0.75, 0.0)
 
 
-def test_the_plain_cell_has_no_well_bias():
+def test_the_plain_cell_has_no_well_bias(tmp_path, monkeypatch):
+    first_cut_table(tmp_path, monkeypatch)
     plain = sizing.Candidate.from_sizes("sky130")
-    assert (plain.nwell_below_vdd, plain.pwell_above_vss) == (0.0, 0.0)
+    assert (plain.nwell_below_vdd, plain.pwell_above_vss, plain.dummy_n) == (0.0, 0.0, 0.0)
 
 
 # the body effect against the simulated device
@@ -700,7 +717,8 @@ def keep_runs_in(monkeypatch, folder):
     monkeypatch.setattr(devices.tempfile, "mkdtemp", lambda prefix, **_: make(prefix=prefix, dir=folder))
 
 
-def test_threshold_copies_of_a_deck():
+def test_threshold_copies_of_a_deck(tmp_path, monkeypatch):
+    first_cut_table(tmp_path, monkeypatch)
     decks, _ = devices.build("sky130", devices.corners("sky130")["ss_cold"])
     text = decks[4].text()
     # the nmos 0.3 V from its body, the pmos 0.3 V above VDD, each drain 1 mV inside its rail

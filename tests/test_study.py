@@ -336,11 +336,10 @@ def test_channel_wire_grows_with_the_cell_on_sky130_only():
 
 def test_plate_width_holds_the_switches_and_the_dummies(sky130):
     bare = sky130_entry(dummies=(0.0, 0.0))
+    # the drawing puts a switch too wide for the plate on two bands, so the plate stays square
     width = round(bare["mim_width"] * 1000)
-    assert width > study.side_for(sky130, bare["mim_ff"])
     study.pipeline.draw(sky130, {"pipeline_cell": bare})
-    with pytest.raises(ValueError, match="reach"):
-        study.pipeline.draw(sky130, {"pipeline_cell": {**bare, "mim_width": (width - sky130.grid) / 1000}})
+    assert width == study.side_for(sky130, bare["mim_ff"])
     # the dummies' room by hand: each one's diffusion and a diffusion space
     room = sum(study.mos.diffusion_length(sky130, length, 14 if kind == "p" else 6) + sky130.rule("diffusion_space")
                for kind, length in (("n", 150), ("p", 160)))
@@ -474,3 +473,40 @@ def test_hand_capacitance_counts_the_shared_drains_and_the_wire():
     half = devices.corner("tt")["vdd"] / 2
     assert plain == pytest.approx(study.sizing.bus_ff(devices, candidate, "tt", half, row=True, wire_ff=wire_ff)
                                   + study.sizing.node_ff(devices, candidate, "tt", half, writing=True), rel=1e-3)
+
+
+# figures of the extracted cell in place of the schematic's
+
+def test_extracted_figures_replace_their_rows_only():
+    found = figures(settling={"tt": 0.1, "ss_hot": 0.4}, noise={"tt": 120.0, "ss_hot": 130.0})
+    merged = study.with_extracted(found, {"settling": 0.45}, [SETTLING, NOISE])
+    assert study.worst(merged, SETTLING) == (0.45, "extracted", None)
+    assert study.worst(merged, NOISE) == (130.0, "ss_hot", None)
+    # a lower extracted figure replaces the schematic's too, and one just past the limit misses
+    assert study.worst(study.with_extracted(found, {"settling": 0.2}, [SETTLING]), SETTLING)[0] == 0.2
+    assert study.margin(study.with_extracted(found, {"settling": 0.501}, [SETTLING]), SETTLING) < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_miss_after_extraction_loses_the_pick_in_either_order(order):
+    met = figures(settling={"tt": 0.2, "ss_hot": 0.3}, noise={"tt": 100.0, "ss_hot": 110.0})
+    missed = study.with_extracted(figures(settling={"tt": 0.1, "ss_hot": 0.2}, noise={"tt": 100.0, "ss_hot": 110.0}),
+                                  {"settling": 0.53}, [SETTLING, NOISE])
+    results = dict(list({"met": (met, met), "missed": (missed, missed)}.items())[::order])
+    assert study.pick(results, [SETTLING, NOISE]) == "met"
+
+
+@pytest.mark.parametrize("extracted, words", [({"settling": "0.4"}, "not a figure"),
+                                              ({"settling": math.nan}, "not a figure"),
+                                              ({"settling": -0.1}, "not a figure"),
+                                              ({"width": 1.0}, "no row of the study")])
+def test_garbled_extracted_figures_fail(extracted, words):
+    with pytest.raises(study.StudyError, match=words):
+        study.with_extracted(figures(settling={"tt": 0.1}), extracted, [SETTLING])
+
+
+def test_recorded_extracted_figures_are_rows_of_the_study():
+    specs = study.rows("sky130")
+    for attempt in study.attempts("sky130").values():
+        if attempt.extracted:
+            study.with_extracted({}, attempt.extracted, specs)

@@ -3,7 +3,8 @@ storage cell droop over 3.2 us with the buses swinging
 
 vdd vdd 0 {vdd}
 * the wells' bias rails, from the sizes table; each follows the corner's supply
-vvnw vnw 0 {vdd}
+vvnw vnw 0 {vdd-0.2}
+vvpw vpw 0 0.3
 vren ren 0 0
 vrenb ren_b 0 {vdd}
 
@@ -17,8 +18,8 @@ vlo lo 0 pwl(0 0.3 37.5n 0.3 38.75n {vdd-0.3})
 vhi hi 0 pwl(0 {vdd-0.3} 37.5n {vdd-0.3} 38.75n 0.3)
 rlo lo wlo 2k
 rhi hi whi 2k
-xlo wlo lo wen wen_b ren ren_b vnw 0 pipeline_cell
-xhi whi hi wen wen_b ren ren_b vnw 0 pipeline_cell
+xlo wlo lo wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+xhi whi hi wen wen_b ren ren_b vnw 0 vpw pipeline_cell
 
 * written levels
 vreflo reflo 0 0.3

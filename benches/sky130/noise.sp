@@ -3,7 +3,8 @@ storage cell sampled noise and kT/C of the held node
 
 vdd vdd 0 {vdd}
 * the wells' bias rails, from the sizes table; each follows the corner's supply
-vvnw vnw 0 {vdd}
+vvnw vnw 0 {vdd-0.2}
+vvpw vpw 0 0.3
 vwen wen 0 {vdd}
 vwenb wen_b 0 0
 voff off 0 0
@@ -16,9 +17,9 @@ vhi hi 0 dc {vdd-0.3} ac 1
 rlo lo wlo 2k
 rmid mid wmid 2k
 rhi hi whi 2k
-xlo wlo lo wen wen_b off off_b vnw 0 pipeline_cell
-xmid wmid mid wen wen_b off off_b vnw 0 pipeline_cell
-xhi whi hi wen wen_b off off_b vnw 0 pipeline_cell
+xlo wlo lo wen wen_b off off_b vnw 0 vpw pipeline_cell
+xmid wmid mid wen wen_b off off_b vnw 0 vpw pipeline_cell
+xhi whi hi wen wen_b off off_b vnw 0 vpw pipeline_cell
 
 * both switches off, st held at the level for the operating point
 * The top-level elements on xplo.st and the like join the cell's own st net. A misspelt node would be a
@@ -30,9 +31,9 @@ vphi phi 0 dc {vdd-0.3}
 rplo plo pwlo 2k
 rpmid pmid pwmid 2k
 rphi phi pwhi 2k
-xplo pwlo plo off off_b off off_b vnw 0 pipeline_cell
-xpmid pwmid pmid off off_b off off_b vnw 0 pipeline_cell
-xphi pwhi phi off off_b off off_b vnw 0 pipeline_cell
+xplo pwlo plo off off_b off off_b vnw 0 vpw pipeline_cell
+xpmid pwmid pmid off off_b off off_b vnw 0 vpw pipeline_cell
+xphi pwhi phi off off_b off off_b vnw 0 vpw pipeline_cell
 lplo plo xplo.st 1e6
 lpmid pmid xpmid.st 1e6
 lphi phi xphi.st 1e6

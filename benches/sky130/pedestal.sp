@@ -3,7 +3,8 @@ storage cell pedestal at mid-supply
 
 vdd vdd 0 {vdd}
 * the wells' bias rails, from the sizes table; each follows the corner's supply
-vvnw vnw 0 {vdd}
+vvnw vnw 0 {vdd-0.2}
+vvpw vpw 0 0.3
 vren ren 0 0
 vrenb ren_b 0 {vdd}
 vrbus rbus 0 {vdd/2}
@@ -15,7 +16,7 @@ vwenb wen_b 0 pwl(0 0 5n 0 6.25n {vdd} 15n {vdd} 16.25n 0 27.5n 0 28.75n {vdd})
 
 vmid mid 0 {vdd/2}
 rmid mid wbus 2k
-xdut wbus rbus wen wen_b ren ren_b vnw 0 pipeline_cell
+xdut wbus rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
 
 .control
 set num_threads=1

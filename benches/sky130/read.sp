@@ -3,7 +3,8 @@ storage cell read onto a precharged, loaded read bus
 
 vdd vdd 0 {vdd}
 * the wells' bias rails, from the sizes table; each follows the corner's supply
-vvnw vnw 0 {vdd}
+vvnw vnw 0 {vdd-0.2}
+vvpw vpw 0 0.3
 
 * wen is on at t = 0, so the operating point writes the level, and closes at 5.625 ns. The write
 * window runs from 15.625 ns to 28.125 ns, and ren rises at 40.625 ns.
@@ -23,7 +24,7 @@ vprecharge precharge 0 pwl(0 1 37.9n 1 38n 0)
 bprecharge rbus half i = 0.01 * v(precharge) * (v(rbus) - v(half))
 cload rbus 0 100f
 
-xdut wbus rbus wen wen_b ren ren_b vnw 0 pipeline_cell
+xdut wbus rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
 
 .control
 set num_threads=1

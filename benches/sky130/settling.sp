@@ -3,7 +3,8 @@ storage cell settling of a 12.5 ns write against a 100 ns write
 
 vdd vdd 0 {vdd}
 * the wells' bias rails, from the sizes table; each follows the corner's supply
-vvnw vnw 0 {vdd}
+vvnw vnw 0 {vdd-0.2}
+vvpw vpw 0 0.3
 vren ren 0 0
 vrenb ren_b 0 {vdd}
 vrbus rbus 0 {vdd/2}
@@ -23,10 +24,10 @@ rups up wups 2k
 rupl up wupl 2k
 rdns dn wdns 2k
 rdnl dn wdnl 2k
-xups wups rbus wen_s wen_b_s ren ren_b vnw 0 pipeline_cell
-xupl wupl rbus wen_l wen_b_l ren ren_b vnw 0 pipeline_cell
-xdns wdns rbus wen_s wen_b_s ren ren_b vnw 0 pipeline_cell
-xdnl wdnl rbus wen_l wen_b_l ren ren_b vnw 0 pipeline_cell
+xups wups rbus wen_s wen_b_s ren ren_b vnw 0 vpw pipeline_cell
+xupl wupl rbus wen_l wen_b_l ren ren_b vnw 0 vpw pipeline_cell
+xdns wdns rbus wen_s wen_b_s ren ren_b vnw 0 vpw pipeline_cell
+xdnl wdnl rbus wen_l wen_b_l ren ren_b vnw 0 vpw pipeline_cell
 
 .control
 set num_threads=1

@@ -3,7 +3,8 @@ storage cell transfer over the signal range
 
 vdd vdd 0 {vdd}
 * the wells' bias rails, from the sizes table; each follows the corner's supply
-vvnw vnw 0 {vdd}
+vvnw vnw 0 {vdd-0.2}
+vvpw vpw 0 0.3
 vren ren 0 0
 vrenb ren_b 0 {vdd}
 vrbus rbus 0 {vdd/2}
@@ -40,19 +41,19 @@ r9 l9 w9 2k
 r10 l10 w10 2k
 r11 l11 w11 2k
 r12 l12 w12 2k
-x0 w0 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x1 w1 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x2 w2 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x3 w3 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x4 w4 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x5 w5 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x6 w6 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x7 w7 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x8 w8 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x9 w9 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x10 w10 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x11 w11 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
-x12 w12 rbus wen wen_b ren ren_b vnw 0 pipeline_cell
+x0 w0 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x1 w1 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x2 w2 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x3 w3 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x4 w4 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x5 w5 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x6 w6 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x7 w7 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x8 w8 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x9 w9 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x10 w10 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x11 w11 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
+x12 w12 rbus wen wen_b ren ren_b vnw 0 vpw pipeline_cell
 
 .control
 set num_threads=1
