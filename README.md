@@ -27,7 +27,7 @@ packages it uses and runs `make test` with an empty `HOME`.
 | `elmpac/checks/` | our own layout checks (ring closure, each ring judged in the frame that the generator lists) |
 | `benches/` | ngspice benches that `signoff` runs (the storage cell's six lone-cell benches, written for each kit into `benches/KIT/` by `make benches`, and the primitives' two), and the short runs of the second review |
 | `elmpac/schematic.py` | SPICE schematics from the sizes tables, apart from the layout code |
-| `elmpac/sizing.py`, `elmpac/devices.py`, `elmpac/study.py` | hand sizing of the storage cell's switches, the device figures per um that it reads (`python -m elmpac.sizing devices KIT`), and the study that simulates candidates alone and on a channel row and writes the sizes table (`python -m elmpac.sizing study KIT`, about 15 minutes, not run in CI); `estimate`, `figures`, `checks` and `deadzone KIT [--simulate]` print hand estimates, the device figures, the check table beside them and the slow corner's dead zone |
+| `elmpac/sizing.py`, `elmpac/devices.py`, `elmpac/study.py` | hand sizing of the storage cell's switches, the device figures per um that it reads (`python -m elmpac.sizing devices KIT`), and the study that simulates candidates alone and on a channel row and writes the sizes table (`python -m elmpac.sizing study KIT`, about 15 minutes for SG13G2 and 36 for SKY130, not run in CI); `estimate`, `figures`, `checks` and `deadzone KIT [--simulate]` print hand estimates, the device figures, the check table beside them and the slow corner's dead zone |
 | `elmpac/ci.py` | CI's sign-off step and its verdict |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |

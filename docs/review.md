@@ -44,8 +44,8 @@ rows stand in `signoff/pending` until those land.
 
 | finding | subject | covered by |
 | --- | --- | --- |
-| DR-15 | the SKY130 write switch has a dead zone at the slow corner | not built yet: the SKY130 write-switch study, on the steps that end near mid-supply at 27 and 70 C. The locked `settling_cold` row of `pipeline_sky130` (the `ss_hot` process and supply at 27 C) is in the configuration and pending, and `primitives_sky130:spec:tgate_ron` stays pending with 4791 ohm against 3860 ohm. |
-| DR-16 | charge injection breaks the SKY130 transfer row | not built yet: the same study sizes storage-side dummies with the switch and accepts a size only when `transfer` and `settling_cold` both hold. `pipeline_sky130:spec:transfer` is pending. |
+| DR-15 | the SKY130 write switch has a dead zone at the slow corner | the SKY130 write-switch study (`docs/sizing.md`, The SKY130 dead zone and the SKY130 write-switch study): the formulas carry the body effect (`python -m elmpac.sizing deadzone sky130 --simulate`), and the chosen cell biases both wells (n-well at VDD - 0.2 V, write nmos in an isolated p-well at 0.3 V). The extracted cell settles to 0.417 mV at ss and 27 C and 0.0596 mV at `ss_hot` (`signoff run signoff/pipeline_sky130.toml`), and `tgate_ron` reads 1683 ohm at `ss_hot` (`signoff run signoff/primitives_sky130.toml`) |
+| DR-16 | charge injection breaks the SKY130 transfer row | storage-side dummies of 0.9 and 0.5625 of the switch, sized with it in the study; the extracted cell deviates 1.58 mV at worst (`ff_hot`) from its best line, and `settling_cold` holds with it (`signoff run signoff/pipeline_sky130.toml`) |
 | DR-17 | the droop bench left out the buses' coupling kick | `benches/droop.sp` takes the held value 5 ns after the window with both buses still at the written level, then swings both to the opposite level, and runs in CI on SG13G2 (1.62 mV at `ff_hot` and 70 C on the sized cell, `signoff run signoff/pipeline_sg13g2.toml`). The cell shields `st` from both buses on both kits with a vss line on the bus conductor on each side, and the switches contact each column once, at its own line, so the strips of the two terminals no longer face each other. `tests/test_pipeline.py` checks the shields on both kits, with broken copies that must fail. The coupling of `st` to each bus at each step is in `docs/kits.md` (Storage line shields), and for the sized SG13G2 cell 0.143 fF to `wbus` and 0.126 fF to `rbus` (`docs/sizing.md`). SKY130's droop row waits for its write-switch study. |
 | DR-18 | the kits' noise models do not agree with kT/C | `benches/noise.sp` prints `noise_uv` and `ktc_uv`, and on the sized SG13G2 cell both hold (132.0 uV and 128.0 uV at `ff_hot`, `signoff run signoff/pipeline_sg13g2.toml`). The device table gives the noise factors (SG13G2 pmos 1.87 to 1.90, SKY130 0.74 to 0.87, `python -m elmpac.sizing figures KIT`). The 2 kOhm source dilutes the pmos's factor; with an ideal source the bench reads DR-18's 159.3 uV (`benches/README.md`). Not built yet: the kT/C comparison with the expected ratio (`elmpac:proof:noise_ktc`). SKY130 noise rows wait for its study. |
 | DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). |
@@ -59,5 +59,5 @@ rows stand in `signoff/pending` until those land.
 | DR-22 | a locked row cannot be marked out of reach by the project | a process rule: attempts are recorded in the docs and the closing note, the row stays pending, and the SKY130 cell benches enter CI with the study's switch. |
 | DR-23 | the read row was never run cool | `benches/read.sp` reads levels every 100 mV onto `rbus` precharged to VDD/2 and loaded with 100 fF, and the project rows `read` and `slice_read` run it at 27 and 70 C at every corner. The sized SG13G2 cell's 4 um read switch reads to 0.00006 mV at worst in CI, where the first cut's 1 um switch left 1.74 mV at `ss_hot` and 27 C, and meets the read on the study's channel row too (0.013 mV). |
 | DR-24 | the noise bench ran only at mid-supply | `benches/noise.sp` runs `.noise` and the kT/C probe at 0.3 V, VDD/2 and VDD - 0.3 V and prints the worst. |
-| DR-25 | bias ports on both kits would short on SG13G2 | not built yet: a `vpw` port exists only if the SKY130 study chooses one, with each kit's benches and symbol written from one source with its own port list. |
-| DR-26 | a 2 kOhm source cannot charge the channel bus in time | the study's channel-row tables (`docs/sizing.md`): the sized SG13G2 cell misses `slice_settling_cold` on the row at schematic level (0.806 mV), and the attempts and the analysis are recorded there. The 4 um read switch meets `slice_read` on the row (0.013 mV). `slice_settling` and `slice_settling_cold` after extraction wait for the slice. |
+| DR-25 | bias ports on both kits would short on SG13G2 | `vpw` exists on SKY130 only, as the port after `vss` when the sizes table has `isolated_pwell`; the benches of each kit are written from one source with that kit's port list (`python -m elmpac.benches`), `tests/test_wells.py` checks that every well is tied to its named port on both kits, and the `pwell_taps_on_vss` fault of `pipeline_sky130` puts the p-well's taps on `vss` and is caught by LVS. The symbol waits for the xschem issue |
+| DR-26 | a 2 kOhm source cannot charge the channel bus in time | the studies' channel-row tables (`docs/sizing.md`). SG13G2: the sized cell misses `slice_settling_cold` on the row (0.806 mV). SKY130: the chosen cell misses `slice_settling` (3.22 mV), `slice_settling_cold` (4.68 mV), `slice_transfer` (6.62 mV) and `slice_read` (1.68 mV) on the row, after shared drains, a group switch, a narrower switch and the read nmos in the p-well were tried. The largest source resistance at which the row settles is not yet given for either kit's chosen cell. `slice_` rows after extraction wait for the slice |

@@ -458,11 +458,10 @@ which the hand formulas take (`Candidate.shared_drain`) but the layout does not 
 `slice_settling_cold` stands in `signoff/pending` with 0.806 mV as its best figure at schematic level, until
 the slice is laid out; the channel row here is no extracted slice.
 
-### SKY130
+### SKY130, the first cut
 
-SKY130 keeps its first-cut switch until its own study (DR-15, DR-16), so `python -m elmpac.sizing study sky130
---report` simulates the present sizes alone and on the row, writes nothing and exits 1, because the present
-cell does not meet every row alone. The write switch is nfet 12/0.15 um and pfet 12/0.16 um in four fingers, the read
+Before its own study (DR-15, DR-16), `python -m elmpac.sizing study sky130 --report` simulated the first-cut
+sizes alone and on the row, wrote nothing and exited 1, because that cell did not meet every row alone. The write switch is nfet 12/0.15 um and pfet 12/0.16 um in four fingers, the read
 switch 1 um per device, the MIM 265 fF, with the drawing's junctions. It took 3.5 minutes. Alone:
 
 | row | tt | ss_hot | ff_hot | sf_hot | fs_hot | ss_hot 27 C | tt 27 C | tt 70 C | ss_hot 70 C | ff_hot 27 C | ff_hot 70 C | sf_hot 27 C | sf_hot 70 C | fs_hot 27 C | fs_hot 70 C | worst | room |
@@ -494,3 +493,94 @@ read row binds the read switch on SKY130 too. On the row, settling at `ss_hot` g
 19.3 mV, and the read to 33 mV. Droop holds with room (0.56 mV alone at `ff_hot` and 70 C, 0.61 mV on the row),
 because the columns' single contacts left the coupling of `st` at 0.10 and 0.13 fF (`docs/kits.md`). Noise and
 kT/C hold with 10 % and 7 % of room at `ff_hot`.
+
+### SKY130, the write-switch study
+
+The SKY130 write gate has a dead zone at ss 27 C (above), and a gate wide enough to close it injects too much
+charge for the transfer row. So the study sizes the switch together with storage-side dummies and well biases.
+Every try is an `Attempt` in `elmpac/study.py`, with what changed and why it was kept or left; 44 were run, alone
+at every corner and at ss 27 C, and the leading ones on the channel row as well. The figures of each run are kept
+under `build/study/sky130/`. `python -m elmpac.sizing study sky130 --workers 6` runs the final four (A27, A34, A43
+and A44), picks one and writes `elmpac/kits/sizes_sky130.toml`; it took 36 min on this machine while other runs
+shared it. The formulas know the body effect now, but the study still simulates every final attempt.
+
+The attempts that decided the design:
+
+| attempt | change | verdict |
+| --- | --- | --- |
+| A1 | the planning run's cell (18/42 um, dummies 0.7 and 0.55, 245 fF, n-well VDD - 0.25 V, p-well 0.3 V), 6/6 um read switch | left: droop 2.18 and transfer 2.21 mV at `ff_hot` |
+| A2 | A1 with both wells on the rails | left: settling_cold 1.90 mV, so the wells must be biased |
+| A3 | A1 with the nmos on the substrate | left: settling_cold 0.668 mV, so the p-well bias is needed too |
+| A5 | A1 with the write pfet and its dummy at L = 0.15 um | left: droop 20.7 mV at `ff_hot`, 70 C from the pfet's leakage |
+| A6 | A1 without dummies | left: transfer 17.8 mV |
+| A27 | n-well at VDD - 0.2 V, 255 fF, 18/42 um in 6 um fingers, dummies 0.9 and 0.5625 | kept: 8 % alone (transfer 1.85 mV) |
+| A34 | A27 with a 21/42 um switch in 7 um fingers | 9 % alone on the schematic; left after extraction, settling_cold 0.530 mV |
+| A35 | A27 with the bus-side drains shared on the row | row: settling_cold 4.63 mV against 5.38 mV, no row closed |
+| A36 | A27 with a group switch (18/42 um) on `wbus` per four columns | row: settling_cold 12.5 mV, worse |
+| A37 | A27 narrowed to 12/30 um | row: settling_cold 3.76 mV, the best there, but 0.84 mV alone |
+| A38 | A27 with the read nmos in the isolated p-well | row: read 0.234 mV, met; the cell's device list keeps the read nmos on the substrate |
+| A43 | A34 with dummies 1.0 and 0.575 | kept: 8 % alone (transfer 1.83 mV at `tt`) |
+| A44 | A34 with a 240 fF MIM | chosen: 17 % after extraction |
+
+The study's schematic netlist carries the drawn junctions that `devices.drawn` estimates. After extraction
+A34 read 0.530 mV at ss 27 C where the schematic gave 0.327 mV, mostly because Magic's netlist writes the whole
+diffusion of `st` a second time on one terminal of each dummy (whose two ends are both on `st`): about 10 um2 of
+n and 15 um2 of p diffusion that the drawing does not have. Removing that extra from a copy of the netlist by
+hand gave 0.369 mV (a `signoff sim` run of the layout work, not repeated here). Sign-off judges the netlist as
+Magic writes it, so the MIM was cut to 240 fF (A44), and an attempt that has been extracted is judged by the
+figures of `signoff run signoff/pipeline_sky130.toml` on its built cell (`Attempt.extracted`), because
+extraction only adds to what the schematic shows. Extraction lowered the transfer figure (1.56 against 1.82 mV on
+A34), so A44, which misses transfer on the schematic (2.06 mV), meets it on the extracted cell.
+
+#### The chosen cell
+
+Write nmos 21/0.15 um in three 7 um fingers in an isolated p-well at 0.3 V above VSS, write pmos 42/0.16 um in six
+fingers with the n-wells at VDD - 0.2 V, storage-side dummies of 18.9/0.15 um (gate on `wen_b`) and 23.64/0.16 um
+(gate on `wen`), a 6/6 um read switch in two fingers per device (L = 0.15 and 0.16 um), and a 240 fF MIM 15.855 um
+wide. Both bias levels keep every junction reverse biased over the 0.3 V to VDD - 0.3 V signal range, and no
+terminal pair sees more than the supply. The cell has the port `vpw` after `vss` (DR-25). Its area is 231.73 um2.
+
+The extracted cell in CI (`signoff run signoff/pipeline_sky130.toml`), every row at every corner:
+
+| row | tt | ss_hot | ff_hot | sf_hot | fs_hot | worst | room |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| settling (mV) | 0.00502 | 0.0596 | 0.00397 | 0.0113 | 0.0101 | 0.0596 at `ss_hot` | 88 % |
+| settling_cold (mV) | | 0.417 at 27 C | | | | 0.417 | 17 % |
+| droop 27 C (mV) | 0.448 | 0.346 | 0.579 | 0.388 | 0.370 | | |
+| droop 70 C (mV) | 0.472 | 0.375 | 1.43 | 0.416 | 0.419 | 1.43 at `ff_hot`, 70 C | 28 % |
+| noise (uV) | 106 | 107 | 118 | 114 | 112 | 118 at `ff_hot` | 21 % |
+| noise_ktc (uV) | 106 | 107 | 119 | 113 | 111 | 119 at `ff_hot` | 21 % |
+| transfer (mV) | 1.50 | 1.48 | 1.58 | 1.25 | 1.02 | 1.58 at `ff_hot` | 21 % |
+| read 27 C (mV) | 5.0e-5 | 0.0669 | 4.5e-5 | 3.5e-4 | 3.0e-5 | 0.0669 at `ss_hot`, 27 C | 87 % |
+| read 70 C (mV) | 4.3e-5 | 2.4e-5 | 3.1e-5 | 5.5e-5 | 2.6e-5 | | |
+| pedestal sigma (mV) | 0.225 (30 samples) | | | | | 0.225 | 77 % |
+| area (um2) | | | | | | 231.73 | 23 % |
+
+The binding row is `settling_cold` (17 %), then transfer and noise at `ff_hot` (21 %). The pedestal sigma is
+about sqrt(fingers) too high, because the SKY130 model draws one threshold for all `m` fingers of a device.
+
+#### The channel row
+
+On the channel row (15 idle cells, 2 edge dummies, a bus wire scaled to the cell's width, schematic level) the
+chosen cell gives:
+
+| row | tt | ss_hot | ff_hot | sf_hot | fs_hot | ss_hot 27 C | worst | room |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| settling (mV) | 1.6 | 3.22 | 0.954 | 1.73 | 1.96 | | 3.22 at `ss_hot` | -544 % |
+| settling_cold (mV) | | | | | | 4.68 | 4.68 | -837 % |
+| droop 70 C (mV) | 0.263 | 0.188 | 0.753 | 0.214 | 0.27 | | 0.753 at `ff_hot` | 62 % |
+| noise (uV) | 107 | 108 | 120 | 115 | 113 | | 120 at `ff_hot` | 20 % |
+| noise_ktc (uV) | 110 | 111 | 124 | 118 | 116 | | 124 at `ff_hot` | 17 % |
+| transfer (mV) | 3.35 | 2.11 | 6.62 | 2.73 | 2.14 | | 6.62 at `ff_hot` | -231 % |
+| read 27 C (mV) | 1.2e-4 | 1.68 | 6.9e-5 | 0.163 | 3.9e-4 | | 1.68 at `ss_hot`, 27 C | -236 % |
+
+So `slice_settling`, `slice_settling_cold`, `slice_transfer` and `slice_read` are out of reach on the row with
+this cell, and stay pending with these figures. The attempts against them were: shared bus-side drains (A35,
+4.63 mV at ss 27 C), a group switch per four columns (A36, 12.5 mV), a narrower switch (A37, 3.76 mV, which misses
+alone), and the read nmos in the isolated p-well for `slice_read` (A38, 0.234 mV, met, but not drawn). The cause is
+the one of DR-26: each idle cell loads `wbus` with its switch junctions (DR-26 measured about 38 fF a cell for the
+planning cell), and with an ideal switch a 2 kOhm source settles a 0.6 V step to 0.5 mV in 12.5 ns only into less
+than about 0.88 pF, while a wider switch for the lone cell adds more. Transfer on the row is likely worse because
+the bus capacitance changes how the switch's channel charge divides between `wbus` and `st`, which the dummies,
+sized for the lone cell, then no longer cancel; no run separated that cause. The largest source resistance at
+which the row settles was not run for the chosen cell.
