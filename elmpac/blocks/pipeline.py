@@ -107,7 +107,11 @@ def draw_one_band(tech, table):
     pins = draw_lines(tech, shapes, switches, vdd, width, height)
     pins["st"] = Pin("st", tech.bus_conductor, st_line)
     shields = draw_shields(tech, shapes, st_line, pins, ptap, width)
-    sheet = Box(0, 0, width, height)
+    return finish(tech, shapes, Box(0, 0, width, height), island, capacitor, table, pins, shields)
+
+
+def finish(tech, shapes, sheet, island, capacitor, table, pins, shields):
+    """The bottom plate over the sheet, the pin labels and the boundary, and the cell."""
     pins["vss"] = draw_bottom_plate(tech, shapes, sheet, island, capacitor)
     for pin in pins.values():
         shapes.label_pin(pin)
@@ -687,12 +691,7 @@ def draw_bands(tech, table, beside=False, below=False, apart=False, lift=0):
                 shapes.add(first, landed.grow(tech.rule("below_enclosure", cut), tech.rule("below_end", cut)))
             shields[name].append(Pin("vss", bus, line))
 
-    sheet = Box(0, 0, width, height)
-    pins["vss"] = draw_bottom_plate(tech, shapes, sheet, island, capacitor)
-    for pin in pins.values():
-        shapes.label_pin(pin)
-    shapes.add("boundary", sheet)
-    return Cell(shapes, sheet, capacitor, table, pins, shields)
+    return finish(tech, shapes, Box(0, 0, width, height), island, capacitor, table, pins, shields)
 
 
 def edge_clearance(tech):
