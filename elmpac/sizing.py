@@ -557,12 +557,12 @@ def noise(devices, candidate, corner):
 
 # picking and comparing
 
-def worst(figures):
+def worst(figures, what="figures", label="figure"):
     """(name, value) of the largest of {name: value}; the first such name on a tie."""
     if not figures:
-        raise SizingError("no figures to pick the worst of")
+        raise SizingError(f"no {what} to pick the worst of")
     for name, value in figures.items():
-        _number(value, f"figure {name}")
+        _number(value, f"{label} {name}")
     return max(figures.items(), key=lambda item: item[1])
 
 
@@ -726,11 +726,7 @@ def simulated_gates(kit, corner=DEAD_ZONE_CORNER, gates=None):
 
 def worst_step(errors):
     """((start, end), error) of the largest of {(start, end): error}; the first such step on a tie."""
-    if not errors:
-        raise SizingError("no settling steps to pick the worst of")
-    for step, value in errors.items():
-        _number(value, f"settling error of the step {step}")
-    return max(errors.items(), key=lambda item: item[1])
+    return worst(errors, "settling steps", "settling error of the step")
 
 
 def dead_zone(devices, kit, simulated=None, corner=DEAD_ZONE_CORNER):
