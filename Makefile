@@ -6,13 +6,15 @@ KITS := sky130 sg13g2
 CONFIGS := signoff/pipeline_sg13g2.toml signoff/primitives_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all help layouts cell benches test pytest check-rings signoff clean
+.PHONY: all help layouts cell schematics pictures benches test pytest check-rings signoff clean
 
 all: layouts
 
 help:
 	@echo "make                          set up .venv and build every layout and netlist of both kits into build/"
 	@echo "make cell KIT=sky130 CELL=c   build one cell of one kit (its GDS, rings list and netlist)"
+	@echo "make schematics [KIT=sky130]  rewrite the committed xschem schematics and symbols (xschem/KIT/) from the sizes table"
+	@echo "make pictures                 draw each kit's storage-cell schematic as docs/KIT_pipeline_cell.svg (xschem)"
 	@echo "make benches                  write each kit's storage-cell benches (benches/KIT/) from benches/*.sp"
 	@echo "make test                     the unit tests, the ring check and every sign-off run, one at a time"
 	@echo "make pytest                   the unit tests only"
@@ -33,6 +35,12 @@ layouts: $(VENV)/.installed
 cell: $(VENV)/.installed
 	@test -n "$(KIT)" -a -n "$(CELL)" || { echo "make cell needs KIT=... and CELL=..."; exit 2; }
 	$(PY) -m elmpac.build $(KIT) --cell $(CELL)
+
+schematics: $(VENV)/.installed
+	$(PY) -m elmpac.schematic $(or $(KIT),$(KITS))
+
+pictures: $(VENV)/.installed
+	$(PY) -m elmpac.schematic $(KITS) --svg pipeline_cell
 
 benches: $(VENV)/.installed
 	$(PY) -m elmpac.benches $(KITS)

@@ -8,21 +8,26 @@
 Like signoff, it puts the models, the supply, the temperature and the cells after the deck's title
 line and drops the deck's own .lib and .include lines (elmpac.study.assemble). Each run gets a fresh
 folder in the system's temporary folder, which is kept. Without --netlist the cells that the deck
-instantiates come from elmpac.schematic. It prints the figures and exits non-zero when ngspice reports
+instantiates are netlisted by xschem from the schematics that elmpac.schematic writes from the kit's sizes
+table, in a folder of their own beside the run's. It prints the figures and exits non-zero when ngspice reports
 an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.
 """
 
 import argparse
 import os
 import sys
+import tempfile
+from pathlib import Path
 
-from elmpac import devices, study, tech
-from elmpac.schematic import SCHEMATICS
+from elmpac import devices, schematic, study, tech
 
 
 def schematic_cells(kit, body):
     used = {word.lower() for line in body if line.lstrip().lower().startswith("x") for word in line.split()}
-    return "".join(SCHEMATICS[name](kit) for name in SCHEMATICS if name in used)
+    names = [name for name in schematic.SCHEMATICS if name in used]
+    folder = Path(tempfile.mkdtemp(prefix="elmpac_schematic_"))
+    schematic.write(kit, folder / "xschem")
+    return "".join(path.read_text() for path in schematic.netlist(kit, folder / "xschem", names, folder / "netlist"))
 
 
 def main():

@@ -1,4 +1,6 @@
-"""Writes the layouts and schematic netlists of a kit into build/KIT/, every cell or the ones named."""
+"""Writes the layouts, xschem schematics and schematic netlists of a kit into build/KIT/, every cell or the ones
+named: gds/CELL.gds, xschem/ (every file of the kit's xschem folder, as elmpac.schematic writes it) and
+netlist/CELL.spice, which xschem writes from the schematic."""
 
 import argparse
 import json
@@ -34,9 +36,8 @@ def um(box):
     return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
 
 
-def write_cell(tech, table, name, folder, given=False):
-    """A cell's GDS, its rings list where it has rings, and its schematic netlist, into folder. given says that
-    the table is not the kit's own, which the netlist's header then says."""
+def write_cell(tech, table, name, folder):
+    """A cell's GDS and its rings list where it has rings, into folder."""
     layout = new_layout()
     cell = CELLS[name](tech, table, layout)
     (folder / "gds").mkdir(parents=True, exist_ok=True)
@@ -46,14 +47,12 @@ def write_cell(tech, table, name, folder, given=False):
                   "inside": [ring.inner.center[0] / 1000, ring.inner.center[1] / 1000],
                   "inner": um(ring.inner), "outer": um(ring.outer)} for ring in cell.rings]
         (folder / "gds" / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
-    (folder / "netlist").mkdir(parents=True, exist_ok=True)
-    (folder / "netlist" / f"{name}.spice").write_text(schematic.SCHEMATICS[name](tech.name, table if given else None))
 
 
 def build(kit, out, cells=None, table=None):
     """Every cell, or the named ones, into out, from the kit's sizes table or the one given (checked against the
-    kit first). The files are written to a folder beside out first and moved into place only when all of them
-    are made, so a failed build leaves out as it was."""
+    kit first), whose schematics' headers then say so. The files are written to a folder beside out first and
+    moved into place only when all of them are made, so a failed build leaves out as it was."""
     tech = load(kit)
     given = table is not None
     table = check_sizes(tech, table, f"sizes table given for {kit}") if given else sizes(kit)
@@ -67,7 +66,9 @@ def build(kit, out, cells=None, table=None):
     stage.chmod(0o755)
     try:
         for name in names:
-            write_cell(tech, table, name, stage, given)
+            write_cell(tech, table, name, stage)
+        schematic.write(kit, stage / "xschem", table if given else None)
+        schematic.netlist(kit, stage / "xschem", names, stage / "netlist")
         if cells is None:
             if out.exists():
                 shutil.rmtree(out)
@@ -75,7 +76,7 @@ def build(kit, out, cells=None, table=None):
             return
         for name in names:
             (out / "gds" / f"{name}.rings.json").unlink(missing_ok=True)
-        for path in sorted(stage.rglob("*.*")):
+        for path in sorted(path for path in stage.rglob("*") if path.is_file()):
             target = out / path.relative_to(stage)
             target.parent.mkdir(parents=True, exist_ok=True)
             path.replace(target)

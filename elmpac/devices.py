@@ -257,8 +257,7 @@ class Deck:
                drain_column=None, source_column=None):
         """An instance as the kit table writes it; a column given as None leaves that junction out, and
         no columns at all leave the areas to the model (as the schematic does)."""
-        from .schematic import _mos
-        line = _mos(self.tech, name, kind, drain, gate, source, body,
+        line = mos_line(self.tech, name, kind, drain, gate, source, body,
                     {"w": width * fingers, "l": length, "fingers": fingers})
         if drain_column is not None or source_column is not None:
             template = self.tech.devices["mos_junction_parameters"]
@@ -467,16 +466,25 @@ def _mim(deck):
     return lambda get: get("mim") / (2 * math.pi * FREQUENCY) * 1e15 / nominal
 
 
+def mos_line(kit_tech, name, model_key, drain, gate, source, body, entry):
+    """A sizes table entry {w, l, fingers} as an instance line of the kit's model, written with the kit table's
+    mos_parameters (the sizing decks' own writer; the cells' schematics are xschem's, elmpac.schematic)."""
+    fingers = int(entry["fingers"])
+    finger = kit_tech.snap(entry["w"] / fingers) / 1000
+    parameters = kit_tech.devices["mos_parameters"].format(w=entry["w"], finger=finger, l=entry["l"],
+                                                            fingers=fingers)
+    return f"X{name} {drain} {gate} {source} {body} {kit_tech.devices[model_key]} {parameters}"
+
+
 def per_finger(kit_tech):
     """Whether the kit's instance is one finger written m times, rather than the whole device."""
     return re.search(r"\{finger[:}]", kit_tech.devices["mos_parameters"]) is not None
 
 
 def drawn(kit_tech, name, kind, drain, gate, source, body, entry):
-    """A device of the sizes table as the schematic writes it, with the junctions of the drawing: the drain
+    """A device of the sizes table as the sizing decks write it, with the junctions of the drawing: the drain
     (the bus) on the odd contact columns and the source (st) on the even ones. A kit whose instance is one
     finger written m times gets each finger's share."""
-    from .schematic import _mos
     fingers = int(entry["fingers"])
     finger = kit_tech.snap(entry["w"] / fingers) / 1000
     end, inner = columns(kit_tech, entry["l"])
@@ -488,7 +496,7 @@ def drawn(kit_tech, name, kind, drain, gate, source, body, entry):
     if per_finger(kit_tech):
         sides = {key: value / fingers for key, value in sides.items()}
     template = kit_tech.devices["mos_junction_parameters"]
-    return _mos(kit_tech, name, kind, drain, gate, source, body, entry) + " " + template.format(**sides)
+    return mos_line(kit_tech, name, kind, drain, gate, source, body, entry) + " " + template.format(**sides)
 
 
 def wells(kit_tech):

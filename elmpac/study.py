@@ -131,9 +131,8 @@ def junctions(kit_tech, entry, shared=False):
 
 
 def device_line(kit_tech, name, kind, drain, gate, source, body, entry, shared=False):
-    from .schematic import _mos
     template = kit_tech.devices["mos_junction_parameters"]
-    return (_mos(kit_tech, name, kind, drain, gate, source, body, entry) + " "
+    return (simulation.mos_line(kit_tech, name, kind, drain, gate, source, body, entry) + " "
             + template.format(**junctions(kit_tech, entry, shared)))
 
 

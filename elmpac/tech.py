@@ -30,6 +30,7 @@ REQUIRED = {
             "cut_enclosure", "cut_space", "bottom_plate_space"),
     "devices": ("nmos", "pmos", "mim", "mos_terminals", "mim_terminals", "min_length", "min_width",
                 "mos_parameters", "mos_junction_parameters", "mim_parameters"),
+    "xschem": ("library", "pdk", "nmos", "pmos", "mim", "nmos_attributes", "pmos_attributes", "mim_attributes"),
 }
 MAY_BE_ABSENT = {"layers.nimplant", "layers.poly_contact_marker", "rules.poly_contact_pimplant_space",
                  "rules.poly_contact_marker_enclosure", "rules.poly_contact_marker_space", "mim.cut_space",
@@ -160,6 +161,10 @@ class Tech:
             if mim[key] not in self.layers:
                 raise KitError(f"{source}: mim.{key} names {mim[key]!r}, which is not a layer")
         self.devices = table["devices"]
+        self.xschem = table["xschem"]
+        for key, value in self.xschem.items():
+            if not isinstance(value, str) or not value:
+                raise KitError(f"{source}: xschem.{key} must be a text, got {value!r}")
         for key in ("min_length", "min_width"):
             if not _number(self.devices[key]) or self.devices[key] <= 0:
                 raise KitError(f"{source}: devices.{key} must be a length in um, got {self.devices[key]!r}")

@@ -1,6 +1,6 @@
 import pytest
 
-from elmpac import tech
+from elmpac import schematic, tech
 
 
 @pytest.fixture(scope="session")
@@ -16,3 +16,16 @@ def sg13g2():
 @pytest.fixture(scope="session", params=["sky130", "sg13g2"])
 def kit(request):
     return tech.load(request.param)
+
+
+@pytest.fixture(scope="session")
+def netlisted(tmp_path_factory):
+    """Each kit's xschem folder, written from its own sizes table, and the netlists that xschem writes from it:
+    {kit: (xschem folder, netlist folder)}."""
+    found = {}
+    for name in ("sky130", "sg13g2"):
+        folder = tmp_path_factory.mktemp(f"xschem_{name}")
+        schematic.write(name, folder / "xschem")
+        schematic.netlist(name, folder / "xschem", list(schematic.SCHEMATICS), folder / "netlist")
+        found[name] = (folder / "xschem", folder / "netlist")
+    return found

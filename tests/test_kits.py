@@ -39,13 +39,13 @@ def test_mim_plate_within_a_grid_step(kit):
         assert abs(length - exact) <= grid_um
 
 
-def test_cells_have_the_same_ports_in_the_same_order():
+def test_cells_have_the_same_ports_in_the_same_order(netlisted):
     """Both kits' cells start with the common ports in one order; only a kit with a deep n-well may add the
     isolated p-well's port, last (DR-25)."""
     for name in ("sky130", "sg13g2"):
         table = tech.sizes(name)["pipeline_cell"]
-        text = schematic.pipeline_cell(name)
-        found = re.search(r"^\.subckt pipeline_cell (.*)$", text, re.M).group(1).split()
+        text = (netlisted[name][1] / "pipeline_cell.spice").read_text()
+        found = schematic.read_netlist(text)["pipeline_cell"].ports
         assert found == pipeline.ports(table)
         assert found[:len(pipeline.PORTS)] == pipeline.PORTS
         assert found[len(pipeline.PORTS):] in ([], [pipeline.PWELL_PORT])

@@ -153,28 +153,40 @@ def test_storage_line_shielded_from_both_buses(drawn):
             assert shield_between(kit, broken, st, bus) is None, name
 
 
-def test_mim_matches_schematic(cell, sky130):
-    text = schematic.pipeline_cell("sky130", case("first_cut"))
-    found = re.search(r"^XC st vss (\S+) W=(\S+) L=(\S+)", text, re.M)
+def netlist_of(table, folder):
+    """The storage cell's netlist, as xschem writes it from the schematic of a SKY130 sizes table."""
+    schematic.write("sky130", folder, table)
+    schematic.netlist("sky130", folder, ["pipeline_cell"], folder / "netlist")
+    return (folder / "netlist" / "pipeline_cell.spice").read_text()
+
+
+def test_mim_matches_schematic(cell, sky130, tmp_path):
+    text = netlist_of(case("first_cut"), tmp_path)
+    found = re.search(r"^XC1 st vss (\S+) W=(\S+) L=(\S+)", text, re.M)
     assert found and found.group(1) == sky130.devices["mim"]
     assert float(found.group(2)) == pytest.approx(cell.mim.width_um)
     assert float(found.group(3)) == pytest.approx(cell.mim.length_um)
     assert mim.capacitance(sky130, cell.mim.width_um, cell.mim.length_um) == pytest.approx(265, abs=0.5)
 
 
-def test_schematic_ports_and_devices(sky130):
-    text = schematic.pipeline_cell("sky130", case("first_cut"))
-    assert re.search(r"^\.subckt pipeline_cell wbus rbus wen wen_b ren ren_b vdd vss$", text, re.M)
-    devices = re.findall(r"^X\S+ (.*)$", text, re.M)
-    assert len(devices) == 5
-    assert "XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=4" in text
+def test_schematic_ports_and_devices(sky130, tmp_path):
+    def lines(text):
+        circuit = schematic.read_netlist(text)["pipeline_cell"]
+        return circuit.ports, {f"{item.name} {' '.join(item.nodes)} {item.model} W={item.parameters.get('W')} "
+                               f"L={item.parameters.get('L')} m={item.parameters.get('m')}"
+                               for item in circuit.instances}
 
-    text = schematic.pipeline_cell("sky130", case("guide"))
-    assert re.search(r"^\.subckt pipeline_cell wbus rbus wen wen_b ren ren_b vdd vss vpw$", text, re.M)
-    assert "XMWN wbus wen st vpw sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=6" in text
-    assert "XMDN st wen_b st vpw sky130_fd_pr__nfet_01v8 W=3.15 L=0.15 m=4" in text
-    assert "XMDP st wen st vdd sky130_fd_pr__pfet_01v8 W=3.3 L=0.16 m=7" in text
-    assert "XMRN rbus ren st vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=1" in text
+    ports, found = lines(netlist_of(case("first_cut"), tmp_path / "first_cut"))
+    assert ports == "wbus rbus wen wen_b ren ren_b vdd vss".split()
+    assert len(found) == 5
+    assert "XMWN wbus wen st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=4" in found
+
+    ports, found = lines(netlist_of(case("guide"), tmp_path / "guide"))
+    assert ports == "wbus rbus wen wen_b ren ren_b vdd vss vpw".split()
+    assert "XMWN wbus wen st vpw sky130_fd_pr__nfet_01v8 W=3 L=0.15 m=6" in found
+    assert "XMDN st wen_b st vpw sky130_fd_pr__nfet_01v8 W=3.15 L=0.15 m=4" in found
+    assert "XMDP st wen st vdd sky130_fd_pr__pfet_01v8 W=3.3 L=0.16 m=7" in found
+    assert "XMRN rbus ren st vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=1" in found
 
 
 def test_build_writes_layout_and_netlist(tmp_path):
@@ -183,8 +195,10 @@ def test_build_writes_layout_and_netlist(tmp_path):
     layout = db.Layout()
     layout.read(str(out / "gds" / "pipeline_cell.gds"))
     assert layout.top_cell().name == "pipeline_cell"
-    assert (out / "netlist" / "pipeline_cell.spice").read_text().startswith("* pipeline_cell")
+    assert re.search(r"^\.subckt pipeline_cell ", (out / "netlist" / "pipeline_cell.spice").read_text(), re.M)
     assert sorted(path.stem for path in (out / "netlist").glob("*.spice")) == sorted(build.CELLS)
+    assert sorted(path.name for path in (out / "xschem").iterdir()) == sorted(schematic.FILES)
+    assert "from sizes_sky130.toml" in (out / "xschem" / "pipeline_cell.sch").read_text()
     assert [path.name for path in tmp_path.iterdir()] == ["sky130"]
 
 
@@ -193,8 +207,9 @@ def test_build_from_a_given_table(tmp_path, capsys):
     path = CASES / "sizes_sky130_guide.toml"
     assert build.main(["sky130", "--out", str(out), "--sizes", str(path), "--cell", "pipeline_cell"]) == 0
     text = (out / "netlist" / "pipeline_cell.spice").read_text()
-    assert text.startswith("* pipeline_cell, sky130: written by elmpac.schematic from a sizes table given to it")
-    assert re.search(r"^\.subckt pipeline_cell .* vpw$", text, re.M)
+    assert (out / "xschem" / "pipeline_cell.sch").read_text().splitlines()[1].startswith(
+        "* pipeline_cell, sky130: written by elmpac.schematic from a sizes table given to it")
+    assert schematic.read_netlist(text)["pipeline_cell"].ports[-1] == "vpw"
 
     # a table that the kit cannot draw, and no table at all, leave nothing behind
     broken = tmp_path / "broken.toml"

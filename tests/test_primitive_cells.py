@@ -18,13 +18,13 @@ def layout():
 
 
 @pytest.mark.parametrize("name", sorted(primitive_cells.CELLS))
-def test_cell_ports_match_schematic(kit, name):
+def test_cell_ports_match_schematic(kit, name, netlisted):
     holder = layout()
     made = primitive_cells.CELLS[name](kit, tech.sizes(kit.name), holder)
     texts = set()
     for index in made.cell.layout().layer_indexes():
         texts |= {shape.text_string for shape in made.cell.shapes(index).each() if shape.is_text()}
-    ports = re.search(rf"^\.subckt {name} (.*)$", schematic.SCHEMATICS[name](kit.name), re.M).group(1).split()
+    ports = schematic.read_netlist((netlisted[kit.name][1] / f"{name}.spice").read_text())[name].ports
     assert texts == set(ports)
 
 

@@ -38,11 +38,28 @@ def test_sizes_table_is_no_kit():
     ("devices", "mim", "devices.mim"),
     ("devices", "mos_junction_parameters", "devices.mos_junction_parameters"),
     ("kit", "grid", "kit.grid"),
+    ("xschem", "pmos", "xschem.pmos"),
+    ("xschem", "mim_attributes", "xschem.mim_attributes"),
 ])
 def test_missing_entry_is_named(section, key, named):
     data = table()
     del data[section][key]
     with pytest.raises(tech.KitError, match=named.replace(".", r"\.")):
+        tech.Tech(data)
+
+
+def test_missing_xschem_section_is_named():
+    data = table()
+    del data["xschem"]
+    with pytest.raises(tech.KitError, match=r"section \[xschem\] is missing"):
+        tech.Tech(data)
+
+
+@pytest.mark.parametrize("value", ["", 3, ["sky130_fd_pr/nfet_01v8.sym"]])
+def test_xschem_entry_that_is_no_text_fails(value):
+    data = table()
+    data["xschem"]["nmos"] = value
+    with pytest.raises(tech.KitError, match=r"xschem\.nmos must be a text"):
         tech.Tech(data)
 
 

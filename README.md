@@ -7,12 +7,13 @@ analogue pipeline, after "A 128 Channel Analogue Pipeline Chip for MSGC Read-out
 
 ## Building and testing
 
-    make          # sets up .venv, builds every layout and netlist into build/
+    make          # sets up .venv, builds every layout, xschem schematic and netlist into build/
     make test     # the unit tests, then every sign-off run, one configuration at a time
     make help     # the other targets, such as a one-cell build: make cell KIT=sky130 CELL=prim_tgate
 
-`make test` needs `signoff`, the project's sign-off tool, on PATH, together with Magic, Netgen, ngspice and
-KLayout, which it calls. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+`make` needs xschem, which netlists the schematics, and `PDK_ROOT`, under which it finds the kits' symbols and
+xschemrc. `make test` needs `signoff`, the project's sign-off tool, on PATH, together with Magic, Netgen, ngspice
+and KLayout, which it calls. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which CI prints. CI (`.ci/run`) installs the Debian
 packages it uses and runs `make test` with an empty `HOME`.
 
@@ -26,12 +27,13 @@ packages it uses and runs `make test` with an empty `HOME`.
 | `elmpac/blocks/` | the pipeline storage cell and the primitives' test cells |
 | `elmpac/checks/` | our own layout checks (ring closure, each ring judged in the frame that the generator lists) |
 | `benches/` | ngspice benches that `signoff` runs (the storage cell's six lone-cell benches, written for each kit into `benches/KIT/` by `make benches`, and the primitives' two), and the short runs of the second review |
-| `elmpac/schematic.py` | SPICE schematics from the sizes tables, apart from the layout code |
+| `elmpac/schematic.py` | xschem schematics and the storage cell's symbol from the sizes tables, apart from the layout code, and their netlists, which xschem writes (`make schematics KIT=...` rewrites `xschem/KIT/`; see `docs/schematics.md`) |
+| `xschem/KIT/` | the generated schematics, the storage cell's symbol and an xschemrc, committed; CI fails when they differ from what the build writes |
 | `elmpac/sizing.py`, `elmpac/devices.py`, `elmpac/study.py` | hand sizing of the storage cell's switches, the device figures per um that it reads (`python -m elmpac.sizing devices KIT`), and the study that simulates candidates alone and on a channel row and writes the sizes table (`python -m elmpac.sizing study KIT`, about 15 minutes for SG13G2 and 36 for SKY130, not run in CI); `estimate`, `figures`, `checks` and `deadzone KIT [--simulate]` print hand estimates, the device figures, the check table beside them and the slow corner's dead zone |
 | `elmpac/ci.py` | CI's sign-off step and its verdict |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |
-| `docs/` | the review table, the kits, the primitives, the sizing study |
+| `docs/` | the review table, the kits, the primitives, the schematics (with each kit's storage cell drawn by xschem), the sizing study |
 
 The locked limits under `signoff/*.limits.toml` are copies and are never edited. They are refreshed with
 `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.

@@ -32,6 +32,11 @@ around a p tap (pSD.c1). A sheet of the bottom-plate conductor keeps its wide-me
 island (m3.3cd on SKY130, M5.f on SG13G2), and the cell margin is the larger of half the MIM spacing and the
 bottom plate's enclosure of the MIM (0.42 um on SKY130 from capm.2a, 0.6 um on SG13G2 from MIM.c).
 
+The `[xschem]` section names the kit's xschem set-up under `PDK_ROOT`, its nmos, pmos and MIM symbols there, and
+the attributes that the schematics give each device (see the schematics document). It is kept apart from
+`[devices]`, whose instance parameters the sizing decks write, because the kit symbols take their own names and
+units (`W`, `L` and `mult` in um on SKY130, `w`, `l` and `m` with a unit on SG13G2).
+
 ## Storage line shields
 
 The buses keep moving while a cell holds, and any capacitance between `st` and a bus moves the held value by its

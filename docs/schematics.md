@@ -1,0 +1,90 @@
+# Schematics
+
+Every cell of both kits has an xschem schematic, written by `elmpac/schematic.py` from the same sizes table as its
+layout but apart from the layout code. LVS compares each layout with the netlist that xschem writes from that
+schematic, so the two views meet only in the sizes table.
+
+## What is written
+
+`make schematics KIT=sky130` (or `python -m elmpac.schematic sky130`; both kits without `KIT`) rewrites
+`xschem/KIT/`:
+
+| file | contents |
+| --- | --- |
+| `pipeline_cell.sch` | the storage cell: the write switch, its storage-side dummies where the table has them, the MIM on the storage node `st`, and the read switch, from left to right |
+| `pipeline_cell.sym` | the storage cell's symbol, its pins in the cell's port order, for the tiler now and the slice and benches later |
+| `prim_*.sch` | the primitive test cells; `prim_tiler` places nine storage cells by the symbol |
+| `xschemrc` | loads the kit's own xschemrc from `PDK_ROOT` and adds this folder to the symbol path |
+
+Each file says in its header that it is generated and which table it came from. The devices are the kit's own
+symbols: `sky130_fd_pr/nfet_01v8.sym`, `pfet_01v8.sym` and `cap_mim_m3_1.sym` on SKY130, and
+`sg13g2_pr/sg13_lv_nmos.sym`, `sg13_lv_pmos.sym` and `cap_cmim.sym` on SG13G2. Which symbol and which attributes
+each device gets is the `[xschem]` section of the kit table. Fingers are written as `m` (as `mult` on SKY130, whose
+symbol writes `m` from it), one finger's width each, because the layout draws separate fingers and the SKY130
+models bin an `nf` device by its total width. The storage node is a wire that every device on it joins, and
+the other nets are joined by labels. The ports are xschem pins, numbered (`sim_pinnumber`) in the cell's port
+order.
+
+The two kits' storage cells differ in one port. SKY130's write nmos and its dummy sit in an isolated p-well with
+its own port `vpw` (last), which SG13G2 has no deep n-well for. So each kit has a symbol of its own, and both
+symbols give the common eight ports in one order.
+
+To open a schematic: `cd xschem/sky130 && xschem --rcfile xschemrc pipeline_cell.sch`, with `PDK_ROOT` set.
+
+![The SKY130 storage cell](sky130_pipeline_cell.svg)
+
+![The SG13G2 storage cell](sg13g2_pipeline_cell.svg)
+
+Both pictures are drawn by xschem from the committed schematics (`make pictures`).
+
+## Netlists
+
+The build (`make`) writes each kit's schematics into `build/KIT/xschem/`. xschem then netlists each cell into
+`build/KIT/netlist/CELL.spice` as a `.subckt` of the cell:
+
+    xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o OUT -N CELL.spice CELL.sch
+
+The build makes `~/.xschem` first, because xschem can exit without a netlist where HOME has none, and passes
+`set undo_type memory`, because runs started together can also exit without one. The build stops, naming the
+cell, when xschem is not on PATH, when `PDK_ROOT` is not set, when xschem exits with an error, when its netlist is
+missing or has no `.subckt` of the cell, and when the netlist misses a symbol (xschem then writes
+`IS MISSING` in place of the instance). `.ci/run` installs Debian's xschem where the machine has none, and checks
+that both kits' xschemrc files are under `PDK_ROOT`.
+
+Every `signoff` configuration reads its schematics from these netlists (`schematic =
+"build/KIT/netlist/{cell}.spice"`). Its `[[rebuilt]]` entries compare the committed files of `xschem/KIT/` with
+the ones the build has just written, so CI fails when a committed schematic is stale.
+
+## Checks
+
+`tests/test_schematic.py` netlists each generated schematic with xschem and compares it with the devices, nets,
+widths, lengths and multipliers that a wiring written in the test and the sizes table give, on both kits, for the
+kit's own tables and three SKY130 case tables. A copy with the write nmos one um wider and a copy with the write
+switch's two gate labels exchanged each fail that comparison, for that device alone. An unknown kit (`nokit`)
+and a table without `read_p`, `write_n` or `mim_ff` each stop with the entry's name. A stand-in for xschem that
+writes no netlist, an empty one, or exits with an error stops the netlisting with the cell's name.
+
+`signoff run signoff/CONFIG.toml --only lvs` passed every laid-out cell of every configuration against these
+netlists on 2026-12-22 (2 of 2 items on each pipeline configuration, 12 of 12 on each primitives one).
+
+The xschem netlist was compared with the former direct SPICE writer on one bench, `benches/prim_tgate_ron.sp` at
+`ss_hot`, run by `benches/try_schematic.py` on each netlist in turn:
+
+| kit | xschem netlist | former direct writer | extracted (`signoff run`, before this change) |
+| --- | --- | --- | --- |
+| SKY130 | 1691.3 ohm (`W=7 m=3`, `W=7 m=6`) | 1685.8 ohm | 1683 ohm |
+| SG13G2 | 1572.6 ohm (`w=4u m=3`, `w=4u m=4`) | 1572.6 ohm (`w=12u ng=3`, `w=16u ng=4`) | |
+
+On SG13G2, fingers written as `m` and as `ng` read the same. On SKY130 the xschem netlist reads 0.3 % higher,
+because the kit's symbol gives every device its template's junction and series-resistance expressions (`ad`,
+`as`, `pd`, `ps` for a 0.29 um diffusion, `nrd`, `nrs`), which the direct writer left out.
+
+## Limits and what is not done
+
+- The SKY130 netlist's junction areas are the kit symbol's defaults, not the drawing's, so a simulation of the
+  schematic netlist (`try_schematic.py` without `--netlist`) differs slightly from one of the drawn cell. The
+  `signoff` benches simulate the extracted cell and are not affected. The sizing study writes its own decks
+  (`devices.mos_line`, with junctions from `devices.drawn`), not these netlists; on SG13G2 it still writes
+  fingers as `ng`, which read the same as `m` in the comparison above.
+- The benches are still ngspice decks, not xschem testbenches that place the symbol (step 8 of the plan).
+- `pipeline_slice`, the 8T bitcell and the register file are not built, so they have no schematics or symbols.
