@@ -1,14 +1,8 @@
 """xschem schematics of the cells and the storage cell's symbol, written from the sizes table apart from the
-layout code, and their netlists, which xschem writes with the kit's own set-up from PDK_ROOT.
+layout code, and the netlists that xschem writes from them with the kit's own set-up.
 
     python -m elmpac.schematic sky130 sg13g2       rewrite xschem/KIT/ (make schematics KIT=...)
     python -m elmpac.schematic sky130 --svg CELL   draw xschem/KIT/CELL.sch as docs/KIT_CELL.svg (make pictures)
-
-Every file of a kit's folder is written here: CELL.sch for every cell, pipeline_cell.sym and an xschemrc that
-loads the kit's xschemrc and adds the folder to the symbol path. Devices are the kit's own symbols, with fingers
-as m (the layout draws them as separate fingers, and the SKY130 models bin nf by the total width). Nets are
-joined by wires along the storage node and by net labels elsewhere; the ports are xschem pins, numbered in the
-cell's port order.
 """
 
 import argparse
@@ -114,9 +108,16 @@ def _mim_attributes(tech, name, table):
 class Drawer:
     """Places the kit's devices on a sheet, each terminal joined to its net."""
 
+    PINS = {"nmos": ("D", "G", "S", "B"), "pmos": ("D", "G", "S", "B"), "mim": ("c0", "c1")}
+
     def __init__(self, tech, sheet):
         self.tech, self.sheet = tech, sheet
-        self.pins = {kind: symbol_pins(tech, tech.xschem[kind]) for kind in ("nmos", "pmos", "mim")}
+        self.pins = {kind: symbol_pins(tech, tech.xschem[kind]) for kind in self.PINS}
+        for kind, names in self.PINS.items():
+            missing = [name for name in names if name not in self.pins[kind]]
+            if missing:
+                raise KitError(f"{tech.xschem[kind]} has no pin {', '.join(missing)}; the schematics join the "
+                               f"kit's {kind} by {', '.join(names)}")
 
     def mos(self, device, table, x, y, spine=None):
         """One transistor (name, kind, drain, gate, source, body, sizes key) at (x, y). A terminal on the spine

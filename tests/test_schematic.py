@@ -1,5 +1,4 @@
-"""The xschem schematics: what xschem netlists from them against what the sizes table and the cells' intended
-wiring give, copies with a planted error, and the ways in which writing or netlisting must stop."""
+"""xschem schematics and the netlists that xschem writes from them."""
 
 import os
 import re
@@ -336,3 +335,18 @@ def test_picture_of_a_schematic_that_is_not_there_fails(netlisted, tmp_path):
     with pytest.raises(tech.KitError, match="no picture of nocell"):
         schematic.picture("sg13g2", "nocell", netlisted["sg13g2"][0], tmp_path / "cell.svg")
     assert schematic.main(["sg13g2", "--svg", "nocell"]) == 2
+
+
+def test_a_kit_symbol_without_its_pins_fails(tmp_path, monkeypatch):
+    """A PDK_ROOT whose SG13G2 pmos symbol has lost its source pin."""
+    library = Path(os.environ["PDK_ROOT"]) / tech.load("sg13g2").xschem["library"]
+    copy = tmp_path / "pdk" / tech.load("sg13g2").xschem["library"]
+    (copy / "sg13g2_pr").mkdir(parents=True)
+    for name in ("sg13_lv_nmos.sym", "sg13_lv_pmos.sym", "cap_cmim.sym"):
+        text = (library / "sg13g2_pr" / name).read_text()
+        if name == "sg13_lv_pmos.sym":
+            text = "\n".join(line for line in text.splitlines() if "{name=S " not in line)
+        (copy / "sg13g2_pr" / name).write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(tech.KitError, match=r"sg13g2_pr/sg13_lv_pmos.sym has no pin S"):
+        schematic.write("sg13g2", tmp_path / "xschem")

@@ -59,5 +59,5 @@ rows stand in `signoff/pending` until those land.
 | DR-22 | a locked row cannot be marked out of reach by the project | a process rule: attempts are recorded in the docs and the closing note, the row stays pending, and the SKY130 cell benches enter CI with the study's switch. |
 | DR-23 | the read row was never run cool | `benches/read.sp` reads levels every 100 mV onto `rbus` precharged to VDD/2 and loaded with 100 fF, and the project rows `read` and `slice_read` run it at 27 and 70 C at every corner. The sized SG13G2 cell's 4 um read switch reads to 0.00006 mV at worst in CI, where the first cut's 1 um switch left 1.74 mV at `ss_hot` and 27 C, and meets the read on the study's channel row too (0.013 mV). |
 | DR-24 | the noise bench ran only at mid-supply | `benches/noise.sp` runs `.noise` and the kT/C probe at 0.3 V, VDD/2 and VDD - 0.3 V and prints the worst. |
-| DR-25 | bias ports on both kits would short on SG13G2 | `vpw` exists on SKY130 only, as the port after `vss` when the sizes table has `isolated_pwell`; the benches of each kit are written from one source with that kit's port list (`python -m elmpac.benches`), `tests/test_wells.py` checks that every well is tied to its named port on both kits, and the `pwell_taps_on_vss` fault of `pipeline_sky130` puts the p-well's taps on `vss` and is caught by LVS. The symbol waits for the xschem issue |
+| DR-25 | bias ports on both kits would short on SG13G2 | `vpw` exists on SKY130 only, as the port after `vss` when the sizes table has `isolated_pwell`; the benches of each kit are written from one source with that kit's port list (`python -m elmpac.benches`), `tests/test_wells.py` checks that every well is tied to its named port on both kits, and the `pwell_taps_on_vss` fault of `pipeline_sky130` puts the p-well's taps on `vss` and is caught by LVS. Each kit has its own storage-cell symbol (`xschem/KIT/pipeline_cell.sym`), written by `elmpac.schematic` from the same port list, and `tests/test_schematic.py` checks its pins and their order |
 | DR-26 | a 2 kOhm source cannot charge the channel bus in time | the studies' channel-row tables (`docs/sizing.md`). SG13G2: the sized cell misses `slice_settling_cold` on the row (0.806 mV). SKY130: the chosen cell misses `slice_settling` (3.22 mV), `slice_settling_cold` (4.68 mV), `slice_transfer` (6.62 mV) and `slice_read` (1.68 mV) on the row, after shared drains, a group switch, a narrower switch and the read nmos in the p-well were tried. The largest source resistance at which the row settles is not yet given for either kit's chosen cell. `slice_` rows after extraction wait for the slice |

@@ -6,14 +6,14 @@ schematic, so the two views meet only in the sizes table.
 
 ## What is written
 
-`make schematics KIT=sky130` (or `python -m elmpac.schematic sky130`; both kits without `KIT`) rewrites
-`xschem/KIT/`:
+`make schematics KIT=sky130` (or `python -m elmpac.schematic sky130`) rewrites `xschem/sky130/`, and without
+`KIT` it rewrites both kits' folders:
 
 | file | contents |
 | --- | --- |
 | `pipeline_cell.sch` | the storage cell: the write switch, its storage-side dummies where the table has them, the MIM on the storage node `st`, and the read switch, from left to right |
 | `pipeline_cell.sym` | the storage cell's symbol, its pins in the cell's port order, for the tiler now and the slice and benches later |
-| `prim_*.sch` | the primitive test cells; `prim_tiler` places nine storage cells by the symbol |
+| `prim_*.sch` | the primitive test cells, of which `prim_tiler` places nine storage cells by the symbol |
 | `xschemrc` | loads the kit's own xschemrc from `PDK_ROOT` and adds this folder to the symbol path |
 
 Each file says in its header that it is generated and which table it came from. The devices are the kit's own
@@ -64,15 +64,15 @@ switch's two gate labels exchanged each fail that comparison, for that device al
 and a table without `read_p`, `write_n` or `mim_ff` each stop with the entry's name. A stand-in for xschem that
 writes no netlist, an empty one, or exits with an error stops the netlisting with the cell's name.
 
-`signoff run signoff/CONFIG.toml --only lvs` passed every laid-out cell of every configuration against these
-netlists on 2026-12-22 (2 of 2 items on each pipeline configuration, 12 of 12 on each primitives one).
+In `.ci/run` on a fresh clone of commit 4c27a1b, LVS passed every laid-out cell of every configuration against
+these netlists, and `rebuilt` passed every committed file.
 
 The xschem netlist was compared with the former direct SPICE writer on one bench, `benches/prim_tgate_ron.sp` at
 `ss_hot`, run by `benches/try_schematic.py` on each netlist in turn:
 
-| kit | xschem netlist | former direct writer | extracted (`signoff run`, before this change) |
+| kit | xschem netlist | former direct writer | extracted cell (`.ci/run` at commit 4c27a1b) |
 | --- | --- | --- | --- |
-| SKY130 | 1691.3 ohm (`W=7 m=3`, `W=7 m=6`) | 1685.8 ohm | 1683 ohm |
+| SKY130 | 1691.3 ohm (`W=7 m=3`, `W=7 m=6`) | 1685.8 ohm | 1683.4 ohm |
 | SG13G2 | 1572.6 ohm (`w=4u m=3`, `w=4u m=4`) | 1572.6 ohm (`w=12u ng=3`, `w=16u ng=4`) | |
 
 On SG13G2, fingers written as `m` and as `ng` read the same. On SKY130 the xschem netlist reads 0.3 % higher,
@@ -84,7 +84,7 @@ because the kit's symbol gives every device its template's junction and series-r
 - The SKY130 netlist's junction areas are the kit symbol's defaults, not the drawing's, so a simulation of the
   schematic netlist (`try_schematic.py` without `--netlist`) differs slightly from one of the drawn cell. The
   `signoff` benches simulate the extracted cell and are not affected. The sizing study writes its own decks
-  (`devices.mos_line`, with junctions from `devices.drawn`), not these netlists; on SG13G2 it still writes
+  (`devices.mos_line`, with junctions from `devices.drawn`), not these netlists. On SG13G2 it still writes
   fingers as `ng`, which read the same as `m` in the comparison above.
 - The benches are still ngspice decks, not xschem testbenches that place the symbol (step 8 of the plan).
 - `pipeline_slice`, the 8T bitcell and the register file are not built, so they have no schematics or symbols.
