@@ -73,7 +73,7 @@ The xschem netlist was compared with the former direct SPICE writer on one bench
 | kit | xschem netlist | former direct writer | extracted cell (`.ci/run` at commit 4c27a1b) |
 | --- | --- | --- | --- |
 | SKY130 | 1691.3 ohm (`W=7 m=3`, `W=7 m=6`) | 1685.8 ohm | 1683.4 ohm |
-| SG13G2 | 1572.6 ohm (`w=4u m=3`, `w=4u m=4`) | 1572.6 ohm (`w=12u ng=3`, `w=16u ng=4`) | |
+| SG13G2 | 1572.6 ohm (`w=4u m=3`, `w=4u m=4`) | 1572.6 ohm (`w=12u ng=3`, `w=16u ng=4`) | 1572.6 ohm |
 
 On SG13G2, fingers written as `m` and as `ng` read the same. On SKY130 the xschem netlist reads 0.3 % higher,
 because the kit's symbol gives every device its template's junction and series-resistance expressions (`ad`,
