@@ -73,7 +73,7 @@ def symbol_pins(tech, symbol):
     """The pins of one of the kit's symbols, {name: (x, y)}, read from the symbol under PDK_ROOT."""
     path = _kit_library(tech) / symbol
     if not path.is_file():
-        raise KitError(f"{tech.source}: xschem.{symbol} is not in the kit's xschem library ({symbol} is missing)")
+        raise KitError(f"{tech.source}: the xschem symbol {symbol} is not under PDK_ROOT/{tech.xschem['library']}")
     pins = {}
     for line in path.read_text().splitlines():
         found = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)

@@ -243,6 +243,9 @@ def test_without_pdk_root_it_stops(netlisted, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(tech.KitError, match="PDK_ROOT is not set"):
         schematic.write("sky130", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError, match=r"symbol sky130_fd_pr/nfet_01v8.sym is not under PDK_ROOT/sky130A"):
+        schematic.write("sky130", tmp_path / "xschem")
 
 
 @pytest.mark.parametrize("kit", KITS)
