@@ -456,12 +456,11 @@ def _mim(deck):
     """The sizes table's MIM at the corner over its nominal capacitance, as a scale for any MIM of the kit."""
     kit_tech = deck.tech
     table = tech.sizes(deck.kit)["pipeline_cell"]
-    width_nm = kit_tech.snap(table["mim_width"])
-    length_nm = mim.length_for(kit_tech, table["mim_ff"], width_nm)
-    nominal = mim.capacitance(kit_tech, width_nm / 1000, length_nm / 1000)
+    width, length = mim.plate_um(kit_tech, table)
+    nominal = mim.capacitance(kit_tech, width, length)
     deck.source("mim", "mimtop", deck.vdd / 2, ac=True)
     deck.lines.append(f"XCmim mimtop 0 {kit_tech.devices['mim']} "
-                      + kit_tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000))
+                      + kit_tech.devices["mim_parameters"].format(w=width, l=length))
     deck.ac.append(("mim", "abs(imag(i(vmim)))"))
     return lambda get: get("mim") / (2 * math.pi * FREQUENCY) * 1e15 / nominal
 

@@ -98,10 +98,9 @@ def _mos_attributes(tech, name, kind, entry):
 
 
 def _mim_attributes(tech, name, table):
-    from .primitives.mim import length_for
-    width_nm = tech.snap(table["mim_width"])
-    length_nm = length_for(tech, table["mim_ff"], width_nm)
-    text = tech.xschem["mim_attributes"].format(w=width_nm / 1000, l=length_nm / 1000)
+    from .primitives.mim import plate_um
+    width, length = plate_um(tech, table)
+    text = tech.xschem["mim_attributes"].format(w=width, l=length)
     return {"name": name, **dict(part.split("=", 1) for part in text.split())}
 
 
@@ -129,9 +128,9 @@ class Drawer:
         joined = []
         for terminal in ("D", "S"):
             px, py = x + pins[terminal][0], y + pins[terminal][1]
-            if nets[terminal] == spine and abs(py) < abs(y) and spine not in [net for net, _ in joined]:
+            if nets[terminal] == spine and abs(py) < abs(y) and not joined:
                 self.sheet.wire(px, py, px, 0, spine)
-                joined.append((spine, px))
+                joined.append(px)
             else:
                 stub = -20 if py < y else 20
                 self.sheet.wire(px, py, px, py + stub, nets[terminal])
@@ -142,7 +141,7 @@ class Drawer:
         bx, by = x + pins["B"][0], y + pins["B"][1]
         self.sheet.wire(bx, by, bx + BODY_STUB, by, body)
         self.sheet.label(bx + BODY_STUB, by, body, right=True)
-        return [px for _, px in joined]
+        return joined
 
     def mim(self, name, table, x, top, bottom, spine=None):
         """The MIM with its top plate on the spine line at y = 0 where top is the spine, else labelled."""
@@ -169,11 +168,16 @@ def _spine(sheet, xs, net):
     sheet.label(xs[0] - 40, 0, net, right=False)
 
 
+def _direction(port):
+    """A port's pin direction; an indexed port (wbus0) takes that of its name."""
+    base = re.sub(r"\d+$", "", port)
+    return "out" if base in OUTPUTS else "inout" if base in SUPPLIES else "in"
+
+
 def _pins(sheet, names, x, y):
     """The cell's ports as xschem pins in a column at (x, y), numbered in port order."""
     for number, name in enumerate(names, start=1):
-        direction = "out" if name in OUTPUTS else "inout" if name in SUPPLIES else "in"
-        sheet.pin(direction, x, y + 20 * (number - 1), name, number)
+        sheet.pin(_direction(name), x, y + 20 * (number - 1), name, number)
 
 
 def _table(kit, table):
@@ -190,8 +194,8 @@ BODY_STUB = 90  # the body's wire, long enough to clear the symbol's own size te
 
 
 def _columns(drawer, table, groups, spine):
-    """Device groups from left to right, each a (title, nmos or None, pmos or None, mim entry name or None);
-    the nmos above the spine, the pmos below, the MIM on it. Returns where each group's devices join it."""
+    """Device groups from left to right, each a (title, nmos or None, pmos or None, (name, top, bottom) of the MIM
+    or None), the nmos above the spine, the pmos below and the MIM on it, joined by the spine wire."""
     joins, x = [], 0
     for title, nmos, pmos, mim in groups:
         drawer.sheet.text(title, x - 40, -ROW - 90, 0.3)
@@ -211,7 +215,7 @@ def pipeline_cell(kit, table=None):
     tech, entry_table, source = _table(kit, table)
     table_ = entry_table["pipeline_cell"]
     from .blocks.pipeline import devices, ports
-    found = {name: device for device in devices(table_) for name in [device[0]]}
+    found = {device[0]: device for device in devices(table_)}
     sheet = Sheet()
     drawer = Drawer(tech, sheet)
     groups = [("write switch", found["MWN"], found["MWP"], None)]
@@ -294,7 +298,7 @@ def pipeline_cell_symbol(kit, table=None):
               f"L 4 -60 {bottom:g} -60 -20 {{}}"]
     for number, name in enumerate(names, start=1):
         x, y = places[name]
-        direction = "out" if name in OUTPUTS else "inout" if name in SUPPLIES else "in"
+        direction = _direction(name)
         inner = -60 if x < 0 else 60
         shapes.append(f"L 4 {x:g} {y:g} {inner:g} {y:g} {{}}")
         shapes.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} "
@@ -331,10 +335,7 @@ def prim_tiler(kit, table=None):
     names = [f"{name}{row}" for name in ("wbus", "rbus") for row in range(rows)]
     names += [f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b") for column in range(columns)]
     names += [name for name in ("vdd", "vss", "vpw") if name in cell]
-    for number, name in enumerate(names, start=1):
-        base = re.sub(r"\d+$", "", name)
-        direction = "out" if base in OUTPUTS else "inout" if base in SUPPLIES else "in"
-        sheet.pin(direction, -300, 20 * (number - 1), name, number)
+    _pins(sheet, names, -300, 0)
     return sheet.write(header(kit, source, "prim_tiler"))
 
 

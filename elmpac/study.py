@@ -16,7 +16,7 @@ from . import devices as simulation
 from . import benches, sizing, tech
 from .blocks import pipeline
 from .primitives import mos
-from .primitives.mim import length_for, side_for
+from .primitives.mim import plate_um, side_for
 
 PROJECT = Path(__file__).resolve().parents[1]
 COLUMNS = 16
@@ -150,12 +150,11 @@ def cell_devices(table, topology=PLAIN):
 def cell_lines(kit_tech, table, name="pipeline_cell", topology=PLAIN, shared=False):
     """The storage cell of a sizes entry as a subcircuit, with the junctions of the drawing; with shared, the
     write devices' bus-side end columns are shared with a mirrored neighbour."""
-    width_nm = kit_tech.snap(table["mim_width"])
-    length_nm = length_for(kit_tech, table["mim_ff"], width_nm)
+    width, length = plate_um(kit_tech, table)
     body = [device_line(kit_tech, device, kind, drain, gate, source, well, table[key], shared and drain == "wbus")
             for device, kind, drain, gate, source, well, key in cell_devices(table, topology)]
     body.append(f"XC st vss {kit_tech.devices['mim']} "
-                + kit_tech.devices["mim_parameters"].format(w=width_nm / 1000, l=length_nm / 1000))
+                + kit_tech.devices["mim_parameters"].format(w=width, l=length))
     return [f".subckt {name} {' '.join(pipeline.ports(table))}", *body, f".ends {name}"]
 
 

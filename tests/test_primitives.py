@@ -201,3 +201,13 @@ def test_an_end_left_bare_gets_no_contact(kit):
     assert device.diffusion.left == gates[0] - reach
     assert all(box.left > device.diffusion.left + reach for box in shapes.boxes[kit.device_contact]
                if box.bottom >= device.diffusion.bottom)
+
+
+def test_plate_of_a_sizes_entry(kit):
+    """The plate that the netlists give for a sizes entry: its width on the grid, and its length giving the
+    capacitance within one grid step of length."""
+    from elmpac.primitives import mim as mim_module
+    width, length = mim_module.plate_um(kit, {"mim_ff": 240, "mim_width": 15.855})
+    assert width * 1000 == kit.snap(15.855)
+    step = kit.grid / 1000
+    assert abs(mim_module.capacitance(kit, width, length) - 240) <= kit.mim["density"] * (width + 1) * step

@@ -31,6 +31,12 @@ def length_for(tech, femtofarads, width_nm):
     return tech.snap(length_um)
 
 
+def plate_um(tech, entry):
+    """(width, length) in um of the plate of a sizes entry with mim_ff and mim_width, as the netlists give it."""
+    width_nm = tech.snap(entry["mim_width"])
+    return width_nm / 1000, length_for(tech, entry["mim_ff"], width_nm) / 1000
+
+
 def side_for(tech, femtofarads):
     """The side in nm of a square plate of that capacitance."""
     side_um = math.sqrt(femtofarads / tech.mim["density"]) - tech.mim["edge_growth"]
