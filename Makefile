@@ -15,7 +15,7 @@ help:
 	@echo "make cell KIT=sky130 CELL=c   build one cell of one kit (its GDS, rings list and netlist)"
 	@echo "make schematics [KIT=sky130]  rewrite the committed xschem schematics and symbols (xschem/KIT/) from the sizes table"
 	@echo "make pictures                 draw each kit's storage-cell schematic as docs/KIT_pipeline_cell.svg (xschem)"
-	@echo "make benches                  write each kit's storage-cell benches (benches/KIT/) from benches/*.sp"
+	@echo "make benches                  write each kit's storage-cell testbenches (benches/KIT/*.sch) from benches/*.sp"
 	@echo "make test                     the unit tests, the ring check and every sign-off run, one at a time"
 	@echo "make pytest                   the unit tests only"
 	@echo "make check-rings              the ring check on every listed guard ring"

@@ -120,6 +120,13 @@ while k < n_grid + 5
     let const.worst_to = dn_to
   end
   echo step $&up_from to $&up_to V: $&up_error mV, $&dn_from to $&dn_to V: $&dn_error mV
+  * the long-window waveforms of the steps that end at either end of the range, for the RC comparison
+  if abs(dn_to - 0.3) < 1e-6 & abs(dn_from - dn_to) > 1e-6
+    wrdata settling_to_bottom.txt v(dn) v(xdnl.st)
+  end
+  if abs(up_to - top) < 1e-6 & abs(up_to - up_from) > 1e-6
+    wrdata settling_to_top.txt v(up) v(xupl.st)
+  end
   destroy all
 end
 

@@ -1,13 +1,15 @@
-"""The storage cell's benches for each kit, written from one source.
+"""The storage cell's testbenches for each kit, written from one source per bench.
 
-benches/NAME.sp holds each bench of the storage cell with the cell's wells on vdd and 0, as on a kit whose cell
-has the eight common ports. This writes benches/KIT/NAME.sp with the kit's own port list and the well biases of
-its sizes table: the n-wells on a rail vnw at VDD less nwell_below_vdd, and, where the write nmos sits in an
-isolated p-well, that well on a rail vpw at pwell_above_vss. Both levels follow the corner's supply, as a bias
-generator on the chip would.
+benches/NAME.sp holds the stimulus and measurement code of each bench, with the cell's wells on vdd and 0, as on
+a kit whose cell has the eight common ports. This writes benches/KIT/NAME.sch, an xschem testbench that places
+the kit's pipeline_cell symbol with the kit's own port list and carries the code unchanged in two code blocks,
+and draws the well biases of the sizes table as sources: the n-wells on a rail vnw at VDD less nwell_below_vdd,
+and, where the write nmos sits in an isolated p-well, that well on a rail vpw at pwell_above_vss. Both levels
+follow the corner's supply, as a bias generator on the chip would. The build netlists the testbenches with
+xschem into build/KIT/benches/NAME.spice, which signoff runs.
 
-    python -m elmpac.benches [KIT ...]      writes benches/KIT/*.sp
-    python -m elmpac.benches --check        exits 1 when a written bench differs from what this writes
+    python -m elmpac.benches [KIT ...]      writes benches/KIT/*.sch and benches/KIT/xschemrc
+    python -m elmpac.benches --check        exits 1 when a written testbench differs from what this writes
 """
 
 import argparse
@@ -15,7 +17,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import tech
+from . import schematic, tech
 from .blocks import pipeline
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -24,6 +26,7 @@ CELL_BENCHES = ("settling", "droop", "noise", "pedestal", "transfer", "read")
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}$", re.M)
 INSTANCE = re.compile(r"^(x\S+ (?:\S+ ){6})vdd 0 pipeline_cell$", re.M)
 NWELL, PWELL = "vnw", pipeline.PWELL_PORT
+RAILS_NOTE = "* the wells' bias rails, from the sizes table; each follows the corner's supply"
 
 
 class BenchError(tech.KitError):
@@ -33,11 +36,7 @@ class BenchError(tech.KitError):
 def text(kit, name, table, source=None):
     """The bench NAME for KIT's storage cell with sizes entry TABLE; source is the bench's text (default: read
     from benches/NAME.sp)."""
-    if source is None:
-        path = SOURCE / f"{name}.sp"
-        if not path.is_file():
-            raise BenchError(f"no bench source benches/{name}.sp")
-        source = path.read_text()
+    source = _source(name, source)
     ports = pipeline.ports(table)
     if len(SUPPLY.findall(source)) != 1:
         raise BenchError(f"benches/{name}.sp needs exactly one supply line 'vdd vdd 0 {{vdd}}'")
@@ -47,7 +46,7 @@ def text(kit, name, table, source=None):
         raise BenchError(f"benches/{name}.sp has a pipeline_cell line that is not on 'vdd 0' after six signal ports")
     wells = f"{NWELL} 0" + (f" {PWELL}" if PWELL in ports else "")
     below = float(table.get("nwell_below_vdd", 0.0))
-    rails = ["* the wells' bias rails, from the sizes table; each follows the corner's supply",
+    rails = [RAILS_NOTE,
              f"v{NWELL} {NWELL} 0 {{vdd-{below:g}}}" if below else f"v{NWELL} {NWELL} 0 {{vdd}}"]
     if PWELL in ports:
         rails.append(f"v{PWELL} {PWELL} 0 {float(table.get('pwell_above_vss', 0.0)):g}")
@@ -59,10 +58,125 @@ def text(kit, name, table, source=None):
     return f"{title}\n{note}\n{body}"
 
 
-def written(kit):
-    """{path: text} of every cell bench of the kit."""
-    table = tech.sizes(kit)["pipeline_cell"]
-    return {SOURCE / kit / f"{name}.sp": text(kit, name, table) for name in CELL_BENCHES}
+def _source(name, source):
+    if source is None:
+        path = SOURCE / f"{name}.sp"
+        if not path.is_file():
+            raise BenchError(f"no bench source benches/{name}.sp")
+        source = path.read_text()
+    return source
+
+
+def _code(words):
+    """Text as the value of an xschem attribute: braces and double quotes escaped."""
+    if "\\" in words:
+        raise BenchError("a bench's code may not hold a backslash, which xschem would read as an escape")
+    return words.replace('"', '\\\\"').replace("{", "\\{").replace("}", "\\}")
+
+
+# the testbench sheet: cells four to a row, the rails on the left, the code below
+CELL_PITCH = (400, 300)
+CELLS_PER_ROW = 4
+
+
+def testbench(kit, name, table, source=None):
+    """The xschem testbench NAME for KIT's storage cell of sizes entry TABLE; source is the bench's code
+    (default: read from benches/NAME.sp)."""
+    deck = text(kit, name, table, _source(name, source))
+    title, note, *body = deck.splitlines()
+    if sum(line.strip().lower() == ".control" for line in body) != 1 or \
+            sum(line.strip().lower() == ".endc" for line in body) != 1:
+        raise BenchError(f"benches/{name}.sp needs exactly one .control section")
+    start = next(index for index, line in enumerate(body) if line.strip().lower() == ".control")
+    end = next(index for index, line in enumerate(body) if line.strip().lower() == ".endc")
+    if end < start or any(line.strip() and line.strip().lower() != ".end" for line in body[end + 1:]):
+        raise BenchError(f"benches/{name}.sp may hold only .end after its .control section")
+    ports = pipeline.ports(table)
+    cells, rails, stimulus = [], [], []
+    for line in body[:start]:
+        words = line.split()
+        if words and words[-1] == "pipeline_cell":
+            cells.append((words[0], words[1:-1]))
+        elif words[:1] in ([f"v{NWELL}"], [f"v{PWELL}"]):
+            rails.append(words)
+        elif line.startswith(RAILS_NOTE):
+            continue
+        else:
+            stimulus.append(line)
+    while stimulus and not stimulus[0].strip():
+        stimulus.pop(0)
+    stimulus.insert(0, f"* {title}")
+
+    sheet = schematic.Sheet()
+    sheet.text(title, -400, -260, 0.6)
+    sheet.text("the wells' bias rails, from the sizes table", -400, -160)
+    for index, (rail, node, ground, value) in enumerate(rails):
+        x, y = -300, -60 + 150 * index
+        sheet.instance("vsource.sym", x, y, {"name": rail, "value": f'"{_code(value)}"', "savecurrent": "false"})
+        sheet.label(x, y - 30, node, right=False)
+        sheet.label(x, y + 30, ground, right=False)
+    places = schematic._cell_pin_places(ports)
+    for index, (instance, nets) in enumerate(cells):
+        x = CELL_PITCH[0] * (index % CELLS_PER_ROW) + 200
+        y = CELL_PITCH[1] * (index // CELLS_PER_ROW)
+        sheet.instance("pipeline_cell.sym", x, y, {"name": instance})
+        for port, net in zip(ports, nets):
+            px, py = places[port]
+            outer = px - 20 if px < 0 else px + 20
+            sheet.wire(x + px, y + py, x + outer, y + py, net)
+            sheet.label(x + outer, y + py, net, right=px > 0)
+    below = CELL_PITCH[1] * ((len(cells) + CELLS_PER_ROW - 1) // CELLS_PER_ROW) + 100
+    sheet.instance("code_shown.sym", -400, below, {
+        "name": "stimulus", "only_toplevel": "true", "value": f'"{_code(chr(10).join(stimulus).rstrip())}"'})
+    sheet.instance("code_shown.sym", 1000, below, {
+        "name": "measurement", "only_toplevel": "true",
+        "value": f'"{_code(chr(10).join(body[start:end + 1]))}"'})
+    comment = (f"* {name} testbench of the storage cell, {kit}: written by elmpac.benches from benches/{name}.sp "
+               f"and sizes_{kit}.toml.\n* Generated: run make benches (python -m elmpac.benches {kit}) rather "
+               "than editing.")
+    return sheet.write(comment)
+
+
+def xschemrc(kit):
+    """The testbenches' set-up: the cells' own folder, which sources the kit's."""
+    return "\n".join([
+        f"# xschemrc, {kit} testbenches: written by elmpac.benches. Generated: run make benches rather than editing.",
+        f"source [file dirname [info script]]/../../xschem/{kit}/xschemrc",
+    ]) + "\n"
+
+
+def written(kit, table=None, folder=None):
+    """{path: text} of every testbench of the kit's storage cell and of their xschemrc, in benches/KIT or
+    folder, from the kit's sizes table or the one given."""
+    table = (tech.sizes(kit) if table is None else table)["pipeline_cell"]
+    folder = SOURCE / kit if folder is None else Path(folder)
+    files = {folder / f"{name}.sch": testbench(kit, name, table) for name in CELL_BENCHES}
+    files[folder / "xschemrc"] = xschemrc(kit)
+    return files
+
+
+def driven_nets(deck):
+    """The nets that a deck's sources and passives join, outside the placed cells; xschem's check of a
+    testbench can't see these drivers, which sit in its code block."""
+    nets = set()
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0].lower() in "vibrlcegfh" and not line.startswith(("*", "+")):
+            nets.update(words[1:3])
+    return frozenset(nets)
+
+
+def netlist(kit, folder, rcfile, out, names=CELL_BENCHES):
+    """xschem's netlist of each testbench folder/NAME.sch into out/NAME.spice, with the cells' set-up rcfile; a
+    netlist that lacks a placed cell or the .control section stops it with the bench's name."""
+    paths = []
+    for name in names:
+        deck = schematic.run_xschem(Path(folder) / f"{name}.sch", rcfile, Path(out) / f"{name}.spice",
+                                    subckt=False, driven=driven_nets)
+        if not re.search(r"^x\S+ .* pipeline_cell$", deck, re.M) or not re.search(r"^\.endc$", deck, re.M):
+            raise BenchError(f"xschem's netlist of the {name} testbench has no pipeline_cell or no .control section")
+        paths.append(Path(out) / f"{name}.spice")
+    return paths
 
 
 def main(argv=None):
@@ -87,7 +201,7 @@ def main(argv=None):
         print(f"benches: {error}", file=sys.stderr)
         return 2
     if stale:
-        print("benches: written benches differ from their source; run python -m elmpac.benches: "
+        print("benches: written testbenches differ from their source; run python -m elmpac.benches: "
               + ", ".join(stale), file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,7 @@
 """Writes the layouts, xschem schematics and schematic netlists of a kit into build/KIT/, every cell or the ones
-named: gds/CELL.gds, xschem/ (every file of the kit's xschem folder, as elmpac.schematic writes it) and
-netlist/CELL.spice, which xschem writes from the schematic."""
+named: gds/CELL.gds, xschem/ (every file of the kit's xschem folder, as elmpac.schematic writes it),
+netlist/CELL.spice, which xschem writes from the schematic, and benches/ (the storage cell's testbenches, as
+elmpac.benches writes them, and the decks that xschem writes from them, NAME.spice)."""
 
 import argparse
 import json
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import schematic
+from . import benches, schematic
 from .blocks import pipeline, primitive_cells
 from .tech import KitError, check_sizes, load, read, sizes
 
@@ -69,6 +70,10 @@ def build(kit, out, cells=None, table=None):
             write_cell(tech, table, name, stage)
         schematic.write(kit, stage / "xschem", table if given else None)
         schematic.netlist(kit, stage / "xschem", names, stage / "netlist")
+        for path, text in benches.written(kit, table, stage / "benches").items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+        benches.netlist(kit, stage / "benches", stage / "xschem" / "xschemrc", stage / "benches")
         if cells is None:
             if out.exists():
                 shutil.rmtree(out)

@@ -376,33 +376,53 @@ def netlist(kit, folder, cells, out):
     tech = load(kit)
     _xschem()
     _kit_library(tech)
+    folder, out = Path(folder).resolve(), Path(out).resolve()
+    for cell in cells:
+        text = run_xschem(folder / f"{cell}.sch", folder / "xschemrc", out / f"{cell}.spice", subckt=True)
+        if not re.search(rf"^\.subckt {re.escape(cell)}\b", text, re.M) or not re.search(r"^\.ends\b", text, re.M):
+            raise KitError(f"xschem wrote no netlist for {cell} ({cell}.spice has no .subckt of it)")
+    return [out / f"{cell}.spice" for cell in cells]
+
+
+def run_xschem(sch, rcfile, target, subckt, driven=None):
+    """xschem's netlist of the schematic sch into target, with the set-up rcfile, as a .subckt of its pins or
+    as a top level; its text. A run that fails, writes nothing or names a missing symbol stops with the
+    schematic's name. xschem's own check of the sheet fails the run, except where it finds an undriven node
+    that driven, given the netlist's text, names (a net that a code block on the sheet drives, which xschem
+    can't see)."""
+    _xschem()
+    sch, target = Path(sch).resolve(), Path(target).resolve()
     # xschem exits without a netlist where HOME has no .xschem folder
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-    folder, out = Path(folder).resolve(), Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        target = out / f"{cell}.spice"
-        target.unlink(missing_ok=True)
-        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"),
-                   "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(out), "-N", target.name,
-                   str(folder / f"{cell}.sch")]
-        try:
-            run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=XSCHEM_SECONDS,
-                                 stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise KitError(f"xschem did not netlist {cell} within {XSCHEM_SECONDS} s") from None
-        log = (run.stdout + run.stderr).strip().splitlines()
-        text = target.read_text() if target.is_file() else ""
-        missing = re.findall(r"^\*\s*(\S+) - +(\S+) +IS MISSING", text, re.M)
-        if missing:
-            raise KitError(f"xschem's netlist of {cell} misses the symbol of "
-                           + ", ".join(f"{name} ({symbol})" for name, symbol in missing))
-        if run.returncode != 0:
-            raise KitError(f"xschem failed on {cell} (exit {run.returncode}): " + " / ".join(log[-5:]))
-        if not re.search(rf"^\.subckt {re.escape(cell)}\b", text, re.M) or not re.search(r"^\.ends\b", text, re.M):
-            raise KitError(f"xschem wrote no netlist for {cell} ({target.name} is "
-                           + ("empty" if target.is_file() else "missing") + ")")
-    return [out / f"{cell}.spice" for cell in cells]
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+    log_file = target.with_suffix(".xschem.log")
+    log_file.unlink(missing_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "-l", str(log_file), "--rcfile", str(Path(rcfile).resolve()),
+               "--tcl", f"set undo_type memory; set top_is_subckt {int(subckt)}", "-o", str(target.parent),
+               "-N", target.name, str(sch)]
+    try:
+        run = subprocess.run(command, cwd=sch.parent, capture_output=True, text=True, timeout=XSCHEM_SECONDS,
+                             stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise KitError(f"xschem did not netlist {sch.stem} within {XSCHEM_SECONDS} s") from None
+    log = (run.stdout + run.stderr).strip().splitlines()
+    text = target.read_text() if target.is_file() else ""
+    missing = re.findall(r"^\*\s*(\S+) - +(\S+) +IS MISSING", text, re.M)
+    if missing:
+        raise KitError(f"xschem's netlist of {sch.stem} misses the symbol of "
+                       + ", ".join(f"{name} ({symbol})" for name, symbol in missing))
+    if run.returncode != 0:
+        errors = re.findall(r"^Error: (.*)$", log_file.read_text() if log_file.is_file() else "", re.M)
+        undriven = [re.fullmatch(r"undriven node: (\S+)", error) for error in errors]
+        allowed = driven(text) if driven and text else frozenset()
+        if not errors or not all(found and found.group(1) in allowed for found in undriven):
+            raise KitError(f"xschem failed on {sch.stem} (exit {run.returncode}): "
+                           + " / ".join(errors[:5] or log[-5:]))
+    if not text.strip():
+        raise KitError(f"xschem wrote no netlist for {sch.stem} ({target.name} is "
+                       + ("empty" if target.is_file() else "missing") + ")")
+    return text
 
 
 class NetlistError(ValueError):
