@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 CONFIGS := signoff/pipeline_sg13g2.toml signoff/primitives_sg13g2.toml signoff/primitives_sky130.toml signoff/pipeline_sky130.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all help layouts cell schematics pictures benches test pytest check-rings signoff clean
+.PHONY: all help layouts cell schematics pictures benches test pytest check-rings signoff proofs clean
 
 all: layouts
 
@@ -20,6 +20,7 @@ help:
 	@echo "make pytest                   the unit tests only"
 	@echo "make check-rings              the ring check on every listed guard ring"
 	@echo "make signoff                  every sign-off configuration, longest first"
+	@echo "make proofs                   the storage cell's settling against its RC and its noise against kT/C, from the sign-off runs"
 	@echo "make clean                    remove build/"
 	@echo "The cells are: $$($(PY) -c 'from elmpac.build import CELLS; print(*CELLS)' 2>/dev/null)"
 
@@ -45,7 +46,7 @@ pictures: $(VENV)/.installed
 benches: $(VENV)/.installed
 	$(PY) -m elmpac.benches $(KITS)
 
-test: all pytest check-rings signoff
+test: all pytest check-rings signoff proofs
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
@@ -60,6 +61,13 @@ check-rings: layouts
 
 signoff: layouts
 	$(PY) -m elmpac.ci -j $(JOBS) $(CONFIGS)
+
+# the comparisons read the runs that make signoff leaves in build/signoff/
+proofs:
+	for kit in $(KITS); do \
+	    $(PY) -m elmpac.checks.settling_rc $$kit || exit 1; \
+	    $(PY) -m elmpac.checks.noise_ktc $$kit || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -26,5 +26,7 @@ let ron_ohm = vecmax(r)
 let ron_at_v = vecmax(v(a) * (r ge ron_ohm))
 print ron_ohm
 print ron_at_v
+* the whole curve, for the RC comparison of the storage cell's settling
+wrdata tgate_ron_curve.txt v(a) r
 .endc
 .end

@@ -29,9 +29,13 @@ The schematic and the extraction agree once the fingers are written as drawn. On
 
 # Storage cell benches
 
-Six decks measure the extracted `pipeline_cell` alone, one for each row of the cell's specification (`settling.sp`, `droop.sp`, `noise.sp`, `pedestal.sp`, `transfer.sp` and `read.sp`). They take every level from `{vdd}` and carry no models or cells. Each places the cell as `xNAME wbus rbus wen wen_b ren ren_b vdd 0 pipeline_cell` and probes the storage node as `v(xNAME.st)`.
+Six benches measure the extracted `pipeline_cell` alone, one for each row of the cell's specification (`settling`, `droop`, `noise`, `pedestal`, `transfer` and `read`). Each has one source here, `NAME.sp`, which holds its stimulus and its measurement code. It takes every level from `{vdd}`, carries no models or cells, places the cell as `xNAME wbus rbus wen wen_b ren ren_b vdd 0 pipeline_cell` and probes the storage node as `v(xNAME.st)`.
 
-The cell's ports and well biases differ by kit, so signoff runs the copies in `benches/sky130/` and `benches/sg13g2/`, which `make benches` (`python -m elmpac.benches`) writes from these decks and the kit's sizes table. Each copy puts the n-wells (the `vdd` port) on a rail `vnw` at VDD less `nwell_below_vdd`, and where the table has `isolated_pwell` it adds the `vpw` port after `vss` on a rail at `pwell_above_vss`. Both rails follow the corner's supply. A test fails when a copy differs from what the generator writes, so edit the decks here and rerun it. The source is an ideal source behind 2 kOhm, which stands for the channel's shaper.
+The cell's ports and well biases differ by kit, so `make benches` (`python -m elmpac.benches`) writes each source as an xschem testbench for each kit, `benches/KIT/NAME.sch`. The testbench places the kit's `pipeline_cell` symbol once for every cell of the deck, with each pin labelled by its net, and draws the well rails as sources. The n-wells (the `vdd` port) go on a rail `vnw` at VDD less `nwell_below_vdd`, and where the sizes table has `isolated_pwell` the `vpw` pin goes on a rail at `pwell_above_vss`. Both rails follow the corner's supply. The stimulus and the control section go into two code blocks unchanged. The build writes the same testbenches into `build/KIT/benches/` and netlists them with xschem into `build/KIT/benches/NAME.spice`, the decks that `signoff/pipeline_KIT.toml` runs. A test compares every netlisted deck line by line with the bench's source and the kit's rails, and `[[rebuilt]]` fails when the committed testbenches differ from the built ones, so edit the sources here and rerun `make benches`. To open a testbench, start xschem in `benches/KIT/`, whose xschemrc finds the kit's symbols and the cell's.
+
+xschem's check of a testbench reports every cell input as an undriven node, because the sources that drive them sit in the code block, where it does not look. The build accepts exactly those reports, for nets that a source or passive of the deck joins, and stops on any other.
+
+The source is an ideal source behind 2 kOhm, which stands for the channel's shaper. The settling bench writes the waveforms of its steps to 0.3 V and to VDD - 0.3 V (with the long window) into `settling_to_bottom.txt` and `settling_to_top.txt` in its run folder, and `prim_tgate_ron.sp` writes its whole resistance curve into `tgate_ron_curve.txt`, for the RC comparison below.
 
 The enables are ideal sources with 1.25 ns linear edges, which is 1 ns from 10 to 90 %, and `wen_b` is the complement of `wen`. `wen` is high at t = 0, so the operating point puts st at the first level written, and it falls at 5.625 ns. The write window then runs from 15.625 ns to 28.125 ns between the 50 % points, and the held value is read 5 ns later, at 33.125 ns. `ren` stays low and `ren_b` high except in the read bench. The maximum time step is 0.1 ns everywhere, also in the 3.2 us hold of the droop bench, because ngspice allows only one maximum step per run (the hold costs about 4 s). The decks set reltol to 1e-6 and vntol to 1e-9, and every held error is a difference of small quantities in mV, such as `1e3 * (v(xdut.st) - v(mid))`. An abstol of 1e-15 made the operating point of the 13-cell transfer deck fail and cost 4 minutes, so abstol keeps its default.
 
@@ -105,6 +109,38 @@ Read. The read gate shares the charge of st and `rbus`, so their gap decays with
     .venv/bin/python benches/try_schematic.py benches/review/read_tau.spice --kit sg13g2 --corner ss_hot --temp 27 --netlist build/extracted/pipeline_cell.spice
 
 It gives R = 42.2 kOhm, C_st = 309.7 fF and C_bus = 103.3 fF, so tau is 3.27 ns, against 3.39 ns fitted to the simulated gap between 44 ns and 52 ns. A 60 mV gap then leaves 1.3 to 1.5 mV after 12 to 12.5 ns of conduction, against the 1.81 mV printed. The resistance comes from an ac probe, because a dc test current of 1 uA would drop tens of millivolts across the gate, where the resistance changes fast with the level.
+
+## RC and kT/C comparisons
+
+Two of our own checks hold the cell's settling and noise against figures summed from the extracted netlist, after the sign-off runs (`make proofs`, part of `make test`). Both read `build/signoff/pipeline_KIT/` (its `report.json`, which must show the rows judged, the run logs and `netlists/pipeline_cell.spice`), and the RC check also reads `build/signoff/primitives_KIT/`. A missing or unreadable report, log, waveform or netlist stops them with exit 2, and a miss exits 1.
+
+The storage node's capacitance is summed in `elmpac/checks/storage_node.py`. The MIM is the extracted plate at the corner's density (the kit table's density and edge growth, scaled by the corner's `mim_scale` of the device figures), and the wiring is every extracted capacitor on `st`. Extraction leaves the transistors' junctions and gates inside their models, so these come from the device figures per um (`elmpac/kits/devices_KIT.toml`) for the sizes table's devices, as the sizing study counts them, and the check first requires the extracted transistors on `st` to have exactly the table's widths.
+
+`python -m elmpac.checks.settling_rc KIT` fits one exponential to the tt waveform of the step whose end level sits where 2 kOhm + Ron changes least over its last 100 mV. The fit runs from a tenth of the step down to 0.5 mV of the level, after the source's step has ended. The fitted time constant must lie within 25 % of 2 kOhm x (C_st + C_wbus) + Ron x C_st, with C_st and the bus side of the write switch while it is written, the extracted wiring on `wbus`, and Ron of the `tgate_ron` bench at tt at the end level. `prim_tgate` has no well bias, so on SKY130 its Ron is that of the write switch without the n-well and p-well offsets, which only matters where Ron is a sizeable part of 2 kOhm + Ron.
+
+`python -m elmpac.checks.noise_ktc KIT` takes every corner of the noise bench. `ktc_uv` must lie within 10 % of sqrt(kT/C) of the least summed node (holding) over 0.3 V, VDD/2 and VDD - 0.3 V. `noise_uv / ktc_uv` must lie in the band that the noise factors and conductance shares give. At each level the switch's factor is each write device's factor weighted by its share of the conductance. The source (factor 1) and the switch each contribute their factor times a share of kT/C, so the sampled noise lies between kT/C of the node while it is written times the lesser and the greater of 1 and the switch's factor. The band is the widest over the three levels, scaled by the node's change from writing to holding.
+
+The figures below came from `signoff run signoff/CONFIG.toml --only spec -j 2` for the four configurations, followed by `make proofs`, on the commit that added the checks.
+
+| kit | step judged | fitted tau | expected tau | deviation | other step |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | 0.9 V to 0.3 V | 0.8271 ns | 0.7386 ns | +12.0 % | to 1.5 V: 0.9349 against 0.8059 ns, +16.0 % |
+| SG13G2 | 0.9 V to 0.3 V | 0.7209 ns | 0.7474 ns | -3.5 % | to 0.9 V: 0.7570 against 0.7891 ns, -4.1 % |
+
+| kit | corner | ktc_uv | sqrt(kT/C) summed | deviation | noise_uv / ktc_uv | band |
+| --- | --- | --- | --- | --- | --- | --- |
+| SKY130 | tt | 105.51 | 111.94 (330.7 fF) | -5.7 % | 1.008 | 0.921 to 1.015 |
+| SKY130 | ss_hot | 106.76 | 113.73 (366.3 fF) | -6.1 % | 1.005 | 0.905 to 1.013 |
+| SKY130 | ff_hot | 119.08 | 126.00 (298.4 fF) | -5.5 % | 0.989 | 0.924 to 1.018 |
+| SKY130 | sf_hot | 113.34 | 119.97 (329.2 fF) | -5.5 % | 1.010 | 0.924 to 1.015 |
+| SKY130 | fs_hot | 111.47 | 119.04 (334.3 fF) | -6.4 % | 1.003 | 0.910 to 1.014 |
+| SG13G2 | tt | 114.04 | 113.43 (322.1 fF) | +0.5 % | 1.051 | 0.987 to 1.360 |
+| SG13G2 | ss_hot | 116.62 | 116.07 (351.7 fF) | +0.5 % | 1.084 | 0.991 to 1.365 |
+| SG13G2 | ff_hot | 127.97 | 127.20 (292.8 fF) | +0.6 % | 1.031 | 0.982 to 1.357 |
+| SG13G2 | sf_hot | 121.86 | 121.21 (322.5 fF) | +0.5 % | 1.063 | 0.988 to 1.363 |
+| SG13G2 | fs_hot | 121.85 | 121.19 (322.6 fF) | +0.5 % | 1.075 | 0.989 to 1.363 |
+
+Both comparisons pass on both kits. On SG13G2 the summed node agrees with the bench's own probe to 1 %. On SKY130 the sum falls about 11 % short of the probe (330.7 against 372.2 fF at tt), which reads 6 % high in kT/C and 12 to 16 % fast in tau. The shortfall must lie in the devices' part, since the MIM and the wiring come from the same netlist that the probe simulates. Two known weaknesses bear on it: the sizing study's junction count does not follow the drawing, and Magic counts the `st` diffusion of a dummy whose source and drain are both on `st` twice. Which of them dominates was not measured.
 
 ## Run times
 
