@@ -34,14 +34,15 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("deck")
     ap.add_argument("--kit", choices=tech.kits(), default="sky130")
-    ap.add_argument("--corner", default="tt", help="a corner of signoff/pipeline_KIT.limits.toml, or ss_cold")
+    ap.add_argument("--corner", default="tt", help="a corner of signoff/pipeline_KIT.limits.toml, ss_cold, "
+                    "or a crossing (ff_lowvdd, ss_lowrc, ff_highrc)")
     ap.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
     ap.add_argument("--netlist", action="append", default=[], help="a cell netlist in place of elmpac.schematic's")
     args = ap.parse_args()
     if not os.environ.get("PDK_ROOT"):
         sys.exit("try_schematic: PDK_ROOT is not set")
 
-    corners = devices.corners(args.kit)
+    corners = {**devices.corners(args.kit), **devices.crossings(args.kit)}
     corner = corners.get(args.corner)
     if corner is None:
         sys.exit(f"no corner {args.corner} for {args.kit}: {', '.join(corners)}")
@@ -53,7 +54,8 @@ def main():
                                                  prefix=f"elmpac_{os.path.basename(args.deck).split('.')[0]}")
 
     figures = study.FIGURE.findall(stdout)
-    print(f"{args.kit} {args.corner} ({corner.process}, vdd {corner.vdd:g} V, {temp:g} C), in {folder}")
+    print(f"{args.kit} {args.corner} ({corner.process}, vdd {corner.vdd:g} V, {temp:g} C, "
+          f"res {corner.res or 'nominal'}, cap {corner.cap or 'nominal'}), in {folder}")
     for name, value in figures:
         print(f"{name} = {value}")
     for line in errors:

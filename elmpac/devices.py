@@ -86,6 +86,16 @@ def corners(kit):
     return found
 
 
+def crossings(kit):
+    """Corners between the locked ones: ff_hot at the ss_hot supply, and each of ss_hot and ff_hot with the
+    other's res and cap."""
+    locked = corners(kit)
+    slow, fast = locked["ss_hot"], locked["ff_hot"]
+    return {"ff_lowvdd": replace(fast, name="ff_lowvdd", vdd=slow.vdd),
+            "ss_lowrc": replace(slow, name="ss_lowrc", res=fast.res, cap=fast.cap),
+            "ff_highrc": replace(fast, name="ff_highrc", res=slow.res, cap=slow.cap)}
+
+
 def levels(vdd):
     """Every 50 mV over the signal range (0.3 V to VDD - 0.3 V) and VDD/2. Where the range is narrower than
     0.6 V, the levels reach from VDD - 0.9 V to 0.9 V, so that the 0.6 V steps that the settling bench adds

@@ -204,6 +204,32 @@ def test_a_corner_missing_from_the_limits_fails(tmp_path, monkeypatch):
         devices.corners("sg13g2")
 
 
+@pytest.mark.parametrize("kit, slow, fast", [("sky130", "high", "low"), ("sg13g2", "wcs", "bcs")])
+def test_crossings_swap_the_supply_or_the_parasitics(kit, slow, fast):
+    locked, crossings = devices.corners(kit), devices.crossings(kit)
+    low, high = locked["ss_hot"].vdd, locked["ff_hot"].vdd
+    found = {name: (corner.process, corner.vdd, corner.temp, corner.res, corner.cap)
+             for name, corner in crossings.items()}
+    assert found == {"ff_lowvdd": ("ff", low, 70.0, fast, fast), "ss_lowrc": ("ss", low, 70.0, fast, fast),
+                     "ff_highrc": ("ff", high, 70.0, slow, slow)}
+    assert not set(crossings) & set(locked)
+
+
+def test_crossing_models_follow_res_and_cap(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "PDK")
+    sky130 = devices.models("sky130", devices.crossings("sky130")["ss_lowrc"])
+    assert [line.split("/")[-1] for line in sky130] == ["sky130.lib.spice ss", "parameters_res_low.spice",
+                                                         "parameters_cap_low.spice"]
+    sg13g2 = devices.models("sg13g2", devices.crossings("sg13g2")["ff_highrc"])
+    assert [line.split("/")[-1] for line in sg13g2] == ["cornerMOSlv.lib mos_ff", "cornerCAP.lib cap_wcs",
+                                                         "cornerRES.lib res_wcs"]
+
+
+def test_crossings_of_no_kit_fail():
+    with pytest.raises(tech.KitError, match="no locked limits for kit 'nokit'"):
+        devices.crossings("nokit")
+
+
 # capacitances
 
 @pytest.mark.parametrize("fingers, st, bus", [(1, (1, 0), (1, 0)), (2, (2, 0), (0, 1)), (3, (1, 1), (1, 1)),

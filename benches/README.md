@@ -8,7 +8,7 @@
 .venv/bin/python benches/try_schematic.py benches/prim_tgate_ron.sp --kit sg13g2 --corner ss_hot
 ```
 
-The corners are the five of `signoff/pipeline_KIT.limits.toml` (`tt`, `ss_hot`, `ff_hot`, `sf_hot`, `fs_hot`), read from that file, and `ss_cold` (the `ss_hot` process and supply at 27 C), and `--temp` replaces the corner's temperature. The deck is assembled by `elmpac.study.assemble`, which the sizing study uses too. The script prints each figure as `name = value` and exits non-zero when ngspice reports an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.
+The corners are the five of `signoff/pipeline_KIT.limits.toml` (`tt`, `ss_hot`, `ff_hot`, `sf_hot`, `fs_hot`), read from that file, `ss_cold` (the `ss_hot` process and supply at 27 C), and three crossings of the slow and fast corners, `ff_lowvdd`, `ss_lowrc` and `ff_highrc` (see `docs/corners.md`). `--temp` replaces the corner's temperature. The deck is assembled by `elmpac.study.assemble`, which the sizing study uses too. The script prints each figure as `name = value` and exits non-zero when ngspice reports an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown. Note that signoff starts its SKY130 runs with `set ngbehavior=hsa` and this script does not, so its SKY130 figures are close to signoff's but not equal (0.41916 mV against 0.41722 mV for `settling_cold` on the extracted cell).
 
 The figures below come from schematic runs on the build's netlists, not from extracted ones (`.venv/bin/python benches/try_schematic.py DECK --kit KIT --corner CORNER --netlist build/KIT/netlist/CELL.spice`, with `prim_tgate` for `prim_tgate_ron.sp` and `prim_mim` for `prim_mim_cap.sp`). At `ss_hot` the models are ss at 70 C with 1.62 V on SKY130 or 1.08 V on SG13G2 and the high-cap MIM, and at `ff_hot` they are ff at 70 C with the low-cap MIM. The SKY130 rows are of its first-cut write switch (12/0.15 and 12/0.16 um in four fingers) and 265 fF MIM, the SG13G2 rows of the sizes that `python -m elmpac.sizing study sg13g2` chose (12/0.13 um nmos in three fingers, 16/0.13 um pmos in four, 290 fF).
 
