@@ -6,8 +6,8 @@
         --netlist build/sky130/netlist/pipeline_cell.spice
 
 Like signoff, it puts the models, the supply, the temperature and the cells after the deck's title
-line and drops the deck's own .lib and .include lines (elmpac.study.assemble). Each run gets a fresh
-folder in the system's temporary folder, which is kept. Without --netlist the cells that the deck
+line and drops the deck's own .lib and .include lines and its own copies of those cells
+(elmpac.study.assemble). Each run gets a fresh folder in the system's temporary folder, which is kept. Without --netlist the cells that the deck
 instantiates are netlisted by xschem from the schematics that elmpac.schematic writes from the kit's sizes
 table, in a folder of their own beside the run's. It prints the figures and exits non-zero when ngspice reports
 an error, when the deck prints no figure, when PDK_ROOT is unset or when the kit or corner is unknown.

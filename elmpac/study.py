@@ -222,9 +222,22 @@ def row_lines(kit_tech, table, columns=COLUMNS, dummies=EDGE_DUMMIES, wire_ohm=W
 
 def assemble(kit, corner, text, cells, temp=None):
     """A deck with the corner's models, supply and temperature and the cells after its title line, and its own
-    model and include lines dropped, as signoff assembles it."""
+    model and include lines and its own copies of those cells dropped, as signoff assembles it."""
     title, *body = text.splitlines()
     body = [line for line in body if not re.match(r"\s*\.(lib|include|inc)\b", line, re.IGNORECASE)]
+    # the deck's own copy of a cell given here (xschem writes the schematic's) gives way to it
+    given = {name.lower() for entry in cells
+             for name in re.findall(r"^\s*\.subckt\s+(\S+)", entry, re.IGNORECASE | re.M)}
+    kept, dropping = [], False
+    for line in body:
+        opening = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if opening and opening.group(1).lower() in given:
+            dropping = True
+        if not dropping:
+            kept.append(line)
+        elif re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            dropping = False
+    body = kept
     header = simulation.models(kit, corner) + [
         f".param vdd={corner.vdd:g}", f".temp {corner.temp if temp is None else temp:g}", *cells]
     return "\n".join([title, *header, *body]) + "\n"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from elmpac import study, tech
+from elmpac import devices, study, tech
 
 
 def table(kit="sg13g2"):
@@ -510,3 +510,12 @@ def test_recorded_extracted_figures_are_rows_of_the_study():
     for attempt in study.attempts("sky130").values():
         if attempt.extracted:
             study.with_extracted({}, attempt.extracted, specs)
+
+
+def test_assemble_drops_the_decks_own_copy_of_a_given_cell():
+    corner = devices.corners("sg13g2")["tt"]
+    deck = ("title\nx1 a 0 cell\n.subckt cell a b\nr1 a b 2k\n.ends\n.subckt other a\nr2 a 0 1k\n.ends other\n"
+            ".control\n.endc\n.end\n")
+    text = study.assemble("sg13g2", corner, deck, [".subckt cell a b\nr1 a b 1k\n.ends\n"])
+    assert "r1 a b 2k" not in text and "r1 a b 1k" in text
+    assert ".subckt other a\nr2 a 0 1k\n.ends other\n.control" in text

@@ -38,9 +38,10 @@ mkdir -p build/sg13g2/extracted && cp build/extracted/pipeline_cell.spice build/
 ```
 
 The last command was run once for each kit and corner of the table, with one ngspice thread per run. The deck
-still holds xschem's schematic copy of `pipeline_cell` at its end. The extracted cell comes first in the
+also holds xschem's schematic copy of `pipeline_cell`. In these runs the extracted cell came first in the
 assembled deck, and ngspice keeps the first definition of a subcircuit and ignores the second with a warning,
-so the runs use the extracted cell.
+so they used the extracted cell. `elmpac.study.assemble` has since dropped the deck's own copy of a cell that
+it is given, as signoff does.
 
 ## Results
 
