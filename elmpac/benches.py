@@ -83,7 +83,7 @@ def testbench(kit, name, table, source=None):
     """The xschem testbench NAME for KIT's storage cell of sizes entry TABLE; source is the bench's code
     (default: read from benches/NAME.sp)."""
     deck = text(kit, name, table, _source(name, source))
-    title, note, *body = deck.splitlines()
+    title, _, *body = deck.splitlines()
     if sum(line.strip().lower() == ".control" for line in body) != 1 or \
             sum(line.strip().lower() == ".endc" for line in body) != 1:
         raise BenchError(f"benches/{name}.sp needs exactly one .control section")
@@ -115,7 +115,7 @@ def testbench(kit, name, table, source=None):
         sheet.instance("vsource.sym", x, y, {"name": rail, "value": f'"{_code(value)}"', "savecurrent": "false"})
         sheet.label(x, y - 30, node, right=False)
         sheet.label(x, y + 30, ground, right=False)
-    places = schematic._cell_pin_places(ports)
+    places = schematic.cell_pin_places(ports)
     for index, (instance, nets) in enumerate(cells):
         x = CELL_PITCH[0] * (index % CELLS_PER_ROW) + 200
         y = CELL_PITCH[1] * (index // CELLS_PER_ROW)

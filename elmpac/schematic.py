@@ -277,7 +277,7 @@ def prim_dummies(kit, table=None):
                       "the row's device; its end dummies are all on vss")
 
 
-def _cell_pin_places(names):
+def cell_pin_places(names):
     """Where each pin of the storage cell's symbol lies: inputs down the left side, the rest down the right."""
     left = [name for name in names if name not in OUTPUTS | SUPPLIES]
     right = [name for name in names if name in OUTPUTS | SUPPLIES]
@@ -291,7 +291,7 @@ def pipeline_cell_symbol(kit, table=None):
     tech, entry_table, source = _table(kit, table)
     from .blocks.pipeline import ports
     names = ports(entry_table["pipeline_cell"])
-    places = _cell_pin_places(names)
+    places = cell_pin_places(names)
     bottom = SYMBOL_PITCH * max(len([n for n in names if places[n][0] < 0]),
                                 len([n for n in names if places[n][0] > 0]))
     shapes = [f"L 4 -60 -20 60 -20 {{}}", f"L 4 60 -20 60 {bottom:g} {{}}", f"L 4 60 {bottom:g} -60 {bottom:g} {{}}",
@@ -319,7 +319,7 @@ def prim_tiler(kit, table=None):
     tech, entry_table, source = _table(kit, table)
     rows, columns = TILE
     cell = cell_ports(entry_table["pipeline_cell"])
-    places = _cell_pin_places(cell)
+    places = cell_pin_places(cell)
     sheet = Sheet()
     for row in range(rows):
         for column in range(columns):
