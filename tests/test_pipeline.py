@@ -280,6 +280,46 @@ def test_switches_wider_than_the_plate_go_on_two_bands(sg13g2):
     assert cell.box.height > one_band.box.height
 
 
+def least_write_switch(kit, name):
+    """The kit's sizes table with the write switch cut to one finger of the kit's least width."""
+    table = {section: dict(entries) for section, entries in sizes(name).items()}
+    for key in ("write_n", "write_p"):
+        table["pipeline_cell"][key] = dict(table["pipeline_cell"][key], w=kit.devices["min_width"], fingers=1)
+    return table
+
+
+def test_write_switch_too_narrow_for_the_shields_goes_on_two_bands(sg13g2):
+    # the band of a least-width write switch is too low for a shield between st and wbus, so the cell is drawn on
+    # two bands rather than refused
+    table = least_write_switch(sg13g2, "sg13g2")
+    with pytest.raises(pipeline.NoRoom, match="shield"):
+        pipeline.draw_one_band(sg13g2, table["pipeline_cell"])
+    cell = pipeline.draw(sg13g2, table)
+    assert len(cell.shields["wbus"]) == 2
+    assert drawn_box(cell.shapes) == cell.box
+
+
+def test_stack_row_keeps_clear_of_the_lines(sky130):
+    bus = sky130.bus_conductor
+    pad = pipeline.via.stack(sky130, Shapes(), 0, 0, sky130.first_conductor, sky130.crossing_conductor)[bus]
+    space = sky130.rule("space", bus)
+    line = Box(0, 5000, 10000, 5230)
+    assert pipeline.stack_row(sky130, 2000, 1000, 9000, [line]) == 2000
+
+    # a line over the preferred row: the stack moves to the nearest row that keeps the spacing, and no nearer
+    below = line.bottom - space - pad.top
+    above = line.top + space - pad.bottom
+    assert pipeline.stack_row(sky130, 5000, 1000, 9000, [line]) == (below if 5000 - below <= above - 5000 else above)
+    assert pipeline.stack_row(sky130, 5300, below + sky130.grid, 9000, [line]) == above
+    assert pipeline.stack_row(sky130, 5300, 1000, above - sky130.grid, [line]) == below
+
+    # a preferred row outside the range is taken at its nearer end
+    assert pipeline.stack_row(sky130, 0, 1000, 9000, [line]) == 1000
+
+    with pytest.raises(ValueError, match="no room"):
+        pipeline.stack_row(sky130, 5100, below + sky130.grid, above - sky130.grid, [line])
+
+
 def test_no_cut_lands_on_the_bottom_plate_under_the_mim(drawn):
     kit, _, cell = drawn
     cut = kit.cuts[kit.metals.index(kit.mim["bottom"])]

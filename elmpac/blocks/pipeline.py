@@ -74,10 +74,11 @@ class NoRoom(ValueError):
 def draw(tech, sizes):
     """The cell from a kit's sizes table; the lower left corner of its boundary is at (0, 0).
 
-    A table without dummies or an isolated p-well whose two switches fit side by side under the plate is drawn
-    on one band of devices. Every other table is drawn on two bands (draw_bands), in whichever arrangement gives
-    the least area; of two alike, the one with the dummies beside their switches and the read switch apart from
-    the write pmos, which put the least junction on st and couple st least to rbus."""
+    A table without dummies or an isolated p-well whose two switches fit side by side under the plate, on a band
+    tall enough for the shields, is drawn on one band of devices. Every other table is drawn on two bands
+    (draw_bands), in whichever arrangement gives the least area; of two alike, the one with the dummies beside
+    their switches and the read switch apart from the write pmos, which put the least junction on st and couple
+    st least to rbus."""
     table = sizes["pipeline_cell"]
     dummies = any(key in table for key in ("dummy_n", "dummy_p"))
     if not dummies and not table.get("isolated_pwell", False):
@@ -271,7 +272,7 @@ def draw_shields(tech, shapes, st_line, pins, ptap, width):
     for name in ("wbus", "rbus"):
         low, high = sorted((st_line, pins[name].box), key=lambda box: box.bottom)
         if high.bottom - low.top < height + 2 * tech.rule("space", bus):
-            raise ValueError(f"no room for a shield between st and {name}")
+            raise NoRoom(f"no room for a shield between st and {name}")
         centre = tech.snap_down((low.top + high.bottom) // 2)
         line = shapes.add(bus, Box(0, centre - height // 2, width, centre - height // 2 + height))
         # tied down to the p tap at the left edge, because a via up to the bottom plate would sit under the MIM
@@ -754,7 +755,9 @@ def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line
         nmos = [part.diffusion for part in found if part.column == "nmos"]
         strip = ring_module.tap(tech, shapes, "p", taps[PWELL_PORT], min(box.bottom for box in nmos),
                                 max(box.top for box in nmos))
-        via.stack(tech, shapes, strip.center[0], min(max(write_y, strip.bottom + line), strip.top - line), first, cross)
+        shields = [box for band in (1, 2) for box in shield_boxes(tech, band_boxes[band], line, width)]
+        y = stack_row(tech, write_y, strip.bottom + line, strip.top - line, shields)
+        via.stack(tech, shapes, strip.center[0], y, first, cross)
         ptaps[PWELL_PORT].append(strip)
     strip = ring_module.tap(tech, shapes, "n", taps["vdd"], band_boxes[2].bottom, band_boxes[2].top)
     via.stack(tech, shapes, strip.center[0], read_y, first, cross)
@@ -781,6 +784,23 @@ def draw_band_taps(tech, shapes, found, columns, band_boxes, width, height, line
                 shapes.add(metal, Box(pad.left, pad.bottom, width, pad.top))
         ptaps["vss"].append(strip)
     return ptaps
+
+
+def stack_row(tech, preferred, low, high, lines):
+    """The y from low to high nearest preferred where a stack from the first conductor to the crossing one keeps
+    the bus conductor's spacing from every line. A narrow write band brings its shields in to the middle."""
+    bus = tech.bus_conductor
+    pad = via.stack(tech, Shapes(), 0, 0, tech.first_conductor, tech.crossing_conductor)[bus]
+    space = tech.rule("space", bus)
+
+    def clear(y):
+        return all(y + pad.bottom >= line.top + space or y + pad.top <= line.bottom - space for line in lines)
+
+    found = [y for y in range(tech.snap_up(low), tech.snap_down(high) + 1, tech.grid) if clear(y)]
+    if not found:
+        raise ValueError(f"no room for a stack clear of the shields from {low / 1000:g} to {high / 1000:g} um")
+    wanted = min(max(preferred, low), high)
+    return min(found, key=lambda y: (abs(y - wanted), y))
 
 
 def nwell_boxes(tech, found, columns, band_boxes):
