@@ -142,6 +142,20 @@ The figures below came from `signoff run signoff/CONFIG.toml --only spec -j 2` f
 
 Both comparisons pass on both kits. On SG13G2 the summed node agrees with the bench's own probe to 1 %. On SKY130 the sum falls about 11 % short of the probe (330.7 against 372.2 fF at tt), which reads 6 % high in kT/C and 12 to 16 % fast in tau. The shortfall must lie in the devices' part, since the MIM and the wiring come from the same netlist that the probe simulates. Two known weaknesses bear on it: the sizing study's junction count does not follow the drawing, and Magic counts the `st` diffusion of a dummy whose source and drain are both on `st` twice. Which of them dominates was not measured.
 
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, rebuilds with `make layouts KITS=KIT`, and runs against the row it names. The spec entries run their row at every corner, because signoff cannot narrow an entry to one corner.
+
+| fault | patch | must fail | SKY130 | SG13G2 |
+| --- | --- | --- | --- | --- |
+| `mim_halved` | the MIM plate drawn at half its length, the schematic unchanged | `spec:noise` | not caught: 141.4 uV at ff_hot | caught: 177.5 uV at fs_hot |
+| `mim_halved_transfer` (SKY130 only) | the same patch | `spec:transfer` | caught: 4.04 mV at ff_hot | |
+| `write_switch_minimum` | the write switch at one finger of the kit's minimum width in the sizes table | `spec:settling` | caught: 267.8 mV at ss_hot | caught: 301.8 mV at ss_hot |
+| `top_plate_short` | a strap from the storage stack to `wbus` in the layout only | `lvs:pipeline_cell` | caught | caught |
+| `pwell_taps_on_vss` (SKY130 only) | the isolated p-well's tap on `vss` | `lvs:pipeline_cell` | caught | |
+
+The figures came from `signoff run signoff/pipeline_KIT.toml --only faults -j 3` on the commit that added the faults, and the SKY130 transfer figure from `signoff sim -j 3 signoff/pipeline_sky130.toml transfer droop pedestal --corner tt,ss_hot,ff_hot,sf_hot,fs_hot --samples 0` on a copy with `mim_halved.patch` applied (droop there stayed at 1.65 mV, inside its row). On SKY130 the switches, their dummies and the wiring keep about 120 fF on `st` besides the plate, so half the plate raises the noise only to 141.4 uV and `noise_ktc` to 143.5 uV, both below 150 uV. The fault therefore stands in `signoff/pending`, and the transfer entry shows that the specification still catches it.
+
 ## Run times
 
 The times below were taken with `-j 2` on an 8-core machine that other work shared. The single runs are `ngspice -b run.sp` in the run folders that the `signoff sim` commands above leave, at ss_hot.
