@@ -6,7 +6,6 @@ At each corner of a signoff run of pipeline_KIT, ktc_uv must lie within 10 % of 
 and noise_uv / ktc_uv inside the band that the noise factors and conductance shares give over the three levels.
 """
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -102,22 +101,17 @@ def judge(node, corner, printed):
 def run(kit, signoff=storage_node.SIGNOFF):
     folder = Path(signoff) / f"pipeline_{kit}"
     storage_node.report(folder, "spec", ["noise", "noise_ktc"])
-    kit_tech = storage_node.tech.load(kit)
-    node = storage_node.StorageNode(kit, storage_node.read_extracted(folder / "netlists" / "pipeline_cell.spice",
-                                                                     kit_tech))
+    node = storage_node.cell_node(kit, folder)
     corners = [name for name in corner_table.corners(kit) if name != "ss_cold"]
     return [judge(node, corner, storage_node.figures(folder / "spec" / BENCH / corner / "run.log"))
             for corner in corners]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kit")
-    parser.add_argument("--signoff", default=storage_node.SIGNOFF, help="signoff's build folder")
-    args = parser.parse_args(argv)
+    args = storage_node.arguments(__doc__, argv)
     try:
         verdicts = run(args.kit, args.signoff)
-    except (CheckError, storage_node.tech.KitError, sizing.SizingError) as error:
+    except storage_node.CANNOT_JUDGE as error:
         print(f"noise_ktc {args.kit}: cannot judge: {error}", file=sys.stderr)
         return 2
     for verdict in verdicts:

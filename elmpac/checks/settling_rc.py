@@ -8,7 +8,6 @@ flatter is fitted with one exponential, and its time constant must lie within 25
 2 kOhm x (C_st + C_wbus) + Ron x C_st, with C summed from the extracted netlist as in elmpac.checks.storage_node.
 """
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -168,22 +167,17 @@ def run(kit, signoff=storage_node.SIGNOFF):
     pipeline, primitives = Path(signoff) / f"pipeline_{kit}", Path(signoff) / f"primitives_{kit}"
     storage_node.report(pipeline, "spec", ["settling"])
     storage_node.report(primitives, "spec", ["tgate_ron"])
-    kit_tech = storage_node.tech.load(kit)
-    node = storage_node.StorageNode(kit, storage_node.read_extracted(pipeline / "netlists" / "pipeline_cell.spice",
-                                                                     kit_tech))
+    node = storage_node.cell_node(kit, pipeline)
     waves = {step: read_wave(pipeline / "spec" / "settling" / CORNER / name) for step, name in STEPS.items()}
     curve = read_curve(primitives / "spec" / "tgate_ron" / CORNER / CURVE)
     return judge(node, curve, waves)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kit")
-    parser.add_argument("--signoff", default=storage_node.SIGNOFF, help="signoff's build folder")
-    args = parser.parse_args(argv)
+    args = storage_node.arguments(__doc__, argv)
     try:
         chosen, other = run(args.kit, args.signoff)
-    except (CheckError, storage_node.tech.KitError, sizing.SizingError) as error:
+    except storage_node.CANNOT_JUDGE as error:
         print(f"settling_rc {args.kit}: cannot judge: {error}", file=sys.stderr)
         return 2
     print(f"settling_rc {args.kit} {CORNER} judged, {chosen.line()}")

@@ -1,6 +1,7 @@
 """What the RC and kT/C comparisons read from a signoff run of the storage cell, and the storage node's
 capacitance summed from the extracted netlist."""
 
+import argparse
 import json
 import math
 import re
@@ -18,6 +19,18 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 class CheckError(Exception):
     """An input that the comparison cannot judge."""
+
+
+# what stops a comparison before it judges anything
+CANNOT_JUDGE = (CheckError, tech.KitError, sizing.SizingError)
+
+
+def arguments(doc, argv):
+    """The kit and signoff's build folder from a comparison's command line."""
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
+    parser.add_argument("kit")
+    parser.add_argument("--signoff", default=SIGNOFF, help="signoff's build folder")
+    return parser.parse_args(argv)
 
 
 def number(text, what):
@@ -193,6 +206,12 @@ class StorageNode:
     def levels(self, corner):
         vdd = self.corner(corner)["vdd"]
         return (sizing.MARGIN_V, vdd / 2, vdd - sizing.MARGIN_V)
+
+
+def cell_node(kit, pipeline):
+    """The storage node of the cell that a pipeline_KIT run in folder pipeline extracted."""
+    extracted = read_extracted(Path(pipeline) / "netlists" / "pipeline_cell.spice", tech.load(kit))
+    return StorageNode(kit, extracted)
 
 
 def kt_over_c_uv(temp_c, femtofarads):
