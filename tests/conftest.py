@@ -19,6 +19,18 @@ def kit(request):
 
 
 @pytest.fixture(scope="session")
+def least_write_switch():
+    """The sizes table of a kit (its loaded table and name) with the write switch cut to one finger of the kit's
+    least width, as the write_switch_minimum fault cuts it."""
+    def cut(kit, name):
+        table = {section: dict(entries) for section, entries in tech.sizes(name).items()}
+        for key in ("write_n", "write_p"):
+            table["pipeline_cell"][key] = dict(table["pipeline_cell"][key], w=kit.devices["min_width"], fingers=1)
+        return table
+    return cut
+
+
+@pytest.fixture(scope="session")
 def netlisted(tmp_path_factory):
     """Each kit's xschem folder, written from its own sizes table, and the netlists that xschem writes from it:
     {kit: (xschem folder, netlist folder)}."""

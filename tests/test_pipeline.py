@@ -280,15 +280,7 @@ def test_switches_wider_than_the_plate_go_on_two_bands(sg13g2):
     assert cell.box.height > one_band.box.height
 
 
-def least_write_switch(kit, name):
-    """The kit's sizes table with the write switch cut to one finger of the kit's least width."""
-    table = {section: dict(entries) for section, entries in sizes(name).items()}
-    for key in ("write_n", "write_p"):
-        table["pipeline_cell"][key] = dict(table["pipeline_cell"][key], w=kit.devices["min_width"], fingers=1)
-    return table
-
-
-def test_write_switch_too_narrow_for_the_shields_goes_on_two_bands(sg13g2):
+def test_write_switch_too_narrow_for_the_shields_goes_on_two_bands(sg13g2, least_write_switch):
     # the band of a least-width write switch is too low for a shield between st and wbus, so the cell is drawn on
     # two bands rather than refused
     table = least_write_switch(sg13g2, "sg13g2")

@@ -122,12 +122,10 @@ def test_every_well_is_tied_to_its_port(kit_name, name):
         assert wells["deep_nwell"] == set() and wells["isolated"] == set()
 
 
-def test_least_write_switch_keeps_its_pwell_on_vpw(sky130):
+def test_least_write_switch_keeps_its_pwell_on_vpw(sky130, least_write_switch):
     # a least-width write switch makes a low write band, whose shields come near the p-well tap's stack: the stack
     # must keep clear of them, or the isolated p-well lands on vss
-    sizes = {section: dict(entries) for section, entries in tech.sizes("sky130").items()}
-    for key in ("write_n", "write_p"):
-        sizes["pipeline_cell"][key] = dict(sizes["pipeline_cell"][key], w=sky130.devices["min_width"], fingers=1)
+    sizes = least_write_switch(sky130, "sky130")
     cell = pipeline.draw(sky130, sizes)
     bodies, wells = well_bodies(sky130, cell.shapes, cell.box)
     assert bodies == expected_bodies(sizes["pipeline_cell"])
