@@ -79,9 +79,10 @@ CELL_PITCH = (400, 300)
 CELLS_PER_ROW = 4
 
 
-def testbench(kit, name, table, source=None):
+def testbench(kit, name, table, source=None, setup=None, results=(), comment=None):
     """The xschem testbench NAME for KIT's storage cell of sizes entry TABLE; source is the bench's code
-    (default: read from benches/NAME.sp)."""
+    (default: read from benches/NAME.sp). A harness that runs the testbench itself (CACE) adds its own models
+    and cells as setup, a third code block, and its result lines just before .endc."""
     deck = text(kit, name, table, _source(name, source))
     title, _, *body = deck.splitlines()
     if sum(line.strip().lower() == ".control" for line in body) != 1 or \
@@ -128,9 +129,14 @@ def testbench(kit, name, table, source=None):
     below = CELL_PITCH[1] * ((len(cells) + CELLS_PER_ROW - 1) // CELLS_PER_ROW) + 100
     sheet.instance("code_shown.sym", -400, below, {
         "name": "stimulus", "only_toplevel": "true", "value": f'"{_code(chr(10).join(stimulus).rstrip())}"'})
+    measurement = [*body[start:end], *results, body[end]]
     sheet.instance("code_shown.sym", 1000, below, {
-        "name": "measurement", "only_toplevel": "true",
-        "value": f'"{_code(chr(10).join(body[start:end + 1]))}"'})
+        "name": "measurement", "only_toplevel": "true", "value": f'"{_code(chr(10).join(measurement))}"'})
+    if setup is not None:
+        sheet.instance("code_shown.sym", -400, -700, {
+            "name": "setup", "only_toplevel": "true", "value": f'"{_code(setup.rstrip())}"'})
+    if comment is not None:
+        return sheet.write(comment)
     comment = (f"* {name} testbench of the storage cell, {kit}: written by elmpac.benches from benches/{name}.sp "
                f"and sizes_{kit}.toml.\n* Generated: run make benches (python -m elmpac.benches {kit}) rather "
                "than editing.")

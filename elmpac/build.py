@@ -1,7 +1,8 @@
 """Writes the layouts, xschem schematics and schematic netlists of a kit into build/KIT/, every cell or the ones
 named: gds/CELL.gds, xschem/ (every file of the kit's xschem folder, as elmpac.schematic writes it),
 netlist/CELL.spice, which xschem writes from the schematic, and benches/ (the storage cell's testbenches, as
-elmpac.benches writes them, and the decks that xschem writes from them, NAME.spice)."""
+elmpac.benches writes them, and the decks that xschem writes from them, NAME.spice) and cace/ (the storage
+cell's CACE datasheet and its templates, as elmpac.cace writes them)."""
 
 import argparse
 import json
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import benches, schematic
+from . import benches, cace, schematic
 from .blocks import pipeline, primitive_cells
 from .tech import KitError, check_sizes, load, read, sizes
 
@@ -74,6 +75,9 @@ def build(kit, out, cells=None, table=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
         benches.netlist(kit, stage / "benches", stage / "xschem" / "xschemrc", stage / "benches")
+        for path, text in cace.written(kit, table, stage / "cace").items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
         if cells is None:
             if out.exists():
                 shutil.rmtree(out)

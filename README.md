@@ -9,11 +9,12 @@ analogue pipeline, after "A 128 Channel Analogue Pipeline Chip for MSGC Read-out
 
     make          # sets up .venv, builds every layout, xschem schematic and netlist into build/
     make test     # the unit tests, every sign-off run, one configuration at a time, and our comparisons
+    make datasheets  # the storage cell's CACE datasheets on both kits, schematic and extracted (not in CI)
     make help     # the other targets, such as a one-cell build: make cell KIT=sky130 CELL=prim_tgate
 
 `make` needs xschem, which netlists the schematics, and `PDK_ROOT`, under which it finds the kits' symbols and
 xschemrc. `make test` needs `signoff`, the project's sign-off tool, on PATH, together with Magic, Netgen, ngspice
-and KLayout, which it calls. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+and KLayout, which it calls. The venv gets CACE 2.13.0 from PyPI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which CI prints. CI (`.ci/run`) installs the Debian
 packages it uses and runs `make test` with an empty `HOME`.
 
@@ -27,6 +28,7 @@ packages it uses and runs `make test` with an empty `HOME`.
 | `elmpac/blocks/` | the pipeline storage cell and the primitives' test cells |
 | `elmpac/checks/` | our own checks: ring closure (each ring judged in the frame that the generator lists), and the storage cell's settling against its extracted RC and its noise against kT/C (`make proofs`, after the sign-off runs) |
 | `benches/` | the storage cell's six lone-cell benches (one source each, `NAME.sp`, written for each kit as an xschem testbench `benches/KIT/NAME.sch` by `make benches`, which the build netlists into the decks that `signoff` runs), the primitives' two ngspice benches, and the short runs of the second review |
+| `cace/KIT/` | the storage cell's CACE datasheet (`pipeline_cell.yaml`), its testbench templates, corner library and ngspice set-up, written by `make cace` from the locked limits and the bench sources; `cace/scripts/` holds the datasheets' post-processing. `make datasheets` (`elmpac/datasheets.py`) runs them, and `make cace-check` holds CACE's transfer at tt against `signoff sim` (see `docs/datasheets.md`) |
 | `elmpac/schematic.py` | xschem schematics and the storage cell's symbol from the sizes tables, apart from the layout code, and their netlists, which xschem writes (`make schematics KIT=...` rewrites `xschem/KIT/`; see `docs/schematics.md`) |
 | `xschem/KIT/` | the generated schematics, the storage cell's symbol and an xschemrc, committed; CI fails when they differ from what the build writes |
 | `elmpac/sizing.py`, `elmpac/devices.py`, `elmpac/study.py` | hand sizing of the storage cell's switches, the device figures per um that it reads (`python -m elmpac.sizing devices KIT`), and the study that simulates candidates alone and on a channel row and writes the sizes table (`python -m elmpac.sizing study KIT`, about 15 minutes for SG13G2 and 36 for SKY130, not run in CI); `estimate`, `figures`, `checks` and `deadzone KIT [--simulate]` print hand estimates, the device figures, the check table beside them and the slow corner's dead zone |
