@@ -2,7 +2,7 @@
 
 Each kit gets cace/KIT/pipeline_cell.yaml (a parameter for each locked cell row and the project's read row, at
 the row's limit and corners), its testbench templates (the testbenches of elmpac.benches with CACE's models,
-cell netlist and result file added), corners.lib (a section for each corner point that a row runs at, as
+cell netlist and result file added), corners.spice (a section for each corner point that a row runs at, as
 signoff builds it) and spiceinit.
 
     python -m elmpac.cace [KIT ...]      writes cace/KIT/
@@ -258,7 +258,7 @@ def setup(kit, bench, seeded):
     """The testbench's third code block: the corner point's section, the seed and the cell's netlist."""
     seed = "CACE{seed}" if seeded else "1"
     return "\n".join([f"* models, supply and temperature of the corner point, and the {CELL} netlist",
-                      f".lib CACE{{root}}/cace/{kit}/corners.lib CACE{{corner}}",
+                      f".lib CACE{{root}}/cace/{kit}/corners.spice CACE{{corner}}",
                       f".option seed={seed}",
                       ".include CACE{DUT_path}"])
 
@@ -320,7 +320,7 @@ def datasheet(kit, table):
                  for port in ports},
         "default_conditions": {"corner": {"display": "Corner", "description":
                                           "corner point: process, supply and temperature (cace/"
-                                          f"{kit}/corners.lib)"}},
+                                          f"{kit}/corners.spice)"}},
         "parameters": {},
     }
     for name, (bench, where, members) in parameters(kit).items():
@@ -392,7 +392,7 @@ def written(kit, table=None, folder=None):
     folder = FOLDER / kit if folder is None else Path(folder)
     header = f"# CACE datasheet of the {kit} storage cell. " + GENERATED.format(kit=kit)
     files = {folder / f"{CELL}.yaml": header + "\n" + dump(datasheet(kit, table)) + "\n",
-             folder / "corners.lib": corners_lib(kit), folder / "spiceinit": spiceinit(kit)}
+             folder / "corners.spice": corners_lib(kit), folder / "spiceinit": spiceinit(kit)}
     for name, (bench, _, members) in parameters(kit).items():
         if bench != "area":
             files[folder / "templates" / f"{name}.sch"] = template(kit, name, bench, members, table)

@@ -1,6 +1,7 @@
 """CACE runs of the storage cell's datasheets, judged by CACE's own summary.
 
     python -m elmpac.datasheets [KIT ...] [--source schematic pex] [-j N]
+    python -m elmpac.datasheets --figures [KIT ...]     copies a few of the last run's plots into docs/datasheets
 
 Each run writes its report (the summary and the plots) into build/cace/KIT/report. The extracted source is the
 netlist that `signoff extract` writes, the one that the sign-off runs simulate, placed where CACE looks for its
@@ -20,6 +21,9 @@ from .cace import CELL, FOLDER, PROJECT
 
 SOURCES = ("schematic", "pex")
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "µ": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
+# the plots of the extracted run that the datasheet documents show, shrunk to this fraction
+DOC_PLOTS = ("transfer_curve", "settling_waveform", "droop_high", "noise_spectrum")
+DOC_SCALE = 0.6
 # CACE skips a layout measurement on the schematic, by design
 SKIPPED_ON_SCHEMATIC = {"magic_area"}
 
@@ -115,17 +119,45 @@ def run_cace(datasheet, source, run_path, jobs, parameters=()):
     return summaries[0].read_text()
 
 
+def figures(kit, folder=None):
+    """The documents' copies of the last extracted run's plots, docs/datasheets/KIT_PLOT.png, shrunk to a
+    palette image."""
+    from PIL import Image
+
+    folder = PROJECT / "docs" / "datasheets" if folder is None else Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in DOC_PLOTS:
+        source = PROJECT / "build" / "cace" / kit / "report" / CELL / "pex" / f"{name}.png"
+        if not source.is_file():
+            raise DatasheetError(f"{source}: no plot; run make datasheets first")
+        with Image.open(source) as image:
+            size = (round(image.width * DOC_SCALE), round(image.height * DOC_SCALE))
+            small = image.convert("RGB").resize(size, Image.LANCZOS).quantize(colors=64)
+            target = folder / f"{kit}_{name}.png"
+            small.save(target, optimize=True)
+            written.append(target)
+    return written
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("kits", nargs="*")
     ap.add_argument("--source", nargs="+", choices=SOURCES, default=list(SOURCES))
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--figures", action="store_true", help="copy the last run's plots into docs/datasheets")
     args = ap.parse_args(argv)
     bad = []
     try:
+        if args.figures:
+            for kit in args.kits or tech.kits():
+                for path in figures(kit):
+                    print(f"datasheets: wrote {path.relative_to(PROJECT)}")
+            return 0
         for kit in args.kits or tech.kits():
             tech.load(kit)
             for source in args.source:
+                shutil.rmtree(PROJECT / "build" / "cace" / kit / "report" / CELL / source, ignore_errors=True)
                 if source == "pex":
                     extracted(kit)
                 text = run_cace(FOLDER / kit / f"{CELL}.yaml", source, PROJECT / "build" / "cace" / kit / "runs" /

@@ -61,7 +61,7 @@ def test_the_corner_points_follow_the_lock(kit):
     assert parameters["droop"]["conditions"]["corner"]["enumerate"] == \
         [f"{name}_temp_{temp}" for name in corners for temp in (27, 70)]
     assert parameters["pedestal"]["conditions"]["seed"]["enumerate"] == list(range(1, 31))
-    library = (cace.FOLDER / kit / "corners.lib").read_text()
+    library = (cace.FOLDER / kit / "corners.spice").read_text()
     for point, (process, vdd, temp, *_) in cace.corner_points(kit).items():
         section = library.split(f".lib {point}\n")[1].split(f".endl {point}")[0]
         assert f".param vdd={vdd:g}\n" in section and f".temp {temp:g}\n" in section

@@ -48,7 +48,7 @@ pins:
 default_conditions:
   corner:
     display: Corner
-    description: "corner point: process, supply and temperature (cace/sg13g2/corners.lib)"
+    description: "corner point: process, supply and temperature (cace/sg13g2/corners.spice)"
 parameters:
   settling:
     display: Settling

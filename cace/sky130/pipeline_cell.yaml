@@ -52,7 +52,7 @@ pins:
 default_conditions:
   corner:
     display: Corner
-    description: "corner point: process, supply and temperature (cace/sky130/corners.lib)"
+    description: "corner point: process, supply and temperature (cace/sky130/corners.spice)"
 parameters:
   settling:
     display: Settling

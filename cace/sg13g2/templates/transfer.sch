@@ -434,6 +434,6 @@ end
 C {code_shown.sym} -400 -700 0 0 {name=setup
 only_toplevel=true
 value="* models, supply and temperature of the corner point, and the pipeline_cell netlist
-.lib CACE\{root\}/cace/sg13g2/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/sg13g2/corners.spice CACE\{corner\}
 .option seed=1
 .include CACE\{DUT_path\}"}
