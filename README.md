@@ -35,7 +35,7 @@ packages it uses and runs `make test` with an empty `HOME`.
 | `elmpac/ci.py` | CI's sign-off step and its verdict |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |
-| `docs/` | the review table, the kits, the primitives, the schematics (with each kit's storage cell drawn by xschem), the sizing study, the settling runs at crossed corners |
+| `docs/` | the review table, the kits, the primitives, the schematics (with each kit's storage cell drawn by xschem), the sizing study, the settling runs at crossed corners, and the storage cell's datasheets (`pipeline_cell_KIT.md`, with `datasheets.md` on how CACE makes them) |
 
 The locked limits under `signoff/*.limits.toml` are copies and are never edited. They are refreshed with
 `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.
