@@ -185,32 +185,44 @@ def netlist(kit, folder, rcfile, out, names=CELL_BENCHES):
     return paths
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def update(files, check=False):
+    """Writes each {path: text}, or with check writes nothing and returns the paths, relative to the project,
+    whose file is missing or differs."""
+    stale = []
+    for path, wanted in files.items():
+        if check:
+            if not path.is_file() or path.read_text() != wanted:
+                stale.append(str(path.relative_to(PROJECT)))
+        else:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(wanted)
+    return stale
+
+
+def command(argv, doc, written_of, name, what, errors=(tech.KitError,)):
+    """The command line shared by the generators: write every kit's files (written_of(kit)), or with --check
+    exit 1 naming those that differ."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
     ap.add_argument("kits", nargs="*")
-    ap.add_argument("--check", action="store_true", help="compare the written benches, write nothing")
+    ap.add_argument("--check", action="store_true", help="compare the written files, write nothing")
     args = ap.parse_args(argv)
     try:
         kits = args.kits or tech.kits()
         for kit in kits:
             tech.load(kit)
-        stale = []
-        for kit in kits:
-            for path, wanted in written(kit).items():
-                if args.check:
-                    if not path.is_file() or path.read_text() != wanted:
-                        stale.append(str(path.relative_to(PROJECT)))
-                else:
-                    path.parent.mkdir(exist_ok=True)
-                    path.write_text(wanted)
-    except tech.KitError as error:
-        print(f"benches: {error}", file=sys.stderr)
+        stale = [path for kit in kits for path in update(written_of(kit), args.check)]
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 2
     if stale:
-        print("benches: written testbenches differ from their source; run python -m elmpac.benches: "
-              + ", ".join(stale), file=sys.stderr)
+        print(f"{name}: written {what} differ from their source; run python -m elmpac.{name}: " + ", ".join(stale),
+              file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return command(argv, __doc__, written, "benches", "testbenches")
 
 
 if __name__ == "__main__":

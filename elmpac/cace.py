@@ -9,8 +9,6 @@ signoff builds it) and spiceinit.
     python -m elmpac.cace --check        exits 1 when a written file differs from what this writes
 """
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -400,30 +398,7 @@ def written(kit, table=None, folder=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("kits", nargs="*")
-    ap.add_argument("--check", action="store_true", help="compare the written files, write nothing")
-    args = ap.parse_args(argv)
-    try:
-        kits = args.kits or tech.kits()
-        stale = []
-        for kit in kits:
-            tech.load(kit)
-            for path, wanted in written(kit).items():
-                if args.check:
-                    if not path.is_file() or path.read_text() != wanted:
-                        stale.append(str(path.relative_to(PROJECT)))
-                else:
-                    path.parent.mkdir(parents=True, exist_ok=True)
-                    path.write_text(wanted)
-    except (tech.KitError, OSError, KeyError) as error:
-        print(f"cace: {error}", file=sys.stderr)
-        return 2
-    if stale:
-        print("cace: written files differ from their sources; run python -m elmpac.cace: " + ", ".join(stale),
-              file=sys.stderr)
-        return 1
-    return 0
+    return benches.command(argv, __doc__, written, "cace", "files", (tech.KitError, OSError, KeyError))
 
 
 if __name__ == "__main__":
