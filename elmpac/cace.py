@@ -102,7 +102,7 @@ def parameters(kit):
 # corners
 
 def corner_points(kit):
-    """{point: (process, vdd, temp, res, cap, mismatch)} for every point that a row runs at."""
+    """{point: (process, vdd, temp, res, cap, hbt, mismatch)} for every point that a row runs at."""
     limits = tech.read(PROJECT / "signoff" / f"pipeline_{kit}.limits.toml")
     corners = {entry["name"]: entry for entry in limits.get("corner", [])}
     found = {}
@@ -117,14 +117,18 @@ def corner_points(kit):
                 raise CaceError(f"row {row['name']}: no corner {base}")
             entry = corners[base]
             found[point] = (entry["process"], float(entry["vdd"]), float(temp) if temp else float(entry["temp"]),
-                            entry.get("res"), entry.get("cap"), point == "tt_mismatch")
+                            entry.get("res"), entry.get("cap"), entry.get("hbt"), point == "tt_mismatch")
     return found
 
 
-def _sky130_models(process, res, cap, mismatch):
-    res_part = {None: "nom", "high": "high", "low": "low"}[res]
-    cap_part = {None: "nom", "high": "high", "low": "low"}[cap]
-    rescap = f"res_{ {'nom': 'typical'}.get(res_part, res_part)}__cap_{ {'nom': 'typical'}.get(cap_part, cap_part)}"
+# the SKY130 parameter files name the nominal corner nom, the discrete rescap files typical
+SKY130_PARAMETERS = {None: "nom", "high": "high", "low": "low"}
+SKY130_RESCAP = {None: "typical", "high": "high", "low": "low"}
+
+
+def _sky130_models(process, res, cap, hbt, mismatch):
+    res_part, cap_part = SKY130_PARAMETERS[res], SKY130_PARAMETERS[cap]
+    rescap = f"res_{SKY130_RESCAP[res]}__cap_{SKY130_RESCAP[cap]}"
     return [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
             ".param process_mc_factor=1", ".param mismatch_factor=1",
             f".include continuous/parameters_fet_{process}.spice",
@@ -136,13 +140,13 @@ def _sky130_models(process, res, cap, mismatch):
             f".include rescap/{rescap}.spice", f".include rescap/{rescap}__lin.spice"]
 
 
-def _sg13g2_models(process, res, cap, mismatch):
+def _sg13g2_models(process, res, cap, hbt, mismatch):
     tail = "_mismatch" if mismatch else ""
-    res, cap = res or "typ", cap or "typ"
+    res, cap, hbt = res or "typ", cap or "typ", hbt or "typ"
     diode = process if process in ("tt", "ss", "ff") else "tt"
     return [f".lib cornerMOSlv.lib mos_{process}{tail}", f".lib cornerMOShv.lib mos_{process}{tail}",
             f".lib cornerRES.lib res_{res}{tail}", f".lib cornerCAP.lib cap_{cap}{tail}",
-            f".lib cornerHBT.lib hbt_{res}{tail}", f".lib cornerDIO.lib dio_{diode}",
+            f".lib cornerHBT.lib hbt_{hbt}{tail}", f".lib cornerDIO.lib dio_{diode}",
             ".include sg13g2_bondpad.lib"]
 
 
@@ -155,10 +159,10 @@ def corners_lib(kit):
     lines = [f"* Corner points of the {kit} storage cell's CACE datasheet, one section each. "
              + GENERATED.format(kit=kit),
              "* The model files are found on the sourcepath that the spiceinit beside this file sets."]
-    for point, (process, vdd, temp, res, cap, mismatch) in corner_points(kit).items():
+    for point, (process, vdd, temp, res, cap, hbt, mismatch) in corner_points(kit).items():
         where = ", ".join(part for part in (process, f"{vdd:g} V", f"{temp:g} C", res and f"res {res}",
                                             cap and f"cap {cap}", mismatch and "mismatch") if part)
-        lines += ["", f"* {where}", f".lib {point}", *MODELS[kit](process, res, cap, mismatch),
+        lines += ["", f"* {where}", f".lib {point}", *MODELS[kit](process, res, cap, hbt, mismatch),
                   f".param vdd={vdd:g}", f".temp {temp:g}", f".endl {point}"]
     return "\n".join(lines) + "\n"
 
@@ -252,7 +256,7 @@ def scalars(bench, members):
     return found
 
 
-def setup(kit, bench, seeded):
+def setup(kit, seeded):
     """The testbench's third code block: the corner point's section, the seed and the cell's netlist."""
     seed = "CACE{seed}" if seeded else "1"
     return "\n".join([f"* models, supply and temperature of the corner point, and the {CELL} netlist",
@@ -266,7 +270,7 @@ def template(kit, name, bench, members, table):
     comment = (f"* CACE template of the {bench} testbench of the storage cell, {kit}, for the {name} parameter. "
                + GENERATED.format(kit=kit).replace("Written", "written") + f"\n* Its code is benches/{bench}.sp.")
     seeded = any(row["samples"] for row in members)
-    return benches.testbench(kit, bench, table, setup=setup(kit, bench, seeded),
+    return benches.testbench(kit, bench, table, setup=setup(kit, seeded),
                              results=results_code(bench, scalars(bench, members)), comment=comment)
 
 
