@@ -71,13 +71,9 @@ def build(kit, out, cells=None, table=None):
             write_cell(tech, table, name, stage)
         schematic.write(kit, stage / "xschem", table if given else None)
         schematic.netlist(kit, stage / "xschem", names, stage / "netlist")
-        for path, text in benches.written(kit, table, stage / "benches").items():
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
+        benches.update(benches.written(kit, table, stage / "benches"))
         benches.netlist(kit, stage / "benches", stage / "xschem" / "xschemrc", stage / "benches")
-        for path, text in cace.written(kit, table, stage / "cace").items():
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
+        benches.update(cace.written(kit, table, stage / "cace"))
         if cells is None:
             if out.exists():
                 shutil.rmtree(out)
