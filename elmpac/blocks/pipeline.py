@@ -28,6 +28,25 @@ def ports(table):
     return PORTS + ([PWELL_PORT] if table.get("isolated_pwell", False) else [])
 
 
+CHANNELS, COLUMNS = 8, 16
+COLUMN_LINES = ("wen", "wen_b", "ren", "ren_b")
+
+
+def slice_ports(table):
+    """The slice's ports: the channel buses by channel, the column enables by column, then the supplies."""
+    found = [f"{name}[{row}]" for name in ("wbus", "rbus") for row in range(CHANNELS)]
+    found += [f"{name}[{column}]" for name in COLUMN_LINES for column in range(COLUMNS)]
+    return found + ["vdd", "vss"] + ([PWELL_PORT] if table.get("isolated_pwell", False) else [])
+
+
+def slice_nets(table, row, column):
+    """{cell port: slice net} of the cell in channel row and column column."""
+    nets = {port: port for port in ports(table)}
+    nets.update({name: f"{name}[{row}]" for name in ("wbus", "rbus")})
+    nets.update({name: f"{name}[{column}]" for name in COLUMN_LINES})
+    return nets
+
+
 def devices(table):
     """The cell's devices as (name, kind, drain, gate, source, body, sizes key), from its sizes entry. The layout,
     the schematic and the sizing study all take them from here.
