@@ -31,7 +31,7 @@ def pipeline_cell(tech, table, layout):
     return primitive_cells.TestCell(drawn.shapes.write(tech, layout, "pipeline_cell"), drawn.box)
 
 
-CELLS = {"pipeline_cell": pipeline_cell, **primitive_cells.CELLS}
+CELLS = {"pipeline_cell": pipeline_cell, "pipeline_slice": pipeline.draw_slice, **primitive_cells.CELLS}
 
 
 def um(box):

@@ -11,10 +11,12 @@ The buses keep moving while the cell holds, so vss lines on the bus conductor ru
 each bus, over the whole width of the cell, and take the wiring's share of the coupling to st.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+
+import klayout.db as db
 
 from ..geometry import Box, Pin, Shapes, centered
-from ..primitives import mim, mos, tgate, via
+from ..primitives import mim, mos, tgate, tiler, via
 from ..primitives import ring as ring_module
 from ..primitives.ring import half, tap, tap_width
 
@@ -880,3 +882,153 @@ def draw_nwell(tech, shapes, wells, width, height, hole):
         outer = hole.grow(tech.rule("deep_nwell_hole_enclosure") + tech.rule("nwell_deep_nwell_enclosure"))
         if 0 < outer.bottom < near:
             shapes.add("nwell", Box(outer.left, 0, outer.right, outer.top))
+
+
+# The 8 x 16 slice
+#
+# The array's four outer edges all show the storage cell's left or bottom edge, because the tiler mirrors every
+# odd column and row and both counts are even. The dummy plates and every clearance below are therefore taken
+# from those two edges of the cell.
+
+@dataclass
+class Slice:
+    cell: object        # the KLayout top cell
+    box: Box
+    rings: list         # the substrate ring, then the n-well ring around it
+    pins: list          # every port, reaching the boundary where it is a signal
+
+
+def draw_slice(tech, sizes, layout, name="pipeline_slice"):
+    """The slice as a top cell of layout, with the storage cell as its one subcell; the lower left corner of its
+    boundary is at (0, 0)."""
+    unit = draw(tech, sizes)
+    subcell = Shapes(boxes=unit.shapes.boxes).write(tech, layout, "pipeline_cell")
+    first, bus, cross = tech.first_conductor, tech.bus_conductor, tech.crossing_conductor
+    bottom_metal, top_metal = tech.mim["bottom"], tech.mim["top"]
+    width, height = COLUMNS * unit.box.width, CHANNELS * unit.box.height
+    placed = tiler.places(unit.box, CHANNELS, COLUMNS)
+    columns = {place.column: {line: _moved(unit.pins[line].box, place) for line in unit.pins
+                              if unit.pins[line].conductor == cross} for place in placed if place.row == 0}
+    channels = {place.row: {line: _moved(unit.pins[line].box, place) for line in ("wbus", "rbus")}
+                for place in placed if place.column == 0}
+    shapes = Shapes()
+
+    # dummy plates where the mirrored neighbours' plates would be, their top conductor clear of the cells'
+    plate = unit.mim.plate
+    cell_top = [box for box in unit.shapes.boxes[top_metal]]
+    reach = min([plate.left + min(box.left for box in cell_top), plate.bottom + min(box.bottom for box in cell_top)])
+    clear = max(0, tech.snap_up(tech.rule("space", top_metal) - reach))
+    dummies = mim.dummy_frame(tech, shapes, Box(-plate.left, -plate.bottom, width + plate.left, height + plate.bottom),
+                              clear)
+
+    # supply straps below and above the array, vdd nearest
+    supplies = ["vdd"] + ([PWELL_PORT] if PWELL_PORT in unit.pins else [])
+    link = via.stack(tech, Shapes(), 0, 0, bus, cross)
+    strap = max(link[bus].height, 2 * mos.line_height(tech))
+    bus_space = tech.rule("space", bus)
+    offsets = {supply: bus_space + index * (strap + bus_space) for index, supply in enumerate(supplies)}
+    straps_depth = bus_space + len(supplies) * (strap + bus_space)
+
+    # the substrate ring clear of the dummies, the straps and the cells' wells
+    tap_size = tap_width(tech)
+    tie = via.stack(tech, Shapes(), 0, 0, first, bottom_metal, top_pad=False)
+    overhang = max(0, max(pad.height for metal, pad in tie.items() if metal != bottom_metal) // 2 - tap_size // 2)
+    least = max(tech.rule("nwell_ptap_space"), tech.rule("diffusion_space"), tech.rule("implant_space"))
+    depth_x = tech.snap_up(max(-dummies.left, least))
+    depth_y = tech.snap_up(max(-dummies.bottom, least, straps_depth + bus_space + overhang))
+    substrate = ring_module.substrate_ring(tech, shapes, Box(0, 0, width, height).grow(depth_x, depth_y))
+
+    # the n-well ring outside it, its well clear of the substrate ring's taps and of the cells' wells
+    enclosure = tech.rule("nwell_ntap_enclosure")
+    extra = tech.snap_up((max(tap_size + 2 * enclosure, tech.rule("nwell_width")) - tap_size) // 2)
+    gap = max(extra + tech.rule("nwell_ptap_space"), tech.rule("diffusion_space"),
+              2 * tech.rule("implant_tap_enclosure"))
+    wells = unit.shapes.boxes.get("nwell", [])
+    deep = unit.shapes.boxes.get("deep_nwell", [])
+    for depth, near_well, near_deep in ((depth_x, [box.left for box in wells], [box.left for box in deep]),
+                                        (depth_y, [box.bottom for box in wells], [box.bottom for box in deep])):
+        reached = depth + tap_size - extra
+        if near_well:
+            gap = max(gap, tech.rule("nwell_space") - reached - min(near_well))
+        if near_deep:
+            gap = max(gap, tech.rule("deep_nwell_nwell_space") - reached - min(near_deep))
+    nwell = ring_module.nwell_ring(tech, shapes, substrate.outer.grow(tech.snap_up(gap)))
+    boundary = nwell.outer.grow(extra + half(tech, tech.rule("nwell_space")))
+
+    # the bottom plate's sheet on to the substrate ring, which is tied up to it along its top and right sides
+    outer = substrate.outer.grow(max(0, max(tie[bottom_metal].width, tie[bottom_metal].height) // 2 - tap_size // 2))
+    for piece in (Box(outer.left, outer.bottom, outer.right, 0), Box(outer.left, height, outer.right, outer.top),
+                  Box(outer.left, 0, 0, height), Box(width, 0, outer.right, height)):
+        shapes.add(bottom_metal, piece)
+    for column in range(COLUMNS):
+        x = tech.snap_down((2 * column + 1) * unit.box.width // 2)
+        via.stack(tech, shapes, x, substrate.inner.top + tap_size // 2, first, bottom_metal, top_pad=False)
+    for row in range(CHANNELS):
+        y = tech.snap_down((2 * row + 1) * unit.box.height // 2)
+        via.stack(tech, shapes, substrate.inner.right + tap_size // 2, y, first, bottom_metal, top_pad=False,
+                  horizontal=False)
+
+    # the straps, each joined to its column lines, and vdd's to the n-well ring at both ends
+    pins = []
+    for side in ("bottom", "top"):
+        for supply in supplies:
+            offset = offsets[supply]
+            low = -offset - strap if side == "bottom" else height + offset
+            centre = low + strap // 2
+            xs = [lines[supply].center[0] for lines in columns.values()]
+            if supply == "vdd":
+                left, right = nwell.outer.left + tap_size // 2, nwell.outer.right - tap_size // 2
+                for x in (left, right):
+                    via.stack(tech, shapes, x, centre, first, bus)
+                span = Box(left, low, right, low + strap)
+            else:
+                span = Box(min(xs) - link[bus].width, low, max(xs) + link[bus].width, low + strap)
+            shapes.add(bus, span)
+            for lines in columns.values():
+                line = lines[supply]
+                pad = via.stack(tech, shapes, line.center[0], centre, bus, cross)[cross]
+                if side == "bottom":
+                    shapes.add(cross, Box(line.left, pad.bottom, line.right, 0))
+                else:
+                    shapes.add(cross, Box(line.left, height, line.right, pad.top))
+            if side == "bottom":
+                pins.append(Pin(supply, bus, span, (xs[0], centre)))
+    pins.append(Pin("vss", bottom_metal, Box(outer.left, outer.bottom, outer.right, 0),
+                    (unit.box.width // 2, outer.bottom // 2)))
+
+    # channel buses out to the left edge, column enables out to the bottom edge
+    for row, lines in channels.items():
+        for line_name, line in lines.items():
+            wire = shapes.add(bus, Box(boundary.left, line.bottom, 0, line.top))
+            pins.append(Pin(f"{line_name}[{row}]", bus, wire, (boundary.left + tech.grid * 20, wire.center[1])))
+    for column, lines in columns.items():
+        for line_name in COLUMN_LINES:
+            line = lines[line_name]
+            wire = shapes.add(cross, Box(line.left, boundary.bottom, line.right, 0))
+            pins.append(Pin(f"{line_name}[{column}]", cross, wire, (wire.center[0], boundary.bottom + tech.grid * 20)))
+
+    # everything moved so that the boundary starts at (0, 0)
+    dx, dy = -boundary.left, -boundary.bottom
+    for pin in pins:
+        shapes.label_pin(pin)
+    moved = shapes.transformed(lambda box: box.moved(dx, dy))
+    box = boundary.moved(dx, dy)
+    moved.add("boundary", box)
+    top = moved.write(tech, layout, name)
+    shift = db.Trans(db.Vector(dx, dy))
+    for place in placed:
+        top.insert(db.CellInstArray(subcell.cell_index(), shift * tiler.transform(place)))
+    if "deep_nwell" in unit.shapes.boxes:
+        tiler.close_gaps(top, layout.layer(*tech.layer("deep_nwell")), tech.rule("deep_nwell_space"))
+    rings = [replace(guard, inner=guard.inner.moved(dx, dy), outer=guard.outer.moved(dx, dy))
+             for guard in (substrate, nwell)]
+    pins = [Pin(pin.name, pin.conductor, pin.box.moved(dx, dy), (pin.spot[0] + dx, pin.spot[1] + dy))
+            for pin in pins]
+    return Slice(top, box, rings, sorted(pins, key=lambda pin: slice_ports(unit.sizes).index(pin.name)))
+
+
+def _moved(box, place):
+    """Where a box of the cell lands in the array."""
+    x1, y1 = tiler.point(place, box.left, box.bottom)
+    x2, y2 = tiler.point(place, box.right, box.top)
+    return Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))

@@ -72,41 +72,47 @@ def contact_inset(tech, clearance):
 
 def dummy_ring(tech, shapes, plate):
     """Dummy plates around plate at the MIM spacing, as narrow as the kit allows, each tied to the bottom plate.
+    Returns the box that the bottom plate must cover."""
+    return dummy_frame(tech, shapes, plate.grow(tech.rule("space", "mim")))
+
+
+def dummy_frame(tech, shapes, inner, clear=0):
+    """Dummy plates in a frame just outside inner, each tied to the bottom plate.
 
     Each dummy's contacts are covered by the top conductor, which reaches outward over a row of cuts down to the
-    bottom plate. The top conductor never comes nearer the live plate than the dummy's inner edge, so the
-    contacts keep the top conductor's enclosure from that edge. Returns the box that the bottom plate must cover.
+    bottom plate. The top conductor stays clear beyond inner, so the contacts keep the top conductor's enclosure
+    from that edge, and the dummy is widened to hold them. Returns the box that the bottom plate must cover.
     """
     cut = tech.mim["top_cut"]
     size, inset = tech.rule("size", cut), tech.rule("cut_enclosure", "mim")
     above, below = tech.rule("above_enclosure", cut), tech.rule("below_enclosure", cut)
-    near = max(inset, above)
+    near = clear + max(inset, above)
     width = tech.snap_up(max(tech.rule("width", "mim"), size + inset + near))
     space = tech.rule("space", "mim")
-    clear = max(tech.rule("cut_space", "mim", absent=0), below)
-    reach = width + clear + size + max(above, tech.rule("below_end", cut))
+    gap = max(tech.rule("cut_space", "mim", absent=0), below)
+    reach = width - clear + gap + size + max(above, tech.rule("below_end", cut))
     reach = max(reach, tech.rule("width", tech.mim["top"]))
-    inner = plate.grow(space)
     outer = inner.grow(width)
-    down = outer.grow(clear + size // 2)
+    down = outer.grow(gap + size // 2)
+    top_inner = inner.grow(clear)
     sides = [
         # dummy plate, its contact band, the row of cuts down, the top conductor
         (Box(outer.left, outer.bottom, outer.right, inner.bottom),
          Box(outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - near),
          Box(outer.left + inset, down.bottom - size // 2, outer.right - inset, down.bottom + size // 2),
-         Box(inner.left - reach, inner.bottom - reach, inner.right + reach, inner.bottom)),
+         Box(top_inner.left - reach, top_inner.bottom - reach, top_inner.right + reach, top_inner.bottom)),
         (Box(outer.left, inner.top, outer.right, outer.top),
          Box(outer.left + inset, inner.top + near, outer.right - inset, outer.top - inset),
          Box(outer.left + inset, down.top - size // 2, outer.right - inset, down.top + size // 2),
-         Box(inner.left - reach, inner.top, inner.right + reach, inner.top + reach)),
+         Box(top_inner.left - reach, top_inner.top, top_inner.right + reach, top_inner.top + reach)),
         (Box(outer.left, inner.bottom + space, inner.left, inner.top - space),
          Box(outer.left + inset, inner.bottom + space + inset, inner.left - near, inner.top - space - inset),
          Box(down.left - size // 2, inner.bottom + space + inset, down.left + size // 2, inner.top - space - inset),
-         Box(inner.left - reach, inner.bottom - reach, inner.left, inner.top + reach)),
+         Box(top_inner.left - reach, top_inner.bottom - reach, top_inner.left, top_inner.top + reach)),
         (Box(inner.right, inner.bottom + space, outer.right, inner.top - space),
          Box(inner.right + near, inner.bottom + space + inset, outer.right - inset, inner.top - space - inset),
          Box(down.right - size // 2, inner.bottom + space + inset, down.right + size // 2, inner.top - space - inset),
-         Box(inner.right, inner.bottom - reach, inner.right + reach, inner.top + reach)),
+         Box(top_inner.right, top_inner.bottom - reach, top_inner.right + reach, top_inner.top + reach)),
     ]
     for dummy, band, row, top in sides:
         shapes.add("mim", dummy)
@@ -114,5 +120,5 @@ def dummy_ring(tech, shapes, plate):
         cut_array(tech, shapes, cut, band, **({"rows": 1} if lying else {"columns": 1}))
         cut_array(tech, shapes, cut, row, **({"rows": 1} if lying else {"columns": 1}))
         shapes.add(tech.mim["top"], top)
-    bottom = max(tech.rule("bottom_enclosure", "mim"), clear + size + below, reach - width)
+    bottom = max(tech.rule("bottom_enclosure", "mim"), gap + size + below, reach - width + clear)
     return outer.grow(bottom)
