@@ -1,11 +1,12 @@
-"""xschem schematics of the cells and the storage cell's symbol, written from the sizes table apart from the
-layout code, and the netlists that xschem writes from them with the kit's own set-up.
+"""xschem schematics of the cells and the symbols of the storage cell and the slice, written from the sizes table
+apart from the layout code, and the netlists that xschem writes from them with the kit's own set-up.
 
     python -m elmpac.schematic sky130 sg13g2       rewrite xschem/KIT/ (make schematics KIT=...)
     python -m elmpac.schematic sky130 --svg CELL   draw xschem/KIT/CELL.sch as docs/KIT_CELL.svg (make pictures)
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -26,8 +27,10 @@ OUTPUTS = {"rbus"}
 SUPPLIES = {"vdd", "vss", "vpw"}
 # one xschem run may take this many seconds
 XSCHEM_SECONDS = 120
-# the pins of the storage cell's symbol: inputs on the left, the rest on the right, this far apart
+# the pins of a cell's symbol: inputs on the left, the rest on the right, this far apart
 SYMBOL_PITCH = 20
+# about the width of one character of a pin name (size 0.2) as xschem draws it
+SYMBOL_CHARACTER = 10
 
 
 def header(kit, source, what):
@@ -169,8 +172,8 @@ def _spine(sheet, xs, net):
 
 
 def _direction(port):
-    """A port's pin direction; an indexed port (wbus0) takes that of its name."""
-    base = re.sub(r"\d+$", "", port)
+    """A port's pin direction; an indexed port (wbus0, wbus[0]) takes that of its name."""
+    base = re.sub(r"(\[\d+\]|\d+)$", "", port)
     return "out" if base in OUTPUTS else "inout" if base in SUPPLIES else "in"
 
 
@@ -277,39 +280,79 @@ def prim_dummies(kit, table=None):
                       "the row's device; its end dummies are all on vss")
 
 
+def _half_width(names):
+    """Half the width of a symbol's box: 60, or wider where the longest names of its two sides would meet."""
+    left = max((len(name) for name in names if _direction(name) == "in"), default=0)
+    right = max((len(name) for name in names if _direction(name) != "in"), default=0)
+    return max(60, 10 * math.ceil((SYMBOL_CHARACTER * (left + right) / 2 + 10) / 10))
+
+
 def cell_pin_places(names):
-    """Where each pin of the storage cell's symbol lies: inputs down the left side, the rest down the right."""
-    left = [name for name in names if name not in OUTPUTS | SUPPLIES]
-    right = [name for name in names if name in OUTPUTS | SUPPLIES]
-    places = {name: (-80, SYMBOL_PITCH * index) for index, name in enumerate(left)}
-    places.update({name: (80, SYMBOL_PITCH * index) for index, name in enumerate(right)})
+    """Where each pin of a cell's symbol lies: inputs down the left side, the rest down the right, 20 outside the
+    box."""
+    left = [name for name in names if _direction(name) == "in"]
+    right = [name for name in names if _direction(name) != "in"]
+    reach = _half_width(names) + 20
+    places = {name: (-reach, SYMBOL_PITCH * index) for index, name in enumerate(left)}
+    places.update({name: (reach, SYMBOL_PITCH * index) for index, name in enumerate(right)})
     return places
 
 
-def pipeline_cell_symbol(kit, table=None):
-    """The storage cell's symbol, its pins in the cell's port order, for the tiler, the slice and the benches."""
-    tech, entry_table, source = _table(kit, table)
-    from .blocks.pipeline import ports
-    names = ports(entry_table["pipeline_cell"])
+def _symbol(names, comment):
+    """A box with the given ports as pins, numbered in their order, placed by cell_pin_places."""
     places = cell_pin_places(names)
+    half = _half_width(names)
     bottom = SYMBOL_PITCH * max(len([n for n in names if places[n][0] < 0]),
                                 len([n for n in names if places[n][0] > 0]))
-    shapes = [f"L 4 -60 -20 60 -20 {{}}", f"L 4 60 -20 60 {bottom:g} {{}}", f"L 4 60 {bottom:g} -60 {bottom:g} {{}}",
-              f"L 4 -60 {bottom:g} -60 -20 {{}}"]
+    shapes = [f"L 4 {-half} -20 {half} -20 {{}}", f"L 4 {half} -20 {half} {bottom:g} {{}}",
+              f"L 4 {half} {bottom:g} {-half} {bottom:g} {{}}", f"L 4 {-half} {bottom:g} {-half} -20 {{}}"]
     for number, name in enumerate(names, start=1):
         x, y = places[name]
         direction = _direction(name)
-        inner = -60 if x < 0 else 60
+        inner = -half if x < 0 else half
         shapes.append(f"L 4 {x:g} {y:g} {inner:g} {y:g} {{}}")
         shapes.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} "
                       f"{{name={name} dir={direction} sim_pinnumber={number}}}")
         if x < 0:
-            shapes.append(f"T {{{name}}} -55 {y - 6:g} 0 0 0.2 0.2 {{}}")
+            shapes.append(f"T {{{name}}} {5 - half} {y - 6:g} 0 0 0.2 0.2 {{}}")
         else:
-            shapes.append(f"T {{{name}}} 55 {y - 6:g} 0 1 0.2 0.2 {{}}")
-    shapes += [f"T {{@symname}} 0 {bottom + 5:g} 0 0 0.3 0.3 {{hcenter=true}}", "T {@name} -60 -40 0 0 0.25 0.25 {}"]
+            shapes.append(f"T {{{name}}} {half - 5} {y - 6:g} 0 1 0.2 0.2 {{}}")
+    shapes += [f"T {{@symname}} 0 {bottom + 5:g} 0 0 0.3 0.3 {{hcenter=true}}",
+               f"T {{@name}} {-half} -40 0 0 0.25 0.25 {{}}"]
     kind = 'type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"'
-    return Sheet().write(header(kit, source, "pipeline_cell symbol"), kind, shapes)
+    return Sheet().write(comment, kind, shapes)
+
+
+def pipeline_cell_symbol(kit, table=None):
+    """The storage cell's symbol, its pins in the cell's port order, for the tiler, the slice and the benches."""
+    _, entry_table, source = _table(kit, table)
+    from .blocks.pipeline import ports
+    return _symbol(ports(entry_table["pipeline_cell"]), header(kit, source, "pipeline_cell symbol"))
+
+
+def pipeline_slice_symbol(kit, table=None):
+    """The slice's symbol, its pins in the slice's port order, for the slice benches."""
+    _, entry_table, source = _table(kit, table)
+    from .blocks.pipeline import slice_ports
+    return _symbol(slice_ports(entry_table["pipeline_cell"]), header(kit, source, "pipeline_slice symbol"))
+
+
+def _array(cell, rows, columns, nets, name):
+    """A sheet with the storage cell placed by its symbol in rows (channels) and columns, each pin of the cell in
+    row and column wired to a label of nets(row, column)[port], or of the port itself where that has none."""
+    places = cell_pin_places(cell)
+    sheet = Sheet()
+    for row in range(rows):
+        for column in range(columns):
+            x, y = 400 * column, 300 * row
+            joined = nets(row, column)
+            sheet.instance("pipeline_cell.sym", x, y, {"name": name(row, column)})
+            for port in cell:
+                px, py = places[port]
+                outer = px - 20 if px < 0 else px + 20
+                sheet.wire(x + px, y + py, x + outer, y + py, joined.get(port, port))
+                sheet.label(x + outer, y + py, joined.get(port, port), right=px > 0)
+    return sheet
 
 
 def prim_tiler(kit, table=None):
@@ -319,24 +362,32 @@ def prim_tiler(kit, table=None):
     tech, entry_table, source = _table(kit, table)
     rows, columns = TILE
     cell = cell_ports(entry_table["pipeline_cell"])
-    places = cell_pin_places(cell)
-    sheet = Sheet()
-    for row in range(rows):
-        for column in range(columns):
-            x, y = 400 * column, 300 * row
-            nets = {"wbus": f"wbus{row}", "rbus": f"rbus{row}",
-                    **{name: f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b")}}
-            sheet.instance("pipeline_cell.sym", x, y, {"name": f"x{row}{column}"})
-            for port in cell:
-                px, py = places[port]
-                outer = px - 20 if px < 0 else px + 20
-                sheet.wire(x + px, y + py, x + outer, y + py, nets.get(port, port))
-                sheet.label(x + outer, y + py, nets.get(port, port), right=px > 0)
+
+    def nets(row, column):
+        return {"wbus": f"wbus{row}", "rbus": f"rbus{row}",
+                **{name: f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b")}}
+
+    sheet = _array(cell, rows, columns, nets, lambda row, column: f"x{row}{column}")
     names = [f"{name}{row}" for name in ("wbus", "rbus") for row in range(rows)]
     names += [f"{name}{column}" for name in ("wen", "wen_b", "ren", "ren_b") for column in range(columns)]
     names += [name for name in ("vdd", "vss", "vpw") if name in cell]
     _pins(sheet, names, -300, 0)
     return sheet.write(header(kit, source, "prim_tiler"))
+
+
+def pipeline_slice(kit, table=None):
+    """The 8 x 16 slice: the storage cell by its symbol in every channel (row) and column, on its channel's buses
+    and its column's enables, and named by its place (xr3c12 is channel 3, column 12). The dummy MIM ring has both
+    plates on vss, which LVS drops, so it is left out."""
+    from .blocks.pipeline import CHANNELS, COLUMNS, ports, slice_nets, slice_ports
+    _, entry_table, source = _table(kit, table)
+    cell_table = entry_table["pipeline_cell"]
+    sheet = _array(ports(cell_table), CHANNELS, COLUMNS, lambda row, column: slice_nets(cell_table, row, column),
+                   lambda row, column: f"xr{row}c{column}")
+    _pins(sheet, slice_ports(cell_table), -300, 0)
+    sheet.text(f"pipeline_slice ({kit}), {CHANNELS} channels by {COLUMNS} columns. The dummy MIM ring has both "
+               "plates on vss and is not drawn.", -300, -140, 0.5)
+    return sheet.write(header(kit, source, "pipeline_slice"))
 
 
 def xschemrc(kit, table=None):
@@ -353,10 +404,11 @@ def xschemrc(kit, table=None):
 
 SCHEMATICS = {"pipeline_cell": pipeline_cell, "prim_tgate": prim_tgate, "prim_mim": prim_mim,
               "prim_ring_substrate": prim_ring_substrate, "prim_ring_nwell": prim_ring_nwell,
-              "prim_dummies": prim_dummies, "prim_tiler": prim_tiler}
+              "prim_dummies": prim_dummies, "prim_tiler": prim_tiler, "pipeline_slice": pipeline_slice}
 # every file of a kit's xschem folder, and what writes it
 FILES = {**{f"{name}.sch": writer for name, writer in SCHEMATICS.items()},
-         "pipeline_cell.sym": pipeline_cell_symbol, "xschemrc": xschemrc}
+         "pipeline_cell.sym": pipeline_cell_symbol, "pipeline_slice.sym": pipeline_slice_symbol,
+         "xschemrc": xschemrc}
 
 
 def write(kit, folder, table=None):

@@ -103,7 +103,7 @@ def mismatches(kit, cell, text, sizes):
 
 
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("cell", sorted(set(schematic.SCHEMATICS) - {"prim_tiler"}))
+@pytest.mark.parametrize("cell", sorted(set(schematic.SCHEMATICS) - {"prim_tiler", "pipeline_slice"}))
 def test_netlist_has_the_devices_sizes_and_nets_of_the_table(netlisted, kit, cell):
     text = (netlisted[kit][1] / f"{cell}.spice").read_text()
     assert mismatches(kit, cell, text, tech.sizes(kit)) == []
@@ -126,6 +126,61 @@ def test_tiler_places_the_cell_by_its_symbol(netlisted, kit):
         assert instance.model == "pipeline_cell"
         assert instance.nodes == [nets.get(port, port) for port in ports]
     assert mismatches(kit, "pipeline_cell", text, table) == []
+
+
+def pin_directions(text, cell):
+    """{port: I, O or B} from the *.PININFO comment that xschem writes under the .subckt line of cell."""
+    block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S).group(0)
+    lines = re.findall(r"^\*(?:\.PININFO|\+) (.*)$", block, re.M)
+    return dict(item.split(":") for line in lines for item in line.split())
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_slice_places_every_cell_on_its_channel_and_column(netlisted, kit):
+    """128 storage cells and nothing else, each named by its place and joined as slice_nets says, under the
+    slice's own ports: wbus and the enables in, rbus out, the supplies both ways."""
+    text = (netlisted[kit][1] / "pipeline_slice.spice").read_text()
+    circuits = schematic.read_netlist(text)
+    table = tech.sizes(kit)
+    cell = table["pipeline_cell"]
+    ports = pipeline.slice_ports(cell)
+    assert sorted(circuits) == ["pipeline_cell", "pipeline_slice"]
+    assert circuits["pipeline_slice"].ports == ports
+    wanted = {"wbus": "I", "rbus": "O", "wen": "I", "wen_b": "I", "ren": "I", "ren_b": "I"}
+    assert pin_directions(text, "pipeline_slice") == {port: wanted.get(port.split("[")[0], "B") for port in ports}
+
+    places = []
+    for instance in circuits["pipeline_slice"].instances:
+        found = re.fullmatch(r"xr(\d+)c(\d+)", instance.name)
+        assert found and instance.model == "pipeline_cell", instance.name
+        row, column = int(found.group(1)), int(found.group(2))
+        nets = pipeline.slice_nets(cell, row, column)
+        assert instance.nodes == [nets[port] for port in pipeline.ports(cell)], instance.name
+        places.append((row, column))
+    assert sorted(places) == [(row, column) for row in range(8) for column in range(16)]
+    assert mismatches(kit, "pipeline_cell", text, table) == []
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_slice_symbol_places_the_slice_in_port_order(netlisted, kit, tmp_path):
+    """A sheet with the slice's symbol, each pin labelled after its port: the instance line lists the ports in
+    the slice's order."""
+    folder = _copy(netlisted, kit, tmp_path)
+    ports = pipeline.slice_ports(tech.sizes(kit)["pipeline_cell"])
+    places = schematic.cell_pin_places(ports)
+    sheet = schematic.Sheet()
+    sheet.instance("pipeline_slice.sym", 0, 0, {"name": "xslice"})
+    for number, port in enumerate(ports, start=1):
+        x, y = places[port]
+        sheet.label(x, y, f"n_{port}", right=x > 0)
+        sheet.pin("inout", -600, 20 * number, f"n_{port}", number)
+    (folder / "top.sch").write_text(sheet.write("* the slice's symbol placed once"))
+    schematic.netlist(kit, folder, ["top"], folder / "netlist")
+    circuits = schematic.read_netlist((folder / "netlist" / "top.spice").read_text())
+    [instance] = circuits["top"].instances
+    assert instance.model == "pipeline_slice"
+    assert instance.nodes == [f"n_{port}" for port in ports]
+    assert circuits["pipeline_slice"].ports == ports
 
 
 @pytest.mark.parametrize("name", ["first_cut", "guide", "dummies"])
@@ -249,11 +304,23 @@ def test_without_pdk_root_it_stops(netlisted, tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_symbol_pins_are_the_cell_ports_in_order(netlisted, kit):
-    text = (netlisted[kit][0] / "pipeline_cell.sym").read_text()
-    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=\w+ sim_pinnumber=(\d+)\}$", text, re.M)
-    assert [name for name, _ in pins] == pipeline.ports(tech.sizes(kit)["pipeline_cell"])
-    assert [int(index) for _, index in pins] == list(range(1, len(pins) + 1))
+@pytest.mark.parametrize("cell, ports", [("pipeline_cell", pipeline.ports), ("pipeline_slice", pipeline.slice_ports)])
+def test_symbol_pins_are_the_cell_ports_in_order(netlisted, kit, cell, ports):
+    """Every pin in port order, the inputs on the left of the box and the rest on its right."""
+    text = (netlisted[kit][0] / f"{cell}.sym").read_text()
+    pins = re.findall(r"^B 5 (\S+) .*\{name=(\S+) dir=(\w+) sim_pinnumber=(\d+)\}$", text, re.M)
+    assert [name for _, name, _, _ in pins] == ports(tech.sizes(kit)["pipeline_cell"])
+    assert [int(index) for *_, index in pins] == list(range(1, len(pins) + 1))
+    assert all((float(left) < 0) == (direction == "in") for left, _, direction, _ in pins)
+
+
+@pytest.mark.parametrize("name", ["first_cut", "guide"])
+def test_cell_symbol_is_unchanged(name):
+    """The storage cell's symbol byte for byte, without and with vpw, now that the slice's symbol shares its
+    writer."""
+    sizes = tech.read(CASES / f"sizes_sky130_{name}.toml")
+    wanted = (CASES / f"pipeline_cell_sky130_{name}.sym").read_text()
+    assert schematic.pipeline_cell_symbol("sky130", sizes) == wanted
 
 
 @pytest.mark.parametrize("kit", KITS)

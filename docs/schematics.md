@@ -12,7 +12,9 @@ schematic, so the two views meet only in the sizes table.
 | file | contents |
 | --- | --- |
 | `pipeline_cell.sch` | the storage cell: the write switch, its storage-side dummies where the table has them, the MIM on the storage node `st`, and the read switch, from left to right |
-| `pipeline_cell.sym` | the storage cell's symbol, its pins in the cell's port order, for the tiler now and the slice and benches later |
+| `pipeline_cell.sym` | the storage cell's symbol, its pins in the cell's port order, for the tiler, the slice and the benches |
+| `pipeline_slice.sch` | the 8 x 16 slice: 128 storage cells placed by their symbol, 8 channels in rows and 16 columns, each named by its place (`xr3c12` is channel 3, column 12) |
+| `pipeline_slice.sym` | the slice's symbol, its pins in the slice's port order, for the slice benches |
 | `prim_*.sch` | the primitive test cells, of which `prim_tiler` places nine storage cells by the symbol |
 | `xschemrc` | loads the kit's own xschemrc from `PDK_ROOT` and adds this folder to the symbol path |
 
@@ -28,6 +30,13 @@ order.
 The two kits' storage cells differ in one port. SKY130's write nmos and its dummy sit in an isolated p-well with
 its own port `vpw` (last), which SG13G2 has no deep n-well for. So each kit has a symbol of its own, and both
 symbols give the common eight ports in one order.
+
+In the slice, each cell sits on its channel's `wbus[N]` and `rbus[N]` and on its column's four enables
+(`wen[M]`, `wen_b[M]`, `ren[M]`, `ren_b[M]`), as `pipeline.slice_nets` gives them. The slice's ports follow
+`pipeline.slice_ports` (buses by channel, enables by column, then the supplies), and xschem keeps the brackets in
+the netlist. The layout's dummy MIM ring has both plates on `vss`, which LVS drops, so the schematic leaves it
+out. `prim_tiler` and the slice are placed by the same code, and both symbols come from one writer, which widens
+the box where long pin names would meet (the slice's symbol is 180 wide, the cell's 120).
 
 To open a schematic: `cd xschem/sky130 && xschem --rcfile xschemrc pipeline_cell.sch`, with `PDK_ROOT` set.
 
@@ -64,6 +73,12 @@ switch's two gate labels exchanged each fail that comparison, for that device al
 and a table without `read_p`, `write_n` or `mim_ff` each stop with the entry's name. A stand-in for xschem that
 writes no netlist, an empty one, or exits with an error stops the netlisting with the cell's name.
 
+For the slice, the tests check on both kits that xschem's `.subckt` lists the ports in the slice's order with
+their directions, and that it holds 128 storage cells and nothing else, each joined as `pipeline.slice_nets` gives
+for its place. A sheet that places the slice's symbol once must list the same ports in the same order. The
+storage cell's symbol is compared with two copies in `tests/cases/`, without and with `vpw`, so a change to the
+shared symbol writer that moves the cell's pins fails.
+
 In `.ci/run` on a fresh clone of commit 4c27a1b, LVS passed every laid-out cell of every configuration against
 these netlists, and `rebuilt` passed every committed file.
 
@@ -86,5 +101,4 @@ because the kit's symbol gives every device its template's junction and series-r
   `signoff` benches simulate the extracted cell and are not affected. The sizing study writes its own decks
   (`devices.mos_line`, with junctions from `devices.drawn`), not these netlists. On SG13G2 it still writes
   fingers as `ng`, which read the same as `m` in the comparison above.
-- The benches are still ngspice decks, not xschem testbenches that place the symbol (step 8 of the plan).
-- `pipeline_slice`, the 8T bitcell and the register file are not built, so they have no schematics or symbols.
+- The 8T bitcell and the register file are not built, so they have no schematics or symbols.
