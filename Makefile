@@ -64,11 +64,13 @@ pytest: $(VENV)/.installed
 
 # every guard ring that the generator lists must be one closed loop
 check-rings: layouts
+	status=0; \
 	for kit in $(KITS); do \
 	    for rings in build/$$kit/gds/*.rings.json; do \
-	        $(PY) -m elmpac.checks.ring_closure $${rings%.rings.json}.gds || exit 1; \
+	        $(PY) -m elmpac.checks.ring_closure $${rings%.rings.json}.gds || status=1; \
 	    done; \
-	done
+	done; \
+	exit $$status
 
 signoff: layouts
 	$(PY) -m elmpac.ci -j $(JOBS) $(CONFIGS)

@@ -2,7 +2,8 @@
 named: gds/CELL.gds, xschem/ (every file of the kit's xschem folder, as elmpac.schematic writes it),
 netlist/CELL.spice, which xschem writes from the schematic, and benches/ (the storage cell's testbenches, as
 elmpac.benches writes them, and the decks that xschem writes from them, NAME.spice) and cace/ (the storage
-cell's CACE datasheet and its templates, as elmpac.cace writes them)."""
+cell's CACE datasheet and its templates, as elmpac.cace writes them) and lef/ (the slice's pin list, as
+elmpac.views.pins writes it)."""
 
 import argparse
 import json
@@ -11,19 +12,14 @@ import sys
 import tempfile
 from pathlib import Path
 
-import klayout.db as db
 
 from . import benches, cace, schematic
+from .views import pins
 from .blocks import pipeline, primitive_cells
+from .geometry import new_layout
 from .tech import KitError, check_sizes, load, read, sizes
 
 PROJECT = Path(__file__).resolve().parent.parent
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
 
 
 def pipeline_cell(tech, table, layout):
@@ -74,6 +70,7 @@ def build(kit, out, cells=None, table=None):
         benches.update(benches.written(kit, table, stage / "benches"))
         benches.netlist(kit, stage / "benches", stage / "xschem" / "xschemrc", stage / "benches")
         benches.update(cace.written(kit, table, stage / "cace"))
+        benches.update(pins.written(kit, table, stage / "lef"))
         if cells is None:
             if out.exists():
                 shutil.rmtree(out)

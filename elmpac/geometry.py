@@ -46,6 +46,13 @@ class Box:
         return Box(self.left, 2 * axis - self.top, self.right, 2 * axis - self.bottom)
 
 
+def new_layout():
+    """An empty layout on a 1 nm database unit."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
 def centered(x, y, width, height):
     return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
 

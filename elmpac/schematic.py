@@ -171,7 +171,7 @@ def _spine(sheet, xs, net):
     sheet.label(xs[0] - 40, 0, net, right=False)
 
 
-def _direction(port):
+def direction(port):
     """A port's pin direction; an indexed port (wbus0, wbus[0]) takes that of its name."""
     base = re.sub(r"(\[\d+\]|\d+)$", "", port)
     return "out" if base in OUTPUTS else "inout" if base in SUPPLIES else "in"
@@ -180,7 +180,7 @@ def _direction(port):
 def _pins(sheet, names, x, y):
     """The cell's ports as xschem pins in a column at (x, y), numbered in port order."""
     for number, name in enumerate(names, start=1):
-        sheet.pin(_direction(name), x, y + 20 * (number - 1), name, number)
+        sheet.pin(direction(name), x, y + 20 * (number - 1), name, number)
 
 
 def _table(kit, table):
@@ -282,16 +282,16 @@ def prim_dummies(kit, table=None):
 
 def _half_width(names):
     """Half the width of a symbol's box: 60, or wider where the longest names of its two sides would meet."""
-    left = max((len(name) for name in names if _direction(name) == "in"), default=0)
-    right = max((len(name) for name in names if _direction(name) != "in"), default=0)
+    left = max((len(name) for name in names if direction(name) == "in"), default=0)
+    right = max((len(name) for name in names if direction(name) != "in"), default=0)
     return max(60, 10 * math.ceil((SYMBOL_CHARACTER * (left + right) / 2 + 10) / 10))
 
 
 def cell_pin_places(names):
     """Where each pin of a cell's symbol lies: inputs down the left side, the rest down the right, 20 outside the
     box."""
-    left = [name for name in names if _direction(name) == "in"]
-    right = [name for name in names if _direction(name) != "in"]
+    left = [name for name in names if direction(name) == "in"]
+    right = [name for name in names if direction(name) != "in"]
     reach = _half_width(names) + 20
     places = {name: (-reach, SYMBOL_PITCH * index) for index, name in enumerate(left)}
     places.update({name: (reach, SYMBOL_PITCH * index) for index, name in enumerate(right)})
@@ -308,11 +308,11 @@ def _symbol(names, comment):
               f"L 4 {half} {bottom:g} {-half} {bottom:g} {{}}", f"L 4 {-half} {bottom:g} {-half} -20 {{}}"]
     for number, name in enumerate(names, start=1):
         x, y = places[name]
-        direction = _direction(name)
+        kind = direction(name)
         inner = -half if x < 0 else half
         shapes.append(f"L 4 {x:g} {y:g} {inner:g} {y:g} {{}}")
         shapes.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} "
-                      f"{{name={name} dir={direction} sim_pinnumber={number}}}")
+                      f"{{name={name} dir={kind} sim_pinnumber={number}}}")
         if x < 0:
             shapes.append(f"T {{{name}}} {5 - half} {y - 6:g} 0 0 0.2 0.2 {{}}")
         else:
