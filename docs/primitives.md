@@ -16,6 +16,10 @@ Each has a small test cell with its own schematic, signed off in `signoff/primit
 | mirrored tiler | `tiler` | `prim_tiler` | three rows and three columns of the storage cell, odd columns mirrored in x and odd rows in y, so that every kind of abutment occurs, and the deep n-wells that face across an edge joined |
 | via stacks | `via` | (in all of them) | cut arrays and pads between any two conductors of the stack |
 
+The dummy ring of `prim_mim` stands at the MIM spacing around one plate. `mim.dummy_frame` draws the same
+dummies around any box, and can hold their top conductor further out than their inner edge. The slice puts one
+around its array, where the plates of mirrored neighbours would be (see the slice's document).
+
 A MOS device's end columns can be drawn other than the usual (`mos.End`): shorter where the column's one contact
 sits near a line, so the diffusion encloses it by the larger enclosure across the column and only the smaller one is
 needed along the row (`mos.lean_ends`, 0.265 against 0.285 um on SKY130), or left without a contact where a
