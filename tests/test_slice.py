@@ -210,3 +210,62 @@ def test_stale_pin_list_is_named(tmp_path, monkeypatch, capsys):
     assert pins.main(["sg13g2", "--check"]) == 1
     assert "sg13g2/pipeline_slice.pins" in capsys.readouterr().err
     assert pins.main(["nokit"]) == 2
+
+
+def cuts_in(region, box):
+    return sum(1 for polygon in region.each() if box.contains(polygon.bbox().center()))
+
+
+def test_both_rings_tied_along_every_side(sliced):
+    found, _, layout, drawn, _ = sliced
+    cut, _ = found.above(found.first_conductor)
+    region = db.Region(drawn.cell.shapes(layout.find_layer(*found.layer(cut))))
+    for guard, strap_ends in zip(drawn.rings, (0, 2)):
+        inner, outer = guard.inner, guard.outer
+        sides = {"bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+                 "top": db.Box(inner.left, inner.top, inner.right, outer.top),
+                 "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+                 "right": db.Box(inner.right, inner.bottom, outer.right, inner.top)}
+        counts = {side: cuts_in(region, box) for side, box in sides.items()}
+        assert counts == {"bottom": pipeline.COLUMNS, "top": pipeline.COLUMNS,
+                          "left": pipeline.CHANNELS + strap_ends, "right": pipeline.CHANNELS}, guard.name
+
+
+def tie_lines(kit, crossing, spots=(0,)):
+    shapes = Shapes()
+    pipeline._ties(kit, shapes, (None, 0), list(spots), crossing, kit.first_conductor, kit.bus_conductor,
+                   {"upright": False})
+    cut, _ = kit.above(kit.first_conductor)
+    return shapes.boxes[cut], shapes.boxes[kit.bus_conductor]
+
+
+def test_tie_stays_at_its_spot_when_clear_by_exactly_the_spacing(kit):
+    bus = kit.bus_conductor
+    (_,), (pad,) = tie_lines(kit, [])
+    space = kit.rule("space", bus)
+    (cut,), _ = tie_lines(kit, [(bus, pad.right + space, pad.right + space + 500)])
+    assert cut.center[0] == 0
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+def test_tie_moves_clear_of_a_line_one_grid_step_too_near(kit, side):
+    bus = kit.bus_conductor
+    (_,), (pad,) = tie_lines(kit, [])
+    space = kit.rule("space", bus)
+    if side == "right":
+        line = (bus, pad.right + space - kit.grid, pad.right + space + 500)
+    else:
+        line = (bus, pad.left - space - 500, pad.left - space + kit.grid)
+    _, (moved,) = tie_lines(kit, [line])
+    assert moved.center[0] == (-kit.grid if side == "right" else kit.grid)
+    assert moved.right + space <= line[1] or moved.left - space >= line[2]
+
+
+def test_tie_ignores_lines_on_other_conductors(kit):
+    (cut,), _ = tie_lines(kit, [(kit.mim["top"], -1000, 1000)])
+    assert cut.center[0] == 0
+
+
+def test_tie_with_no_room_fails(kit):
+    with pytest.raises(pipeline.NoRoom, match="no room for a tie near 0 um"):
+        tie_lines(kit, [(kit.bus_conductor, -20000, 20000)])

@@ -955,21 +955,8 @@ def draw_slice(tech, sizes, layout, name="pipeline_slice"):
     nwell = ring_module.nwell_ring(tech, shapes, substrate.outer.grow(tech.snap_up(gap)))
     boundary = nwell.outer.grow(extra + half(tech, tech.rule("nwell_space")))
 
-    # the bottom plate's sheet on to the substrate ring, which is tied up to it along its top and right sides
-    outer = substrate.outer.grow(max(0, max(tie[bottom_metal].width, tie[bottom_metal].height) // 2 - tap_size // 2))
-    for piece in (Box(outer.left, outer.bottom, outer.right, 0), Box(outer.left, height, outer.right, outer.top),
-                  Box(outer.left, 0, 0, height), Box(width, 0, outer.right, height)):
-        shapes.add(bottom_metal, piece)
-    for column in range(COLUMNS):
-        x = tech.snap_down((2 * column + 1) * unit.box.width // 2)
-        via.stack(tech, shapes, x, substrate.inner.top + tap_size // 2, first, bottom_metal, top_pad=False)
-    for row in range(CHANNELS):
-        y = tech.snap_down((2 * row + 1) * unit.box.height // 2)
-        via.stack(tech, shapes, substrate.inner.right + tap_size // 2, y, first, bottom_metal, top_pad=False,
-                  horizontal=False)
-
-    # the straps, each joined to its column lines, and vdd's to the n-well ring at both ends
-    pins = []
+    # the straps, each joined to its column lines
+    pins, straps = [], []
     for side in ("bottom", "top"):
         for supply in supplies:
             offset = offsets[supply]
@@ -977,13 +964,10 @@ def draw_slice(tech, sizes, layout, name="pipeline_slice"):
             centre = low + strap // 2
             xs = [lines[supply].center[0] for lines in columns.values()]
             if supply == "vdd":
-                left, right = nwell.outer.left + tap_size // 2, nwell.outer.right - tap_size // 2
-                for x in (left, right):
-                    via.stack(tech, shapes, x, centre, first, bus)
-                span = Box(left, low, right, low + strap)
+                span = Box(nwell.outer.left + tap_size // 2, low, nwell.outer.right - tap_size // 2, low + strap)
             else:
                 span = Box(min(xs) - link[bus].width, low, max(xs) + link[bus].width, low + strap)
-            shapes.add(bus, span)
+            straps.append(shapes.add(bus, span))
             for lines in columns.values():
                 line = lines[supply]
                 pad = via.stack(tech, shapes, line.center[0], centre, bus, cross)[cross]
@@ -993,6 +977,45 @@ def draw_slice(tech, sizes, layout, name="pipeline_slice"):
                     shapes.add(cross, Box(line.left, height, line.right, pad.top))
             if side == "bottom":
                 pins.append(Pin(supply, bus, span, (xs[0], centre)))
+
+    # what crosses the rings: the enables below, the buses and the vdd straps at the sides
+    enables = [(cross, line.left, line.right) for lines in columns.values()
+               for name, line in lines.items() if name in COLUMN_LINES]
+    sideways = [(bus, line.bottom, line.top) for lines in channels.values() for line in lines.values()]
+    sideways += [(bus, box.bottom, box.top) for box in straps if box.left < 0]
+    middles = {"x": [tech.snap_down((2 * column + 1) * unit.box.width // 2) for column in range(COLUMNS)],
+               "y": [tech.snap_down((2 * row + 1) * unit.box.height // 2) for row in range(CHANNELS)]}
+
+    # the substrate ring tied up to the bottom plate's sheet, which runs on over it, once a column and a channel
+    lying = {"upright": False}
+    upright = {"horizontal": False}
+    outer = substrate.outer.grow(max(0, max(tie[bottom_metal].width, tie[bottom_metal].height) // 2 - tap_size // 2))
+    for piece in (Box(outer.left, outer.bottom, outer.right, 0), Box(outer.left, height, outer.right, outer.top),
+                  Box(outer.left, 0, 0, height), Box(width, 0, outer.right, height)):
+        shapes.add(bottom_metal, piece)
+    sides = _sides(substrate, tap_size)
+    _ties(tech, shapes, sides["bottom"], middles["x"], enables, first, bottom_metal, lying, top_pad=False)
+    _ties(tech, shapes, sides["top"], middles["x"], [], first, bottom_metal, lying, top_pad=False)
+    _ties(tech, shapes, sides["left"], middles["y"], sideways, first, bottom_metal, upright, top_pad=False)
+    _ties(tech, shapes, sides["right"], middles["y"], sideways, first, bottom_metal, upright, top_pad=False)
+
+    # the n-well ring under its own vdd line: the bus conductor below, above and on the right, and the crossing
+    # conductor on the left, where the buses leave; the vdd straps end on it
+    sides = _sides(nwell, tap_size)
+    left, right = sides["left"][0], sides["right"][0]
+    low, high = sides["bottom"][1], sides["top"][1]
+    reach = {metal: max(via.stack(tech, Shapes(), 0, 0, first, cross)[metal].width, tech.rule("width", metal)) // 2
+             for metal in (bus, cross)}
+    shapes.add(bus, Box(left - reach[bus], low - reach[bus], right + reach[bus], low + reach[bus]))
+    shapes.add(bus, Box(left - reach[bus], high - reach[bus], right + reach[bus], high + reach[bus]))
+    shapes.add(bus, Box(right - reach[bus], low - reach[bus], right + reach[bus], high + reach[bus]))
+    shapes.add(cross, Box(left - reach[cross], low - reach[cross], left + reach[cross], high + reach[cross]))
+    for y in (low, high) + tuple(box.center[1] for box in straps if box.left < 0):
+        via.stack(tech, shapes, left, y, first, cross)
+    _ties(tech, shapes, sides["bottom"], middles["x"], [], first, bus, lying)
+    _ties(tech, shapes, sides["top"], middles["x"], [], first, bus, lying)
+    _ties(tech, shapes, sides["left"], middles["y"], sideways, first, cross, upright)
+    _ties(tech, shapes, sides["right"], middles["y"], [], first, bus, upright)
     pins.append(Pin("vss", bottom_metal, Box(outer.left, outer.bottom, outer.right, 0),
                     (unit.box.width // 2, outer.bottom // 2)))
 
@@ -1025,6 +1048,38 @@ def draw_slice(tech, sizes, layout, name="pipeline_slice"):
     pins = [Pin(pin.name, pin.conductor, pin.box.moved(dx, dy), (pin.spot[0] + dx, pin.spot[1] + dy))
             for pin in pins]
     return Slice(top, box, rings, sorted(pins, key=lambda pin: slice_ports(unit.sizes).index(pin.name)))
+
+
+def _sides(guard, width):
+    """{side: (x, y)} of a ring's strips: the centre line of the left and right strips as x and of the bottom and
+    top strips as y, the other coordinate left as None."""
+    return {"left": (guard.outer.left + width // 2, None), "right": (guard.outer.right - width // 2, None),
+            "bottom": (None, guard.outer.bottom + width // 2), "top": (None, guard.outer.top - width // 2)}
+
+
+def _ties(tech, shapes, side, spots, crossing, lower, upper, orientation, top_pad=True):
+    """Via stacks from lower to upper along one strip of a ring, one near each spot, each moved along the strip
+    until its pads keep their conductors' spacing from every crossing (conductor, low, high) line."""
+    x, y = side
+    trial = via.stack(tech, Shapes(), 0, 0, lower, upper, top_pad=top_pad, **orientation)
+
+    def span(pad):
+        return (pad.left, pad.right) if y is not None else (pad.bottom, pad.top)
+
+    def clear(at):
+        return all(at + span(trial[metal])[1] + tech.rule("space", metal) <= low
+                   or at + span(trial[metal])[0] - tech.rule("space", metal) >= high
+                   for metal, low, high in crossing if metal in trial)
+
+    for spot in spots:
+        found = next((at for step in range(0, 2000) for at in (spot - step * tech.grid, spot + step * tech.grid)
+                      if clear(at)), None)
+        if found is None:
+            raise NoRoom(f"no room for a tie near {spot / 1000:g} um on a ring")
+        if y is not None:
+            via.stack(tech, shapes, found, y, lower, upper, top_pad=top_pad, **orientation)
+        else:
+            via.stack(tech, shapes, x, found, lower, upper, top_pad=top_pad, **orientation)
 
 
 def _moved(box, place):
