@@ -26,14 +26,16 @@ From the array outward:
 2. **Supply straps.** The cells do not join their `vdd` lines, so a strap on the bus conductor runs below and
    above the array and takes every column's `vdd` line through a via. On SKY130 a second pair of straps does the
    same for `vpw`, the bias of the write nmos' isolated p-well. The `vdd` straps run on across the substrate
-   ring to the n-well ring and tie it at its four corners.
+   ring to the n-well ring's own `vdd` line.
 3. **Bottom-plate sheet.** The cells' `vss` sheet carries on over the dummies and the substrate ring.
-4. **Substrate ring** of p taps, tied up to the sheet once per column along its top side and once per channel
-   along its right side. The bottom and left sides are left without ties because the enables and buses cross
-   them.
-5. **n-well ring** of n taps on `vdd`, in its own well ring. Its well keeps the kit's n-well spacing from the
-   cells' wells, and on SKY130 4.5 um from the cells' deep n-wells (nwell.7), which sets the gap between the two
-   rings there.
+4. **Substrate ring** of p taps, tied up to the sheet once per column along its bottom and top sides and once
+   per channel along its left and right sides. A tie that would come too near an enable (below) or a bus (on
+   the left) is moved along the ring until it clears it.
+5. **n-well ring** of n taps on `vdd`, in its own well ring, under a `vdd` line of its own that it is tied to
+   at the same pitch. The line is on the bus conductor below, above and on the right, and on the crossing
+   conductor on the left, where the buses leave. The ring's well keeps the kit's n-well spacing from the cells'
+   wells, and on SKY130 4.5 um from the cells' deep n-wells (nwell.7), which sets the gap between the two rings
+   there.
 
 The boundary is the n-well ring's well grown by half the n-well spacing, so two slices can abut.
 
@@ -63,21 +65,22 @@ edge widths of the same layout.
 | SKY130 | 278.27 x 122.43 | 34,069 um2 | 29,661 um2 (231.73 each) | 5.575 / 5.695 | 4,408 um2 (14.9 %) | 1.06 % |
 | SG13G2 | 250.77 x 155.87 | 39,088 um2 | 33,905 um2 (264.88 each) | 4.985 / 7.535 | 5,183 um2 (15.3 %) | 1.09 % |
 
-The slice and cell areas are the `area_um2` figures of `signoff run` on 25ca084.
+The slice and cell areas are the `area_um2` figures of `signoff run` on 07c0c42.
 
 ## Sign-off
 
-On 25ca084 both pipeline configurations pass DRC (the kit's KLayout deck, and Magic's full rules on SKY130,
+On 07c0c42 both pipeline configurations pass DRC (the kit's KLayout deck, and Magic's full rules on SKY130,
 without density, as the slice is not a finished tile), LVS and extraction for the slice. The ring check
 (`make check-rings`) finds both rings closed on both kits, and the `guard_ring_open` fault, which deletes the top
 segment of the substrate ring, is caught in both configurations.
 
-`signoff extract signoff/pipeline_KIT.toml pipeline_slice` on 25ca084, on one core:
+`signoff extract signoff/pipeline_KIT.toml pipeline_slice` on 07c0c42, twice on one core (the time includes
+the LVS match):
 
 | kit | MOS devices | MIM devices | resistors | capacitors | time |
 | --- | --- | --- | --- | --- | --- |
-| SKY130 | 2,816 (1,024 nfet, 1,792 pfet) | 132 | 32,989 | 10,216 | 28.9 s |
-| SG13G2 | 1,408 (640 nmos, 768 pmos) | 132 | 8,089 | 10,668 | 26.4 s |
+| SKY130 | 2,816 (1,024 nfet, 1,792 pfet) | 132 | 33,490 | 10,216 | 24.8 and 28.2 s |
+| SG13G2 | 1,408 (640 nmos, 768 pmos) | 132 | 8,088 | 10,668 | 33.5 and 35.3 s |
 
 Magic extracts every finger as its own device, 22 per cell on SKY130 and 11 on SG13G2. The 132 MIM devices are
 the 128 storage plates and the four dummy strips.

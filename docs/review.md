@@ -17,7 +17,7 @@ its row stands in `signoff/pending`.
 | DR-7 | the pattern test could not see a wrong read address | not built yet: the register file and its pattern bench, with a fault that ties one read address bit. |
 | DR-8 | CACE could not run the sign-off benches | not built yet: CACE templates under `cace/` and the comparison with `signoff sim --schematic`. |
 | DR-9 | the register file's Liberty was never held against the transistors | not built yet: the `regfile_liberty_KIT` configurations, or the `read_ns` stand-in. |
-| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` checks on both kits that the drawn shapes' bounding box equals it, with a broken copy that sticks out by one grid step and must fail. `tests/test_primitive_cells.py` checks that the tiler's pitch equals the cell's bounding box, and `prim_tiler` (three by three mirrored storage cells, so that cells meet edge to edge on both sides in x and in y) passes DRC and LVS in both primitive configurations. `pipeline_cell.area_um2` is held by `signoff`. |
+| DR-10 | slice area counted edge overhead | the cell's boundary layer is its abutment pitch, and `tests/test_pipeline.py` checks on both kits that the drawn shapes' bounding box equals it, with a broken copy that sticks out by one grid step and must fail. `tests/test_primitive_cells.py` checks that the tiler's pitch equals the cell's bounding box, and `prim_tiler` (three by three mirrored storage cells, so that cells meet edge to edge on both sides in x and in y) passes DRC and LVS in both primitive configurations. `pipeline_cell.area_um2` is held by `signoff`. The slice's edge overhead is given in `docs/pipeline_slice.md` (about 15 % of the 8 x 16 array on both kits). |
 | DR-11 | CI could not end within 60 minutes on two cores | each issue with a heavy bench reports the CI time under `taskset -c 0,1`. With the six lone-cell benches of `pipeline_sg13g2` in CI (five corners, 30 pedestal samples), `.ci/run` on a fresh clone took 2 min 13 s under `taskset -c 0,1`, of which `pipeline_sg13g2` took 91 s. The sizing study (`python -m elmpac.sizing study KIT`, 15 minutes on eight cores for SG13G2) and the device figures never run in CI. Liberty characterisation never runs in CI. |
 | DR-12 | parallel sign-off runs overloaded cores and memory | `make test` passes the configurations, longest first (`pipeline_sg13g2`, `primitives_sg13g2`, `primitives_sky130`, `pipeline_sky130`), to `elmpac/ci.py`, which runs them one after another, each with `-j $(nproc)`. The CI log shows one configuration at a time. The largest resident set of any one process in the two-core run above was 419 MB (`/usr/bin/time -v`). |
 | DR-13 | the pattern row with samples ran only at `tt` | not built yet: the locked `pattern` and `pattern_mismatch` rows, and `bitcell_write_weak` at `ss_hot`. |
@@ -48,7 +48,7 @@ rows stand in `signoff/pending` until those land.
 | DR-16 | charge injection breaks the SKY130 transfer row | storage-side dummies of 0.9 and 0.5625 of the switch, sized with it in the study; the extracted cell deviates 1.58 mV at worst (`ff_hot`) from its best line, and `settling_cold` holds with it (`signoff run signoff/pipeline_sky130.toml`) |
 | DR-17 | the droop bench left out the buses' coupling kick | `benches/droop.sp` takes the held value 5 ns after the window with both buses still at the written level, then swings both to the opposite level, and runs in CI on SG13G2 (1.62 mV at `ff_hot` and 70 C on the sized cell, `signoff run signoff/pipeline_sg13g2.toml`). The cell shields `st` from both buses on both kits with a vss line on the bus conductor on each side, and the switches contact each column once, at its own line, so the strips of the two terminals no longer face each other. `tests/test_pipeline.py` checks the shields on both kits, with broken copies that must fail. The coupling of `st` to each bus at each step is in `docs/kits.md` (Storage line shields), and for the sized SG13G2 cell 0.143 fF to `wbus` and 0.126 fF to `rbus` (`docs/sizing.md`). SKY130's droop row waits for its write-switch study. |
 | DR-18 | the kits' noise models do not agree with kT/C | `benches/noise.sp` prints `noise_uv` and `ktc_uv`, and on the sized SG13G2 cell both hold (132.0 uV and 128.0 uV at `ff_hot`, `signoff run signoff/pipeline_sg13g2.toml`). The device table gives the noise factors (SG13G2 pmos 1.87 to 1.90, SKY130 0.74 to 0.87, `python -m elmpac.sizing figures KIT`). The 2 kOhm source dilutes the pmos's factor; with an ideal source the bench reads DR-18's 159.3 uV (`benches/README.md`). Not built yet: the kT/C comparison with the expected ratio (`elmpac:proof:noise_ktc`). SKY130 noise rows wait for its study. |
-| DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). |
+| DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). The slice's substrate ring inside its n-well ring is judged this way in CI (`make check-rings`) on both kits, and `guard_ring_open` opens the inner one in both pipeline configurations. |
 | DR-20 | the generator drew what the kit forbids | mended. The sizes table is checked on load against the kit (`elmpac.tech.check_sizes`): widths per finger and lengths at or above the kit's minimums and on its grid, fingers a positive whole number, a MIM that the kit can draw, and no unknown or missing entry. A rule or layer that a kit lacks is written `"none"` in its table, and a key left out is an error. Every table error is one line naming the entry, `elmpac.build` exits 2, and a failed build leaves `build/KIT/` as it was. `tests/test_tech.py` and `tests/test_pipeline.py` hold a case one grid step past each minimum, a missing key, zero, negative and fractional fingers, a string where a number belongs, and `nokit`. |
 
 ## Review of the updated plan and the channel-row check
