@@ -915,9 +915,9 @@ def draw_slice(tech, sizes, layout, name="pipeline_slice"):
 
     # dummy plates where the mirrored neighbours' plates would be, their top conductor clear of the cells'
     plate = unit.mim.plate
-    cell_top = [box for box in unit.shapes.boxes[top_metal]]
-    reach = min([plate.left + min(box.left for box in cell_top), plate.bottom + min(box.bottom for box in cell_top)])
-    clear = max(0, tech.snap_up(tech.rule("space", top_metal) - reach))
+    cell_top = unit.shapes.boxes[top_metal]
+    nearest = min(plate.left + min(box.left for box in cell_top), plate.bottom + min(box.bottom for box in cell_top))
+    clear = max(0, tech.snap_up(tech.rule("space", top_metal) - nearest))
     dummies = mim.dummy_frame(tech, shapes, Box(-plate.left, -plate.bottom, width + plate.left, height + plate.bottom),
                               clear)
 
@@ -1006,10 +1006,9 @@ def draw_slice(tech, sizes, layout, name="pipeline_slice"):
     low, high = sides["bottom"][1], sides["top"][1]
     reach = {metal: max(via.stack(tech, Shapes(), 0, 0, first, cross)[metal].width, tech.rule("width", metal)) // 2
              for metal in (bus, cross)}
-    shapes.add(bus, Box(left - reach[bus], low - reach[bus], right + reach[bus], low + reach[bus]))
-    shapes.add(bus, Box(left - reach[bus], high - reach[bus], right + reach[bus], high + reach[bus]))
-    shapes.add(bus, Box(right - reach[bus], low - reach[bus], right + reach[bus], high + reach[bus]))
-    shapes.add(cross, Box(left - reach[cross], low - reach[cross], left + reach[cross], high + reach[cross]))
+    for metal, line in ((bus, Box(left, low, right, low)), (bus, Box(left, high, right, high)),
+                        (bus, Box(right, low, right, high)), (cross, Box(left, low, left, high))):
+        shapes.add(metal, line.grow(reach[metal]))
     for y in (low, high) + tuple(box.center[1] for box in straps if box.left < 0):
         via.stack(tech, shapes, left, y, first, cross)
     _ties(tech, shapes, sides["bottom"], middles["x"], [], first, bus, lying)
