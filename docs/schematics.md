@@ -80,7 +80,8 @@ storage cell's symbol is compared with two copies in `tests/cases/`, without and
 shared symbol writer that moves the cell's pins fails.
 
 In `.ci/run` on a fresh clone of commit 4c27a1b, LVS passed every laid-out cell of every configuration against
-these netlists, and `rebuilt` passed every committed file.
+these netlists, and `rebuilt` passed every committed file. The slice passed LVS against its netlist on both kits in `.ci/run` on a
+fresh clone of 46fdf96.
 
 The xschem netlist was compared with the former direct SPICE writer on one bench, `benches/prim_tgate_ron.sp` at
 `ss_hot`, run by `benches/try_schematic.py` on each netlist in turn:
