@@ -12,12 +12,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-
 from . import benches, cace, schematic
-from .views import pins
 from .blocks import pipeline, primitive_cells
 from .geometry import new_layout
 from .tech import KitError, check_sizes, load, read, sizes
+from .views import pins
 
 PROJECT = Path(__file__).resolve().parent.parent
 
