@@ -245,6 +245,26 @@ parameters:
       held:
         display: "Held minus written"
         unit: V
+  transfer_cold:
+    display: "Transfer cold"
+    description: "deviation from a best line at ss process and supply, 27 C"
+    spec:
+      deviation:
+        display: transfer_cold
+        description: "deviation from a best line at ss process and supply, 27 C"
+        unit: mV
+        maximum:
+          value: 2
+    tool:
+      ngspice:
+        template: transfer_cold.sch
+        format: ascii
+        suffix: ".data"
+        variables: [level, held, deviation]
+        spiceinit_path: cace/sky130/spiceinit
+    conditions:
+      corner:
+        enumerate: [ss_hot_temp_27]
   area:
     display: Area
     description: "layout area"

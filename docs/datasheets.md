@@ -35,7 +35,7 @@ points at which `signoff` runs the row:
 | point | used by | is |
 | --- | --- | --- |
 | `tt`, `ss_hot`, `ff_hot`, `sf_hot`, `fs_hot` | settling, noise and noise_ktc, transfer | the locked corner as it stands |
-| `CORNER_temp_27`, `CORNER_temp_70` | droop, read (`at = {temp = [27, 70]}`), and `ss_hot_temp_27` for settling_cold | the locked corner at that temperature |
+| `CORNER_temp_27`, `CORNER_temp_70` | droop, read (`at = {temp = [27, 70]}`), and `ss_hot_temp_27` for settling_cold and transfer_cold | the locked corner at that temperature |
 | `tt_mismatch` | pedestal | `tt` with the kit's mismatch models (`MC_MM_SWITCH=1` on SKY130, the `_mismatch` sections on SG13G2) |
 
 The pedestal parameter runs seeds 1 to 30 at `tt_mismatch` (the `seed` condition, collated), as `signoff`'s
