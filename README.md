@@ -15,7 +15,9 @@ into a slice of 8 channels by 16 columns.
 
 `make` needs xschem, which netlists the schematics, and `PDK_ROOT`, under which it finds the kits' symbols and
 xschemrc. `make test` needs `signoff`, the project's sign-off tool, on PATH, together with Magic, Netgen, ngspice
-and KLayout, which it calls. The venv gets CACE 2.13.0 from PyPI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+and KLayout, which it calls. The venv gets CACE 2.13.0 from PyPI. CACE imports Tk when it starts, so the venv's Python needs tkinter. Debian 13 has
+none for python3.11, so there `.ci/run` unpacks Debian 12's `python3-tk` 3.11.2-3 into `.venv` and installs the Tk
+libraries that it needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which CI prints. CI (`.ci/run`) installs the Debian
 packages it uses and runs `make test` with an empty `HOME`.
 
