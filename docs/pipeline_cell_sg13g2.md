@@ -22,6 +22,8 @@ Each row holds at every corner point that `signoff` runs it at: the five locked 
 each for droop and read (see [`datasheets.md`](datasheets.md)). The figures are the worst over those points.
 The CACE columns come from `make datasheets` on commit ba227af, and the last column from
 `signoff run signoff/pipeline_sg13g2.toml` on the same commit, which simulates the same extracted netlist.
+The transfer_cold row entered the locked specification after that run. CACE has not run it yet, and its
+figure comes from `signoff run signoff/pipeline_sg13g2.toml` in `.ci/run` on commit 72d93bb.
 
 | row | limit | CACE, schematic | CACE, extracted (worst point) | signoff, extracted |
 | --- | --- | --- | --- | --- |
@@ -32,10 +34,11 @@ The CACE columns come from `make datasheets` on commit ba227af, and the last col
 | noise_ktc | 150 uV | 128.0 uV | 128.0 uV (ff_hot) | 127.97 uV |
 | pedestal (sigma of 30) | 1 mV | 0.103 mV | 0.075 mV (tt) | 0.075174 mV |
 | transfer | 2 mV | 1.216 mV | 0.813 mV (ff_hot) | 0.81293 mV |
+| transfer_cold | 2 mV | not run | not run | 0.20142 mV |
 | area | 300 um2 | not measured | 266.074 um2 | 264.88 um2 |
 | read (project row) | 0.5 mV | 0.000 mV | 0.000 mV (5.8e-5 mV at ff_hot, 27 C, in the run's files) | 5.8419e-05 mV |
 
-Every row passes on both sources. The binding rows are noise, at 88 % of its limit, and droop at 81 % on the extracted cell. CACE measures no area on the schematic.
+Every row passes on each source that ran it. The binding rows are noise, at 88 % of its limit, and droop at 81 % on the extracted cell. CACE measures no area on the schematic.
 
 ## Plots
 

@@ -23,6 +23,8 @@ Each row holds at every corner point that `signoff` runs it at: the five locked 
 each for droop and read (see [`datasheets.md`](datasheets.md)). The figures are the worst over those points.
 The CACE columns come from `make datasheets` on commit ba227af, and the last column from
 `signoff run signoff/pipeline_sky130.toml` on the same commit, which simulates the same extracted netlist.
+The transfer_cold row entered the locked specification after that run. CACE has not run it yet, and its
+figure comes from `signoff run signoff/pipeline_sky130.toml` in `.ci/run` on commit 72d93bb.
 
 | row | limit | CACE, schematic | CACE, extracted (worst point) | signoff, extracted |
 | --- | --- | --- | --- | --- |
@@ -33,10 +35,11 @@ The CACE columns come from `make datasheets` on commit ba227af, and the last col
 | noise_ktc | 150 uV | 120.8 uV | 119.1 uV (ff_hot) | 119.08 uV |
 | pedestal (sigma of 30) | 1 mV | 0.239 mV | 0.225 mV (tt) | 0.22546 mV |
 | transfer | 2 mV | 1.749 mV | 1.583 mV (ff_hot) | 1.5829 mV |
+| transfer_cold | 2 mV | not run | not run | 1.9598 mV |
 | area | 300 um2 | not measured | 231.727 um2 | 231.73 um2 |
 | read (project row) | 0.5 mV | 0.052 mV | 0.067 mV (ss_hot at 27 C) | 0.066942 mV |
 
-Every row passes on both sources. The binding rows are settling_cold, at 83 % of its limit on the extracted cell, and noise_ktc and transfer at about 80 %. CACE measures no area on the schematic.
+Every row passes on each source that ran it. The binding rows are transfer_cold, at 98 % of its limit, settling_cold at 83 % on the extracted cell, and noise_ktc and transfer at about 80 %. CACE measures no area on the schematic.
 
 ## Plots
 
