@@ -2,7 +2,7 @@
 
 The storage cell of the analogue pipeline holds one sample on a MIM capacitor. A transmission gate writes it
 from the channel's write bus while `wen` is high, and a second one puts it on the read bus while `ren` is high.
-The write switch is a transmission gate with storage-side dummies, its nmos in an isolated p-well, and the testbenches bias the n-wells at VDD - 0.2 V and that p-well at 0.3 V. The supply is 1.8 V (1.62 V to 1.98 V). The CACE datasheet is `cace/sky130/pipeline_cell.yaml`, and
+The write switch is a transmission gate with storage-side dummies, its nmos in an isolated p-well, and the n-wells (the `vdd` pin) must be held at VDD - 0.2 V and that p-well (`vpw`) at 0.3 V. With the n-wells on the supply, or the p-well on vss, the settling_cold row fails. Every figure holds for `wen` and `wen_b` driven as exact complements with 1 ns (10 to 90 %) linear edges, as in the testbenches. With standard-cell inverters as drivers the transfer row fails at every corner, and the droop row at ff_hot and 70 C. Ideal edges a little faster or slower than these, or a small skew between `wen` and `wen_b`, also make the transfer row fail. The supply is 1.8 V (1.62 V to 1.98 V). The CACE datasheet is `cace/sky130/pipeline_cell.yaml`, and
 [`datasheets.md`](datasheets.md) explains how it is written and run.
 
 ## Pins
@@ -13,9 +13,9 @@ The write switch is a transmission gate with storage-side dummies, its nmos in a
 | `rbus` | output | signal | the channel's read bus, to the read amplifier |
 | `wen`, `wen_b` | input | digital | write enable, active high and active low |
 | `ren`, `ren_b` | input | digital | read enable, active high and active low |
-| `vdd` | inout | power | supply and n-well bias |
+| `vdd` | inout | power | n-well bias, held at VDD - 0.2 V |
 | `vss` | inout | ground | ground and substrate |
-| `vpw` | inout | power | bias of the write nmos's isolated p-well (0.3 V in the testbenches) |
+| `vpw` | inout | power | bias of the write nmos's isolated p-well, held at 0.3 V |
 
 ## Specification and results
 

@@ -46,9 +46,11 @@ The boundary is the n-well ring's well grown by half the n-well spacing, so two 
 | `wbus[7:0]` | input | met1, Metal2 | left edge, on the channel's row |
 | `rbus[7:0]` | output | met1, Metal2 | left edge, on the channel's row |
 | `wen[15:0]`, `wen_b[15:0]`, `ren[15:0]`, `ren_b[15:0]` | input | met2, Metal3 | bottom edge, on the column's lines |
-| `vdd` | supply | met1, Metal2 | the lower `vdd` strap |
+| `vdd` | n-well bias (VDD - 0.2 V on SKY130) | met1, Metal2 | the lower `vdd` strap |
 | `vss` | ground | met3, Metal5 | the bottom-plate sheet below the array |
-| `vpw` (SKY130 only) | bias | met1 | the lower `vpw` strap |
+| `vpw` (SKY130 only) | bias, held at 0.3 V | met1 | the lower `vpw` strap |
+
+The column enables must be driven as the storage cell's datasheet states.
 
 `lef/KIT/pipeline_slice.pins` lists every pin with its direction, use, layer and box in um, as a LEF abstract
 will give it. `python -m elmpac.views.pins` writes it from the layout, and the build writes the same file,

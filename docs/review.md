@@ -50,6 +50,7 @@ rows stand in `signoff/pending` until those land.
 | DR-18 | the kits' noise models do not agree with kT/C | `benches/noise.sp` prints `noise_uv` and `ktc_uv`, and on the sized SG13G2 cell both hold (132.0 uV and 128.0 uV at `ff_hot`, `signoff run signoff/pipeline_sg13g2.toml`). The device table gives the noise factors (SG13G2 pmos 1.87 to 1.90, SKY130 0.74 to 0.87, `python -m elmpac.sizing figures KIT`). The 2 kOhm source dilutes the pmos's factor; with an ideal source the bench reads DR-18's 159.3 uV (`benches/README.md`). Not built yet: the kT/C comparison with the expected ratio (`elmpac:proof:noise_ktc`). SKY130 noise rows wait for its study. |
 | DR-19 | the ring check passed an open ring inside a closed one | mended. The generator lists each ring's frame (`inner` and `outer`) beside its inside point, and the check judges each ring by its layer's shapes clipped to that frame, so nested rings each get a verdict. `tests/test_ring_closure.py` holds an open ring inside a closed one (fails), two closed nested rings (pass), two unequal gaps in both orders (the larger is reported), garbled `layer`, `inside`, `inner` and `outer` values (cannot be judged, exit 2), and a ring whose frame holds nothing while a closed ring is drawn elsewhere (missing). The slice's substrate ring inside its n-well ring is judged this way in CI (`make check-rings`) on both kits, and `guard_ring_open` opens the inner one in both pipeline configurations. |
 | DR-20 | the generator drew what the kit forbids | mended. The sizes table is checked on load against the kit (`elmpac.tech.check_sizes`): widths per finger and lengths at or above the kit's minimums and on its grid, fingers a positive whole number, a MIM that the kit can draw, and no unknown or missing entry. A rule or layer that a kit lacks is written `"none"` in its table, and a key left out is an error. Every table error is one line naming the entry, `elmpac.build` exits 2, and a failed build leaves `build/KIT/` as it was. `tests/test_tech.py` and `tests/test_pipeline.py` hold a case one grid step past each minimum, a missing key, zero, negative and fractional fingers, a string where a number belongs, and `nokit`. |
+| SKY130 datasheet | the datasheet named neither the enable drive nor the well biases that its rows need | `docs/pipeline_cell_sky130.md` and `docs/pipeline_slice.md` state both, because standard-cell drivers fail transfer and `vdd` on the supply fails settling_cold |
 
 ## Review of the updated plan and the channel-row check
 
